@@ -1,0 +1,80 @@
+* First integrator, settling and offset, loaded by the second integrator
+
+.param tclk=390.625n
+.param tramp=1u
+.param tclk0=1.5u
+.param npulse=40
+.param tstep={tclk0+(npulse-2)*tclk+0.75*tclk}
+
+* supply and references
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+vrefp refp_s 0 pwl(0 0 {tramp} 0.8)
+vrefn refn_s 0 pwl(0 0 {tramp} 0.4)
+vvcmi vcmi_s 0 pwl(0 0 {tramp} 0.25)
+vvcmo vcmo_s 0 pwl(0 0 {tramp} {vdd/2})
+rrefp refp_s refp 20
+rrefn refn_s refn 20
+rvcmi vcmi_s vcmi 20
+rvcmo vcmo_s vcmo 20
+ibias1 vdd ibias1 pwl(0 0 {tramp} 10u)
+ibias2 vdd ibias2 pwl(0 0 {tramp} 5u)
+
+* zero input, then a full-scale step in the p2 before the last p1
+vinp inp_s 0 pwl(0 0 {tramp} 0.6 {tstep} 0.6 {tstep+1n} 0.8)
+vinn inn_s 0 pwl(0 0 {tramp} 0.6 {tstep} 0.6 {tstep+1n} 0.4)
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* clk stops low after npulse cycles, so the last p2 lasts to the end of the run
+vclk clk_s 0 pulse(0 {vdd} {tclk0} 0.2n 0.2n {tclk/2-0.2n} {tclk} {npulse})
+rclk clk_s clk 50
+
+* decisions alternate 1, 0 from the first cycle; the last cycle, even, has d = 0
+vd d_s 0 pulse(0 {vdd} {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2})
+vdb db_s 0 pulse({vdd} 0 {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2})
+rd d_s d 50
+rdb db_s db 50
+
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n vdd vss input_core
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss integrator2
+xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+cdout dout 0 20f
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(p1) v(p2) v(o1p) v(o1n)
+
+.control
+let tclk = 390.625e-9
+let tclk0 = 1.5e-6
+let npulse = 40
+let tend = tclk0 + (npulse - 1)*tclk + 0.5*tclk + 1e-6
+tran 0.2n $&tend 0 1n
+meas tran vdd_v find v(vdd) at=$&tclk0
+let half = vdd_v/2
+let o1d = v(o1p) - v(o1n)
+
+* offset, drift of o1 over 16 cycles of alternating d, read mid-p1
+let ta = tclk0 + 12*tclk + 0.25*tclk
+let tb = ta + 16*tclk
+meas tran o1d_a find o1d at=$&ta
+meas tran o1d_b find o1d at=$&tb
+let offset_mv = (o1d_b - o1d_a)/16*4*1e3
+echo "offset_mv = $&offset_mv"
+
+* settling of the full-scale step in the stretched p2
+meas tran tp2 when v(p2)=$&half rise=last
+meas tran o1d_start find o1d at=$&tp2
+let tfinal = tend - 2e-9
+meas tran o1d_final find o1d at=$&tfinal
+let step_v = abs(o1d_final - o1d_start)
+let band = 1e-3*step_v
+let o1d_error = abs(o1d - o1d_final)
+meas tran tsettle when o1d_error=$&band cross=last from=$&tp2
+let settle_ns = (tsettle - tp2)*1e9
+echo "step_v = $&step_v"
+echo "settle_ns = $&settle_ns"
+.endc
+
+.end

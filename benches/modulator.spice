@@ -1,0 +1,106 @@
+* skodel modulator, DC input, power-up from 0 V
+.include ../circuits/skodel.spice
+
+.param tclk=390.625n
+.param tramp=1u
+.param tstart=20u
+.param ncount=320
+.param vin_diff={input_fs*0.4}
+
+* supply and references, ramped together
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+vrefp refp_s 0 pwl(0 0 {tramp} 0.8)
+vrefn refn_s 0 pwl(0 0 {tramp} 0.4)
+vvcmi vcmi_s 0 pwl(0 0 {tramp} 0.25)
+vvcmo vcmo_s 0 pwl(0 0 {tramp} {vdd/2})
+rrefp refp_s refp 20
+rrefn refn_s refn 20
+rvcmi vcmi_s vcmi 20
+rvcmo vcmo_s vcmo 20
+ibias1 vdd ibias1 pwl(0 0 {tramp} 10u)
+ibias2 vdd ibias2 pwl(0 0 {tramp} 5u)
+
+* differential DC input from 2 x 50 ohm
+vinp inp_s 0 pwl(0 0 {tramp} {0.6+vin_diff/2})
+vinn inn_s 0 pwl(0 0 {tramp} {0.6-vin_diff/2})
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* clock from 50 ohm, starts once the supply is up
+vclk clk_s 0 pulse(0 {vdd} {1.5u} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+rclk clk_s clk 50
+
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+cdout dout 0 20f
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(clk) v(dout) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo) v(inp_s) v(inn_s)
+
+.control
+* the counted window starts on a clock rise after tstart
+let tclk = 390.625e-9
+let tdelay = 1.5e-6
+let ncount = 320
+let first = ceil((20e-6 - tdelay)/tclk)
+let t0 = tdelay + first*tclk
+let t1 = t0 + ncount*tclk
+let tstop = t1 + 10e-9
+tran 0.5n $&tstop 0 2n
+meas tran vdd_v find v(vdd) at=$&t0
+let half = vdd_v/2
+
+* ones density, d sampled at each clk fall
+let ones = 0
+let k = 0
+while k < ncount
+  let tk = t0 + (k + 0.5)*tclk
+  meas tran dk find v(dout) at=$&tk
+  if dk > half
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+let density = ones/ncount
+meas tran vin_d find v(inp_s,inn_s) at=$&t0
+let ideal = (1 + vin_d/0.4)/2
+let density_error = abs(density - ideal)
+echo "ones_density = $&density"
+echo "density_error = $&density_error"
+
+* headroom of both integrators over the counted cycles
+meas tran o1p_max max v(xdut.o1p) from=$&t0 to=$&t1
+meas tran o1p_min min v(xdut.o1p) from=$&t0 to=$&t1
+meas tran o1n_max max v(xdut.o1n) from=$&t0 to=$&t1
+meas tran o1n_min min v(xdut.o1n) from=$&t0 to=$&t1
+meas tran o2p_max max v(xdut.o2p) from=$&t0 to=$&t1
+meas tran o2p_min min v(xdut.o2p) from=$&t0 to=$&t1
+meas tran o2n_max max v(xdut.o2n) from=$&t0 to=$&t1
+meas tran o2n_min min v(xdut.o2n) from=$&t0 to=$&t1
+let o1_low = (o1p_min + o1n_min - abs(o1p_min - o1n_min))/2
+let o1_high = (o1p_max + o1n_max + abs(o1p_max - o1n_max))/2
+let o2_low = (o2p_min + o2n_min - abs(o2p_min - o2n_min))/2
+let o2_high = (o2p_max + o2n_max + abs(o2p_max - o2n_max))/2
+let int1_headroom_v = (o1_low + vdd_v - o1_high - abs(o1_low - vdd_v + o1_high))/2
+let int2_headroom_v = (o2_low + vdd_v - o2_high - abs(o2_low - vdd_v + o2_high))/2
+echo "int1_headroom_v = $&int1_headroom_v"
+echo "int2_headroom_v = $&int2_headroom_v"
+
+* start-up from t = 0, last exit from the 20 mV band of either output common mode
+let cm1_dev = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcmo))
+let cm2_dev = abs((v(xdut.o2p) + v(xdut.o2n))/2 - v(vcmo))
+let cm_dev = (cm1_dev + cm2_dev + abs(cm1_dev - cm2_dev))/2
+meas tran t_settle when cm_dev=0.02 cross=last
+meas tran cm_dev_end find cm_dev at=$&t1
+if cm_dev_end < 0.02
+  let startup_us = t_settle*1e6
+  echo "startup_us = $&startup_us"
+end
+
+* power over the counted cycles, bias currents included
+meas tran i_avg avg i(vsup) from=$&t0 to=$&t1
+let power_mw = -i_avg*vdd_v*1e3
+echo "power_mw = $&power_mw"
+.endc
+
+.end
