@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn. Each finding below was
+shown with a concrete failing case, and the plan was changed where it failed. No limit was eased.
+The last column names the row or run that now covers the case. Rows marked pending in
+``signoff/pending`` are written but not met yet, and the parts that are not built are listed there
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With static phases the OTA summing nodes and the CMFB sense node see only capacitors, so
+       ``.op`` has no valid point. A millivolt of error in a fixed tie moves the output common mode
+       by 0.1 to 0.9 V, and ``.ac`` reads a railed amplifier at ss and ff.
+     - blocks four rows
+     - Summing nodes tied through 1 Gohm to vcmi. The sense node is tied through 1 Gohm to a bench
+       voltage found by bisection on ``.op`` so that the output common mode sits at vcmo within
+       1 mV. The bench prints that common mode and gives no margin beyond 20 mV.
+     - ``integrator1_loop``, ``integrator2_loop`` at every corner
+   * - DR2
+     - Gate-to-bulk of the boosted switch reaches Vin + 0.9 vdd (1.99 V at ff_cold) while the
+       device is on, where the channel shields the oxide, yet Vgd at the p1d edge (gate heading
+       for 1.99 V while Cs1 still holds refn) was not counted.
+     - misses a row
+     - ``stress_v`` is the worst over time of abs(Vgs), abs(Vgd) and abs(Vds), with abs(Vgb)
+       only while the device is off, held to 1.45 V.
+     - ``sampler_stress`` at every corner
+   * - DR3
+     - An OR on the advanced phase releases p1d when p1 crosses the gate threshold near 0.4 vdd,
+       not when p1 is off. With a 0.3 ns fall at the real load, order_ns is about -0.09 ns.
+     - misses a row
+     - Delayed phases come from a later tap that lags the advanced phase by more than its whole
+       fall time. The OR stays as a guard, fed from the far end of the loaded net.
+     - ``clock_order``, ``clock_order_mismatch``, the planted clock fault
+   * - DR4
+     - The p2d edge moves the left plates of Cs1 by up to 0.8 V differential and kicks o1 about
+       0.43 V the wrong way, so OTA1 travels 0.63 V. At ss_hot with wcs capacitors the first cut
+       budget left 7 ns of 150 ns.
+     - costs margin
+     - OTA1 tail 50 uA with two 25 uA folding branches, 30 V/us, GBW of 25 MHz or more at ss_hot.
+     - ``int1_settling`` at every corner
+   * - DR5
+     - OTA thermal noise counted only the input pair. With the folding sinks at 0.1 V saturation
+       voltage the noise factor is 6.6, and expected SNDR falls by 1 dB.
+     - costs margin
+     - Sinks and sources near 0.2 V saturation voltage, input pair near weak inversion, noise
+       factor 3 or less, noise of the whole OTA from ``.noise`` at ss_hot.
+     - ``model_sndr`` (pending, the model is not built)
+   * - DR6
+     - At +0.5 FS the loop locks into 6 ones in 8, so a one-count slip gives a signed error of
+       -0.003 that a lone maximum misreads. Start-up timed from the end of the ramp eases the row,
+       and a first-entry measure returns -1 us.
+     - fails rows that work
+     - density_error and model_density_gap are absolute. startup_us is the last exit from the
+       20 mV band, counted from t = 0. A failed measure leaves no figure.
+     - ``function``, ``function_typical``, ``startup``, ``model_agreement``
+   * - DR7
+     - Sampler mismatch, the model's own sampler runs and faults on model rows gave 25 to 29 long
+       runs, 97 to 134 minutes of CI on 2 cores.
+     - blocks CI
+     - 3 sampler mismatch samples, a 2 us sampler power-up, sampler harmonics for the model from a
+       static transfer, faults aimed at short benches, whole-circuit CPU time measured first.
+     - the CPU time printed by ``.ci/run``, ``doc/runtime.md``
+   * - DR8
+     - A relative tolerance of 1e-4 is 20 uV on a 0.2 V signal, so a THD read below -80 dBc rests
+       on the simulator's accuracy.
+     - false pass
+     - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB.
+     - the recorded run in ``doc/runtime.md``
+   * - R2-1
+     - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the
+       10 kHz band, so a -72 dBc third harmonic passes as 78 dB of SNR while a 1 kHz tone gives
+       71 dB.
+     - false pass
+     - The model's SNDR tone is a coherent tone near 1 kHz, so that the first five harmonics lie in
+       the band, and they are counted as distortion in peak_sndr_db.
+     - ``model_sndr`` (pending, the model is not built)
+   * - R2-2
+     - A sinc3 decimating by 128 has a gain of 2^21. Bits coded as +1 and -1 into a signed 22-bit
+       word wrap from +2^21 to -2^21 at positive full scale.
+     - wrong output
+     - Bits are coded 0 and 1, the output is unsigned from 0 to 2^21, and zero input reads 2^20.
+       The bench adds all-ones and all-zeros streams longer than three frames with fixed words.
+     - ``decimator_bench`` (pending, the decimator is not built)
