@@ -1,34 +1,57 @@
 * Bootstrapped NMOS input switch (Abo-Gray), conducts from in to out while on is high
 .subckt bootstrap in out on onb vdd vss
-* ct/cb: boost capacitor top/bottom, g8: gate of the PMOS that joins ct to gate,
-* np: node between the protection and discharge devices.
-* Off (on low): Cb charged to vdd through Mch and Mcb, gate held at vss.
-* On (on high): Cb placed between gate and in, gate = in + vdd (less charge sharing).
+* Nodes: ct/cb boost capacitor top/bottom; g8 gate of XM8, which joins ct to gate;
+* hold gate of the cb clamp XMcb; np between the protection XMpr and the discharge XMdis.
+* Off (on low): Cb charged to vdd through XMch and XMcb, gate held at vss.
+* On (on high), in two steps: gate rises to about vdd while XMcb still holds cb (0.3 ns),
+* so XMs turns on with Vgd under vdd and out equalises to in; then hold falls (about
+* 1 ns at ff_cold), XM9 lifts cb to in and gate to in + 0.92 vdd. Vgd of XMs at the p1d
+* edge, with out still at refn and in at 0.8 V, stays at vdd + 0.1 V or less.
+* Every device sees vdd + 0.1 V or less (stress_v of the sampler bench, limit 1.45 V).
 
-* main switch: Ron about 60 ohm at tt and 0.6 V in, 100 ohm or less at ss_hot 1.08 V
-XMs in gate out vss sg13_lv_nmos w=10u l=0.13u ng=4
+* main switch: Ron 100 ohm or less at 0.8 V in at ss_cold 1.08 V (body effect: bulk at vss)
+XMs in gate out vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * boost capacitor: MIM, linear, no oxide stress, no threshold to lose at 1.08 V, sits
-* above the devices; 400 fF is 10x the gate load, so gate - in is 0.9 vdd.
+* above the devices; 600 fF is about 12x the gate load, so gate - in is 0.92 vdd.
 * Bottom plate (MINUS) on cb, which is always driven, top plate on the floating ct.
-XCb ct cb cap_cmim w=16.33u l=16.33u
+XCb ct cb cap_cmim w=20u l=20u
 
-* charges ct to vdd while off (gate low); off while on since gate = ct. Well at ct.
-XMch vdd gate ct ct sg13_lv_pmos w=1u l=0.13u ng=1
-* holds cb at vss while off; wide so that cb (and ct) fall before gate at turn-off
-XMcb cb onb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+* charges ct to vdd while off (gate low); off while on, since gate = ct; well at ct.
+* 2u: also feeds ct while gate first rises, so that cb dips less below vss
+XMch vdd gate ct ct sg13_lv_pmos w=2u l=0.13u ng=2
+* holds cb at vss while off, and on into the on phase until hold falls, so that gate
+* is first charged to about vdd with cb tied (else the charge that gate takes from Cb
+* pulls cb 0.5 V below vss); 4u: holds cb within 0.1 V of vss while gate takes that charge
+XMcb cb hold vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+* hold: on inverted, fast rise (turn-off), slow fall (the delay before the boost); XMnp
+* (onb) and XMdis (hold) overlap for about 1 ns at turn-on, a few fC from vdd
+XMhp hold on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMhn hold on vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* MOS capacitor on hold, about 25 fF: with XMhn's 10 uA, hold falls in about 2 ns
+XMhc vss hold vss vss sg13_lv_nmos w=2u l=1u ng=1
 * joins ct to gate while on; well at ct
-XM8 gate g8 ct ct sg13_lv_pmos w=2u l=0.13u ng=1
-* joins cb to in while on; narrow and long: slows the boost so that out equalises to in
-* before gate gets high (Vgd of XMs at the p1d edge with out still at a reference)
+XM8 gate g8 ct ct sg13_lv_pmos w=3u l=0.13u ng=2
+* joins cb to in while on; weak: cb and gate rise over about 1 ns once hold falls, and
+* it draws only a small current from in against XMcb before hold falls
 XM9 in gate cb vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-* pulls g8 to cb while on, so |Vgs| of XM8 is vdd at most, never in + vdd
-XMg g8 on cb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* holds g8 at vdd while off, XM8 off
-XM12 g8 on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* discharge of gate while off; XMpr (gate at vdd) keeps Vds of XMdis below vdd
-XMpr gate vdd np vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMdis np onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* pulls g8 to cb while on, so |Vgs| of XM8 is vdd at most, never in + vdd; weak, so that
+* XM8 turns on over about 1 ns and gate rises no faster than XMcb can hold cb at vss
+XMg g8 on cb vss sg13_lv_nmos w=0.15u l=1u ng=1
+* keeps g8 at cb while gate is high, also through turn-off, so that XM8 stays on and gate
+* comes down with ct as cb falls (else XM8 lets go at ss_cold with gate 1.2 V over cb)
+XMg2 g8 gate cb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* holds g8 at vdd while off, XM8 off; weak, so that at turn-off XM8 stays on while cb
+* falls and gate comes down with ct (else gate stops near vdd + |Vtp| over cb at vss)
+XM12 g8 on vdd vdd sg13_lv_pmos w=0.15u l=0.35u ng=1
+* discharge of gate while off; XMpr (gate at vdd) keeps Vds of XMdis below vdd. XMdis is
+* driven by hold, with XMcb, so that np falls only once cb (and with it ct and gate) comes
+* down; from onb it fell first at ss_cold and Vds of XMpr reached 1.44 V. XMpr 6x XMdis,
+* so that np falls no faster than gate.
+XMpr gate vdd np vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMdis np hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* holds np at vdd while on, so Vds of XMpr is gate - vdd (0.8 V at most), not gate - (vdd - Vth)
+XMnp np onb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * wire load, estimated: 60 um of metal from the boost to XMs, XM9 and XMch
 Cwgate gate vss 5f

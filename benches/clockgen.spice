@@ -1,0 +1,92 @@
+* skodel clock generator, phase order and nonoverlap at the top level
+.include ../circuits/skodel.spice
+.options method=gear reltol=1e-4
+
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+
+* supply ramp and bias currents
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+ibias1 vdd ibias1 pwl(0 0 1u 10u)
+ibias2 vdd ibias2 pwl(0 0 1u 5u)
+
+* inputs and references
+vinp inps 0 0.6
+vinn inns 0 0.6
+rinp inps inp 50
+rinn inns inn 50
+vrefp refps 0 0.8
+vrefn refns 0 0.4
+rrefp refps refp 20
+rrefn refns refn 20
+vcmi vcmis 0 0.25
+vcmo vcmos 0 {vdd/2}
+rcmi vcmis vcmi 20
+rcmo vcmos vcmo 20
+
+* clock, four cycles after the ramp
+vclk clks 0 pulse(0 {vdd} 1u 0.2n 0.2n 195.1n 390.6n)
+rclk clks clk 50
+
+cdout dout 0 20f
+
+.save v(vdd) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d)
+
+.control
+tran 0.1n 2562.4n
+
+meas tran supply find v(vdd) at=1770n
+let lo = 0.1*supply
+let hi = 0.9*supply
+let order = 1e3
+let gap = 1e3
+let found = supply gt 0
+
+* worst of the last two cycles
+* A measure that fails keeps the value it had, so every edge starts at -1 and a missing one leaves no figure.
+foreach start 1770n 2160n
+  let p1_fall = -1
+  let p1d_fall = -1
+  let p2_fall = -1
+  let p2d_fall = -1
+  let p1d_off = -1
+  let p2d_off = -1
+  let p1_rise = -1
+  let p2_rise = -1
+  meas tran p1_fall when v(xdut.p1)=lo fall=1 from=$start
+  meas tran p1d_fall when v(xdut.p1d)=hi fall=1 from=$start
+  meas tran p2_fall when v(xdut.p2)=lo fall=1 from=$start
+  meas tran p2d_fall when v(xdut.p2d)=hi fall=1 from=$start
+  meas tran p1d_off when v(xdut.p1d)=lo fall=1 from=$start
+  meas tran p2d_off when v(xdut.p2d)=lo fall=1 from=$start
+  meas tran p1_rise when v(xdut.p1)=lo rise=1 from=$start
+  meas tran p2_rise when v(xdut.p2)=lo rise=1 from=$start
+  let found = found and p1_fall gt 0 and p1d_fall gt 0 and p2_fall gt 0 and p2d_fall gt 0
+  let found = found and p1d_off gt 0 and p2d_off gt 0 and p1_rise gt 0 and p2_rise gt 0
+
+  let order1 = (p1d_fall - p1_fall)*1e9
+  let order2 = (p2d_fall - p2_fall)*1e9
+  let gap12 = (p2_rise - p1d_off)*1e9
+  let gap21 = (p1_rise - p2d_off)*1e9
+  if order1 lt order
+    let order = order1
+  end
+  if order2 lt order
+    let order = order2
+  end
+  if gap12 lt gap
+    let gap = gap12
+  end
+  if gap21 lt gap
+    let gap = gap21
+  end
+end
+
+if found
+  echo "order_ns = $&order"
+  echo "nonoverlap_ns = $&gap"
+else
+  echo "clockgen: an edge was not found, no figure"
+end
+.endc
+.end

@@ -1,0 +1,318 @@
+* First integrator, differential and common-mode loop gain in the p1 and p2 states
+* The loop closes inside input_core, so it is rebuilt here from the cell's sub-blocks to take a probe.
+
+* sub-blocks
+* cmfb and dacsw come in again with the integrator2 cell; ngspice warns and keeps the first copy.
+.include ../circuits/ota1.spice
+.include ../circuits/cmfb.spice
+.include ../circuits/bootstrap.spice
+.include ../circuits/dacsw.spice
+
+* supply, references and bias
+vsup vdd 0 {vdd}
+vss vss 0 0
+vrefp refp_s 0 0.8
+vrefn refn_s 0 0.4
+vvcmi vcmi_s 0 0.25
+vvcmo vcmo_s 0 {vdd/2}
+rrefp refp_s refp 20
+rrefn refn_s refn 20
+rvcmi vcmi_s vcmi 20
+rvcmo vcmo_s vcmo 20
+ibias1 vdd ibias1 10u
+ibias2 vdd ibias2 5u
+
+* input at zero from 2 x 50 ohm
+vinp inp_s 0 0.6
+vinn inn_s 0 0.6
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* static phases, p1 state first
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp1d p1d 0 {vdd}
+vp1db p1db 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vp2d p2d 0 0
+vp2db p2db 0 {vdd}
+
+* decision held at 1
+vd d 0 {vdd}
+vdb db 0 0
+
+* input switches, boosted
+xswp inp lp p1d p1db vdd vss bootstrap
+xswn inn ln p1d p1db vdd vss bootstrap
+
+* feedback DAC on the driven plates
+xdacp lp refp refn d db p2d vdd vss dacsw
+xdacn ln refp refn db d p2d vdd vss dacsw
+
+* Cs1, 4 x 250 fF a side, bottom plate on the driven side
+XCs1p1 rp lp cap_cmim w=12.91u l=12.91u
+XCs1p2 rp lp cap_cmim w=12.91u l=12.91u
+XCs1p3 rp lp cap_cmim w=12.91u l=12.91u
+XCs1p4 rp lp cap_cmim w=12.91u l=12.91u
+XCs1n1 rn ln cap_cmim w=12.91u l=12.91u
+XCs1n2 rn ln cap_cmim w=12.91u l=12.91u
+XCs1n3 rn ln cap_cmim w=12.91u l=12.91u
+XCs1n4 rn ln cap_cmim w=12.91u l=12.91u
+
+* right plates, sampled to vcmi on p1 and dumped on p2
+XMr1p rp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMr1n rn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMr2p rp p2 sn vss sg13_lv_nmos w=1u l=0.13u
+XMr2n rn p2 sp vss sg13_lv_nmos w=1u l=0.13u
+
+* Ci1, 16 x 250 fF a side, bottom plate on the OTA output
+XCi1p1  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p2  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p3  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p4  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p5  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p6  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p7  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p8  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p9  sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p10 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p11 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p12 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p13 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p14 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p15 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1p16 sn o1p cap_cmim w=12.91u l=12.91u
+XCi1n1  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n2  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n3  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n4  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n5  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n6  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n7  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n8  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n9  sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n10 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n11 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n12 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n13 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n14 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n15 sp o1n cap_cmim w=12.91u l=12.91u
+XCi1n16 sp o1n cap_cmim w=12.91u l=12.91u
+
+* OTA1 and its common-mode loop, the OTA outputs at the probes
+xota sp sn o1p_ota o1n_ota cmc1 cmref1 ibias1 vdd vss ota1
+xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
+
+* wire loads, estimated
+Cwlp lp vss 40f
+Cwln ln vss 40f
+Cwrp rp vss 15f
+Cwrn rn vss 15f
+Cwsp sp vss 20f
+Cwsn sn vss 20f
+Cwo1p o1p vss 30f
+Cwo1n o1n vss 30f
+
+* loop probes, OTA side first
+vprobep o1p_ota o1p dc 0 ac 0
+vproben o1n_ota o1n dc 0 ac 0
+iprobep 0 o1p_ota dc 0 ac 0
+iproben 0 o1n_ota dc 0 ac 0
+
+* second integrator as the load, at the same phases
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss integrator2
+
+* comparator, its decision held at 1 like d
+* With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
+* points, where the latch gain loads o2 through the input pair. Pulls of 1 kohm at the decided
+* levels (sn low in p1, reset high in p2, db low) pick the decided state and carry no current there.
+xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+cdout dout vss 20f
+vdecide decide 0 0
+rdecide xcmp.sn decide 1k
+rhold dbcmp vss 1k
+
+* DC ties for the operating point
+* With the phases held, the summing nodes and the sense nodes see only capacitors (Design review
+* of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 60 mV at ff_cold.
+rsump sp vcmi 1g
+rsumn sn vcmi 1g
+vsense sense 0 {vdd/2}
+rsense cmc1 sense 1g
+rloadsump xint2.sp vcmi 1g
+rloadsumn xint2.sn vcmi 1g
+vloadsense loadsense 0 {vdd/2}
+rloadsense xint2.cmc loadsense 1g
+
+* boosted gates
+* While p1d is high the boosted gate floats on its boost capacitor, and .op would leave it where
+* leakage puts it, well below the boosted level. It is held at the 0.6 V input plus 0.92 vdd, the
+* level the boost gives, and at 0 V in the p2 state, where the cell holds it low. The tie is
+* 1 Mohm because leakage drops up to 0.3 V across 1 Gohm (ff_cold).
+vboost boost 0 {0.6+0.92*vdd}
+rboostp xswp.gate boost 1meg
+rboostn xswn.gate boost 1meg
+
+* Plates between open switches see only capacitors, so .op needs rshunt.
+.options rshunt=1e12
+
+.control
+* Each analysis starts a new plot, so the search keeps its numbers in a plot of its own.
+setplot new
+set search = $curplot
+let supply = @vsup[dc]
+let low = 0
+let high = 0
+let trial = 0
+let best_sense = 0
+let best_error = 0
+let load_low = 0
+let load_high = 0
+let load_trial = 0
+let load_best_sense = 0
+let load_best_error = 0
+
+foreach state 1 2
+  set tag = p$state
+
+  * p2 state
+  if $state = 2
+    alter vdecide dc = {$search}.supply
+    alter vboost dc = 0
+    alter vp1 dc = 0
+    alter vp1b dc = {$search}.supply
+    alter vp1d dc = 0
+    alter vp1db dc = {$search}.supply
+    alter vp2 dc = {$search}.supply
+    alter vp2b dc = 0
+    alter vp2d dc = {$search}.supply
+    alter vp2db dc = 0
+  end
+
+  * output common modes at vcmo, bisection on the sense ties of this stage and of the load
+  * A higher sense voltage weakens the PMOS sources and lowers the outputs.
+  let {$search}.low = 0
+  let {$search}.high = {$search}.supply
+  let {$search}.best_error = 1
+  let {$search}.load_low = 0
+  let {$search}.load_high = {$search}.supply
+  let {$search}.load_best_error = 1
+  repeat 24
+    let {$search}.trial = ({$search}.low + {$search}.high)/2
+    let {$search}.load_trial = ({$search}.load_low + {$search}.load_high)/2
+    alter vsense dc = {$search}.trial
+    alter vloadsense dc = {$search}.load_trial
+    op
+    let error = (v(o1p) + v(o1n))/2 - v(vcmo)
+    let best_error = {$search}.best_error
+    if abs(error) lt best_error
+      let {$search}.best_error = abs(error)
+      let {$search}.best_sense = {$search}.trial
+    end
+    if error gt 0
+      let {$search}.low = {$search}.trial
+    else
+      let {$search}.high = {$search}.trial
+    end
+    let load_error = (v(o2p) + v(o2n))/2 - v(vcmo)
+    let load_best_error = {$search}.load_best_error
+    if abs(load_error) lt load_best_error
+      let {$search}.load_best_error = abs(load_error)
+      let {$search}.load_best_sense = {$search}.load_trial
+    end
+    if load_error gt 0
+      let {$search}.load_low = {$search}.load_trial
+    else
+      let {$search}.load_high = {$search}.load_trial
+    end
+  end
+  alter vsense dc = {$search}.best_sense
+  alter vloadsense dc = {$search}.load_best_sense
+  op
+  let out_cm = (v(o1p) + v(o1n))/2
+  let error_mv = 1000*(out_cm - v(vcmo))
+  let load_error_mv = 1000*((v(o2p) + v(o2n))/2 - v(vcmo))
+  echo "out_cm_{$tag}_v = $&out_cm"
+  echo "out_cm_{$tag}_error_mv = $&error_mv"
+  echo "load_cm_{$tag}_error_mv = $&load_error_mv"
+
+  * no margin past 20 mV of common-mode error
+  if abs(error_mv) lt 20
+    * differential loop (sign -1), then common-mode loop (sign 1)
+    foreach sign -1 1
+      if $sign lt 0
+        set prefix = ""
+        set phase_n = 180
+      else
+        set prefix = cm_
+        set phase_n = 0
+      end
+
+      * Tian probe, voltage then current injection, 0.5 a side
+      alter @vprobep[acmag] = 0.5
+      alter @vproben[acmag] = 0.5
+      alter @vproben[acphase] = $phase_n
+      ac dec 40 1k 1g
+      set voltage_run = $curplot
+      let voltage = v(o1p_ota) + $sign*v(o1n_ota)
+      let current = i(vprobep) + $sign*i(vproben)
+      alter @vprobep[acmag] = 0
+      alter @vproben[acmag] = 0
+      alter @iprobep[acmag] = 0.5
+      alter @iproben[acmag] = 0.5
+      alter @iproben[acphase] = $phase_n
+      ac dec 40 1k 1g
+      let voltage = v(o1p_ota) + $sign*v(o1n_ota)
+      let current = i(vprobep) + $sign*i(vproben)
+      alter @iprobep[acmag] = 0
+      alter @iproben[acmag] = 0
+      let loop = -1/(1 - 1/(2*({$voltage_run}.current*voltage - {$voltage_run}.voltage*current) + {$voltage_run}.voltage + current))
+
+      * unity crossings
+      let gain_db = db(loop)
+      let phase = 180/pi*cph(loop)
+      let above = gain_db gt 0
+      let crossings = 0
+      let point = 0
+      let last = length(gain_db) - 1
+      let at = 0
+      while point lt last
+        if above[point] ne above[point+1]
+          let crossings = crossings + 1
+          let at = point
+        end
+        let point = point + 1
+      end
+
+      * a single falling crossing, negative feedback at the low end
+      if crossings eq 1 and above[0] eq 1 and abs(phase[0]) lt 90
+        let share = gain_db[at]/(gain_db[at] - gain_db[at+1])
+        let f_low = real(frequency[at])
+        let f_high = real(frequency[at+1])
+        let ugf_mhz = exp(ln(f_low) + share*ln(f_high/f_low))/1e6
+        let margin = 180 + phase[at] + share*(phase[at+1] - phase[at])
+        echo "{$prefix}ugf_{$tag}_mhz = $&ugf_mhz"
+        echo "{$prefix}pm_{$tag}_deg = $&margin"
+        set {$prefix}pm_$tag = "$&margin"
+      else
+        echo "no {$prefix}margin in $tag: $&crossings unity crossings"
+      end
+    end
+  else
+    echo "no margins in $tag: output common mode off by more than 20 mV"
+  end
+end
+
+* worse of the two states
+if $?pm_p1 and $?pm_p2
+  let pm_deg = min($pm_p1, $pm_p2)
+  echo "pm_deg = $&pm_deg"
+end
+if $?cm_pm_p1 and $?cm_pm_p2
+  let cm_pm_deg = min($cm_pm_p1, $cm_pm_p2)
+  echo "cm_pm_deg = $&cm_pm_deg"
+end
+.endc
+
+.end

@@ -1,0 +1,252 @@
+* Second integrator, differential and common-mode loop gain in the p1 and p2 states
+* The loop closes inside integrator2, so it is rebuilt here from the cell's sub-blocks to take a probe.
+
+* sub-blocks
+.include ../circuits/ota2.spice
+.include ../circuits/cmfb.spice
+.include ../circuits/dacsw.spice
+
+* supply, references and bias
+vsup vdd 0 {vdd}
+vss vss 0 0
+vrefp refp_s 0 0.8
+vrefn refn_s 0 0.4
+vvcmi vcmi_s 0 0.25
+vvcmo vcmo_s 0 {vdd/2}
+rrefp refp_s refp 20
+rrefn refn_s refn 20
+rvcmi vcmi_s vcmi 20
+rvcmo vcmo_s vcmo 20
+ibias2 vdd ibias2 5u
+
+* static phases, p1 state first
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp1d p1d 0 {vdd}
+vp1db p1db 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vp2d p2d 0 0
+vp2db p2db 0 {vdd}
+
+* decision held at 1
+vd d 0 {vdd}
+vdb db 0 0
+
+* OTA1 output stand-in
+* 2.2 kohm is about 1/gm of OTA1 in its own loop, and 40 fF is its output capacitance at tt.
+vo1p o1p_s 0 {vdd/2}
+vo1n o1n_s 0 {vdd/2}
+ro1p o1p_s o1p 2.2k
+ro1n o1n_s o1n 2.2k
+co1p o1p vss 40f
+co1n o1n vss 40f
+
+* Cs2 left plates, o1 on p1d and vcmo on p2d
+XMa1n lp p1d o1p vss sg13_lv_nmos w=1u l=0.13u
+XMa1p lp p1db o1p vdd sg13_lv_pmos w=2u l=0.13u
+XMa2n ln p1d o1n vss sg13_lv_nmos w=1u l=0.13u
+XMa2p ln p1db o1n vdd sg13_lv_pmos w=2u l=0.13u
+XMa3n lp p2d vcmo vss sg13_lv_nmos w=1u l=0.13u
+XMa3p lp p2db vcmo vdd sg13_lv_pmos w=2u l=0.13u
+XMa4n ln p2d vcmo vss sg13_lv_nmos w=1u l=0.13u
+XMa4p ln p2db vcmo vdd sg13_lv_pmos w=2u l=0.13u
+
+* Cs2, bottom plates on the driven side
+XCsp rp lp cap_cmim w=14.14u l=14.14u $ 0.3 pF, a2 = 1/2
+XCsn rn ln cap_cmim w=14.14u l=14.14u $ 0.3 pF
+
+* Cd2 left plates, shorted on p1d, references on p2d
+XMd1n dp p1d dn vss sg13_lv_nmos w=1u l=0.13u
+XMd1p dp p1db dn vdd sg13_lv_pmos w=2u l=0.13u
+xdacp dp refp refn d db p2d vdd vss dacsw
+xdacn dn refp refn db d p2d vdd vss dacsw
+
+* Cd2, bottom plates on the driven side
+XCdp rdp dp cap_cmim w=10u l=10u $ 0.15 pF, b2 = 1/4
+XCdn rdn dn cap_cmim w=10u l=10u $ 0.15 pF
+
+* right plates, vcmi on p1 and the summing nodes on p2
+XMv1 rp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMv2 rn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMv3 rdp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMv4 rdn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
+XMg1 rp p2 sn vss sg13_lv_nmos w=1u l=0.13u
+XMg2 rn p2 sp vss sg13_lv_nmos w=1u l=0.13u
+XMg3 rdp p2 sn vss sg13_lv_nmos w=1u l=0.13u
+XMg4 rdn p2 sp vss sg13_lv_nmos w=1u l=0.13u
+
+* feedback capacitors, top plates on the summing nodes
+XCip sn o2p cap_cmim w=20u l=20u $ 0.6 pF
+XCin sp o2n cap_cmim w=20u l=20u $ 0.6 pF
+
+Cwsp sp vss 20f $ wire load, estimated
+Cwsn sn vss 20f $ wire load, estimated
+Cwop o2p vss 10f $ wire load, estimated
+Cwon o2n vss 10f $ wire load, estimated
+
+* amplifier and common-mode feedback, the OTA outputs at the probes
+xota sp sn o2p_ota o2n_ota cmc cmref ibias2 vdd vss ota2
+xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
+
+* loop probes, OTA side first
+vprobep o2p_ota o2p dc 0 ac 0
+vproben o2n_ota o2n dc 0 ac 0
+iprobep 0 o2p_ota dc 0 ac 0
+iproben 0 o2n_ota dc 0 ac 0
+
+* comparator, its decision held at 1 like d
+* With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
+* points, where the latch gain loads o2 through the input pair. Pulls of 1 kohm at the decided
+* levels (sn low in p1, reset high in p2, db low) pick the decided state and carry no current there.
+xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+cdout dout vss 20f
+vdecide decide 0 0
+rdecide xcmp.sn decide 1k
+rhold dbcmp vss 1k
+
+* DC ties for the operating point
+* With the phases held, the summing nodes and the sense node see only capacitors (Design review
+* of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 70 mV at ff_cold.
+rsump sp vcmi 1g
+rsumn sn vcmi 1g
+vsense sense 0 {vdd/2}
+rsense cmc sense 1g
+
+* Plates between open switches see only capacitors, so .op needs rshunt.
+.options rshunt=1e12
+
+.control
+* Each analysis starts a new plot, so the search keeps its numbers in a plot of its own.
+setplot new
+set search = $curplot
+let supply = @vsup[dc]
+let low = 0
+let high = 0
+let trial = 0
+let best_sense = 0
+let best_error = 0
+
+foreach state 1 2
+  set tag = p$state
+
+  * p2 state
+  if $state = 2
+    alter vdecide dc = {$search}.supply
+    alter vp1 dc = 0
+    alter vp1b dc = {$search}.supply
+    alter vp1d dc = 0
+    alter vp1db dc = {$search}.supply
+    alter vp2 dc = {$search}.supply
+    alter vp2b dc = 0
+    alter vp2d dc = {$search}.supply
+    alter vp2db dc = 0
+  end
+
+  * output common mode at vcmo, bisection on the sense tie
+  * A higher sense voltage weakens the PMOS sources and lowers the outputs.
+  let {$search}.low = 0
+  let {$search}.high = {$search}.supply
+  let {$search}.best_error = 1
+  repeat 24
+    let {$search}.trial = ({$search}.low + {$search}.high)/2
+    alter vsense dc = {$search}.trial
+    op
+    let error = (v(o2p) + v(o2n))/2 - v(vcmo)
+    let best_error = {$search}.best_error
+    if abs(error) lt best_error
+      let {$search}.best_error = abs(error)
+      let {$search}.best_sense = {$search}.trial
+    end
+    if error gt 0
+      let {$search}.low = {$search}.trial
+    else
+      let {$search}.high = {$search}.trial
+    end
+  end
+  alter vsense dc = {$search}.best_sense
+  op
+  let out_cm = (v(o2p) + v(o2n))/2
+  let error_mv = 1000*(out_cm - v(vcmo))
+  echo "out_cm_{$tag}_v = $&out_cm"
+  echo "out_cm_{$tag}_error_mv = $&error_mv"
+
+  * no margin past 20 mV of common-mode error
+  if abs(error_mv) lt 20
+    * differential loop (sign -1), then common-mode loop (sign 1)
+    foreach sign -1 1
+      if $sign lt 0
+        set prefix = ""
+        set phase_n = 180
+      else
+        set prefix = cm_
+        set phase_n = 0
+      end
+
+      * Tian probe, voltage then current injection, 0.5 a side
+      alter @vprobep[acmag] = 0.5
+      alter @vproben[acmag] = 0.5
+      alter @vproben[acphase] = $phase_n
+      ac dec 40 1k 1g
+      set voltage_run = $curplot
+      let voltage = v(o2p_ota) + $sign*v(o2n_ota)
+      let current = i(vprobep) + $sign*i(vproben)
+      alter @vprobep[acmag] = 0
+      alter @vproben[acmag] = 0
+      alter @iprobep[acmag] = 0.5
+      alter @iproben[acmag] = 0.5
+      alter @iproben[acphase] = $phase_n
+      ac dec 40 1k 1g
+      let voltage = v(o2p_ota) + $sign*v(o2n_ota)
+      let current = i(vprobep) + $sign*i(vproben)
+      alter @iprobep[acmag] = 0
+      alter @iproben[acmag] = 0
+      let loop = -1/(1 - 1/(2*({$voltage_run}.current*voltage - {$voltage_run}.voltage*current) + {$voltage_run}.voltage + current))
+
+      * unity crossings
+      let gain_db = db(loop)
+      let phase = 180/pi*cph(loop)
+      let above = gain_db gt 0
+      let crossings = 0
+      let point = 0
+      let last = length(gain_db) - 1
+      let at = 0
+      while point lt last
+        if above[point] ne above[point+1]
+          let crossings = crossings + 1
+          let at = point
+        end
+        let point = point + 1
+      end
+
+      * a single falling crossing, negative feedback at the low end
+      if crossings eq 1 and above[0] eq 1 and abs(phase[0]) lt 90
+        let share = gain_db[at]/(gain_db[at] - gain_db[at+1])
+        let f_low = real(frequency[at])
+        let f_high = real(frequency[at+1])
+        let ugf_mhz = exp(ln(f_low) + share*ln(f_high/f_low))/1e6
+        let margin = 180 + phase[at] + share*(phase[at+1] - phase[at])
+        echo "{$prefix}ugf_{$tag}_mhz = $&ugf_mhz"
+        echo "{$prefix}pm_{$tag}_deg = $&margin"
+        set {$prefix}pm_$tag = "$&margin"
+      else
+        echo "no {$prefix}margin in $tag: $&crossings unity crossings"
+      end
+    end
+  else
+    echo "no margins in $tag: output common mode off by more than 20 mV"
+  end
+end
+
+* worse of the two states
+if $?pm_p1 and $?pm_p2
+  let pm_deg = min($pm_p1, $pm_p2)
+  echo "pm_deg = $&pm_deg"
+end
+if $?cm_pm_p1 and $?cm_pm_p2
+  let cm_pm_deg = min($cm_pm_p1, $cm_pm_p2)
+  echo "cm_pm_deg = $&cm_pm_deg"
+end
+.endc
+
+.end

@@ -1,0 +1,147 @@
+* skodel sampler: THD of the charge sampled on Cs1, and stress of the bootstrap devices
+.include ../circuits/skodel.spice
+
+.param tclk=390.625n
+.param tramp=1u
+.param fin=9.8k
+
+* supply and references, ramped together
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+vrefp refp_s 0 pwl(0 0 {tramp} 0.8)
+vrefn refn_s 0 pwl(0 0 {tramp} 0.4)
+vvcmi vcmi_s 0 pwl(0 0 {tramp} 0.25)
+vvcmo vcmo_s 0 pwl(0 0 {tramp} {vdd/2})
+rrefp refp_s refp 20
+rrefn refn_s refn 20
+rvcmi vcmi_s vcmi 20
+rvcmo vcmo_s vcmo 20
+ibias1 vdd ibias1 pwl(0 0 {tramp} 10u)
+ibias2 vdd ibias2 pwl(0 0 {tramp} 5u)
+
+* input: 9.8 kHz, 0.8 Vpp differential at 0.6 V common mode, from 2 x 50 ohm
+vinp inp_s 0 sin(0.6 0.2 {fin})
+vinn inn_s 0 sin(0.6 -0.2 {fin})
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* clock from 50 ohm, starts once the supply is up
+vclk clk_s 0 pulse(0 {vdd} 1.1u 0.2n 0.2n {tclk/2-0.2n} {tclk})
+rclk clk_s clk 50
+
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+cdout dout 0 20f
+
+.options method=gear reltol=1e-4
+* the Cs1 plates and p1d for the samples; every bootstrap node for the stress
+.save v(vdd) v(vss) v(inp) v(inn) v(xdut.p1d) v(xdut.p1db)
+.save v(xdut.xin.lp) v(xdut.xin.ln) v(xdut.xin.rp) v(xdut.xin.rn)
+.save v(xdut.xin.xswp.gate) v(xdut.xin.xswp.ct) v(xdut.xin.xswp.cb) v(xdut.xin.xswp.g8)
+.save v(xdut.xin.xswp.np) v(xdut.xin.xswp.hold)
+.save v(xdut.xin.xswn.gate) v(xdut.xin.xswn.ct) v(xdut.xin.xswn.cb) v(xdut.xin.xswn.g8)
+.save v(xdut.xin.xswn.np) v(xdut.xin.xswn.hold)
+
+.control
+set numdgt=12
+* 2 us power-up, then one input period (1/9.8 kHz)
+tran 0.5n 104.04u 0 2n
+
+* samples: differential charge on Cs1 (1 pF a side) as p1d starts to fall (90 % of the
+* supply), each cycle after 2 us, written as ts/qs line pairs for benches/thd.py
+meas tran vdd_v find v(vdd) at=2u
+let vth = 0.9*vdd_v
+let qd = 1e-12*(v(xdut.xin.lp) - v(xdut.xin.rp) - v(xdut.xin.ln) + v(xdut.xin.rn))
+let above = v(xdut.p1d) gt vth
+let npts = length(above)
+let falls = (time[1,npts-1] gt 2e-6)*above[0,npts-2]*(1 - above[1,npts-1])
+let nfall = mean(falls)*length(falls)
+echo "# ts: time of the p1d fall (s), qs: differential charge on Cs1 (C)" > samples.txt
+let k = 1
+while k <= nfall
+  meas tran ts when v(xdut.p1d)=$&vth fall=$&k from=2e-6
+  meas tran qs find qd at=$&ts
+  print ts qs >> samples.txt
+  let k = k + 1
+end
+echo "samples = $&nfall"
+
+* stress: worst over the run after the supply ramp of |Vgs|, |Vgd| and |Vds| of every
+* bootstrap device, and |Vgb| while the device is off (NMOS: Vg - min(Vd, Vs) < 0.3 V,
+* PMOS: max(Vd, Vs) - Vg < 0.3 V). The device list follows circuits/bootstrap.spice.
+let win = time ge 1e-6
+define vmx(x, y) ((x + y + abs(x - y))/2)
+define vmn(x, y) ((x + y - abs(x - y))/2)
+* worst over the window w of |Vgs|, |Vgd|, |Vds|, and of |Vgb| while the device is off
+define nst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((g - vmn(d, s)) lt 0.3)*abs(g - b))))
+define pst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((vmx(d, s) - g) lt 0.3)*abs(g - b))))
+let stress = 0
+* internal nodes of both switches (a control variable cannot stand before a dot)
+let gate_p = v(xdut.xin.xswp.gate)
+let ct_p = v(xdut.xin.xswp.ct)
+let cb_p = v(xdut.xin.xswp.cb)
+let g8_p = v(xdut.xin.xswp.g8)
+let np_p = v(xdut.xin.xswp.np)
+let hold_p = v(xdut.xin.xswp.hold)
+let gate_n = v(xdut.xin.xswn.gate)
+let ct_n = v(xdut.xin.xswn.ct)
+let cb_n = v(xdut.xin.xswn.cb)
+let g8_n = v(xdut.xin.xswn.g8)
+let np_n = v(xdut.xin.xswn.np)
+let hold_n = v(xdut.xin.xswn.hold)
+foreach side p n
+  let b_in = v(in$side)
+  let b_out = v(xdut.xin.l$side)
+  let b_on = v(xdut.p1d)
+  let b_onb = v(xdut.p1db)
+  let b_vdd = v(vdd)
+  let b_vss = v(vss)
+  let b_gate = gate_$side
+  let b_ct = ct_$side
+  let b_cb = cb_$side
+  let b_g8 = g8_$side
+  let b_np = np_$side
+  let b_hold = hold_$side
+  * XMs, NMOS: d in, g gate, s out, b vss
+  let sd = nst(win, b_in, b_gate, b_out, b_vss)
+  let stress = vmx(stress, sd)
+  * XMch, PMOS: d vdd, g gate, s ct, b ct
+  let sd = pst(win, b_vdd, b_gate, b_ct, b_ct)
+  let stress = vmx(stress, sd)
+  * XMcb, NMOS: d cb, g hold, s vss, b vss
+  let sd = nst(win, b_cb, b_hold, b_vss, b_vss)
+  let stress = vmx(stress, sd)
+  * XMhp, PMOS: d hold, g on, s vdd, b vdd
+  let sd = pst(win, b_hold, b_on, b_vdd, b_vdd)
+  let stress = vmx(stress, sd)
+  * XMhn, NMOS: d hold, g on, s vss, b vss
+  let sd = nst(win, b_hold, b_on, b_vss, b_vss)
+  let stress = vmx(stress, sd)
+  * XMhc, NMOS: d vss, g hold, s vss, b vss
+  let sd = nst(win, b_vss, b_hold, b_vss, b_vss)
+  let stress = vmx(stress, sd)
+  * XM8, PMOS: d gate, g g8, s ct, b ct
+  let sd = pst(win, b_gate, b_g8, b_ct, b_ct)
+  let stress = vmx(stress, sd)
+  * XM9, NMOS: d in, g gate, s cb, b vss
+  let sd = nst(win, b_in, b_gate, b_cb, b_vss)
+  let stress = vmx(stress, sd)
+  * XMg, NMOS: d g8, g on, s cb, b vss
+  let sd = nst(win, b_g8, b_on, b_cb, b_vss)
+  let stress = vmx(stress, sd)
+  * XM12, PMOS: d g8, g on, s vdd, b vdd
+  let sd = pst(win, b_g8, b_on, b_vdd, b_vdd)
+  let stress = vmx(stress, sd)
+  * XMpr, NMOS: d gate, g vdd, s np, b vss
+  let sd = nst(win, b_gate, b_vdd, b_np, b_vss)
+  let stress = vmx(stress, sd)
+  * XMdis, NMOS: d np, g onb, s vss, b vss
+  let sd = nst(win, b_np, b_onb, b_vss, b_vss)
+  let stress = vmx(stress, sd)
+  * XMnp, PMOS: d np, g onb, s vdd, b vdd
+  let sd = pst(win, b_np, b_onb, b_vdd, b_vdd)
+  let stress = vmx(stress, sd)
+end
+echo "stress_v = $&stress"
+.endc
+
+.end
