@@ -35,6 +35,7 @@ cdout dout 0 20f
 .control
 tran 0.1n 2562.4n
 
+let supply = -1
 meas tran supply find v(vdd) at=1770n
 let lo = 0.1*supply
 let hi = 0.9*supply

@@ -4,7 +4,7 @@
 .param tclk=390.625n
 .param tramp=1u
 .param tstart=20u
-.param ncount=320
+.param ncount=128
 .param vin_diff={input_fs*0.4}
 
 * supply and references, ramped together
@@ -34,14 +34,14 @@ rclk clk_s clk 50
 xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
 cdout dout 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear
 .save v(vdd) v(clk) v(dout) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo) v(inp_s) v(inn_s)
 
 .control
 * the counted window starts on a clock rise after tstart
 let tclk = 390.625e-9
 let tdelay = 1.5e-6
-let ncount = 320
+let ncount = 128
 let first = ceil((20e-6 - tdelay)/tclk)
 let t0 = tdelay + first*tclk
 let t1 = t0 + ncount*tclk

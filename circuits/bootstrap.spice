@@ -5,15 +5,16 @@
 * Off (on low): Cb charged to vdd through XMch and XMcb, gate held at vss.
 * On (on high), in two steps: gate rises to about vdd while XMcb still holds cb (0.3 ns),
 * so XMs turns on with Vgd under vdd and out equalises to in; then hold falls (about
-* 1 ns at ff_cold), XM9 lifts cb to in and gate to in + 0.92 vdd. Vgd of XMs at the p1d
-* edge, with out still at refn and in at 0.8 V, stays at vdd + 0.1 V or less.
-* Every device sees vdd + 0.1 V or less (stress_v of the sampler bench, limit 1.45 V).
+* 1 ns at ff_cold), XM9 lifts cb to in and gate to in + 0.89 vdd. Vgd of XMs at the p1d
+* edge, with out still at refn and in at 0.8 V, stays under vdd (1.20 V at ff_cold).
+* Worst device stress 1.39 V at ff_cold (limit 1.45 V), 1.29 V at tt, 1.17 V at ss.
 
-* main switch: Ron 100 ohm or less at 0.8 V in at ss_cold 1.08 V (body effect: bulk at vss)
+* main switch: Ron 93 ohm at 0.8 V in at ss_hot 1.08 V, 80 ohm at 0.4 V (body effect, bulk
+* at vss); 61 ohm at tt
 XMs in gate out vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * boost capacitor: MIM, linear, no oxide stress, no threshold to lose at 1.08 V, sits
-* above the devices; 600 fF is about 12x the gate load, so gate - in is 0.92 vdd.
+* above the devices; 600 fF is about 8x the gate load, so gate - in is 0.89 vdd.
 * Bottom plate (MINUS) on cb, which is always driven, top plate on the floating ct.
 XCb ct cb cap_cmim w=20u l=20u
 
@@ -28,7 +29,8 @@ XMcb cb hold vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 * (onb) and XMdis (hold) overlap for about 1 ns at turn-on, a few fC from vdd
 XMhp hold on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMhn hold on vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-* MOS capacitor on hold, about 25 fF: with XMhn's 10 uA, hold falls in about 2 ns
+* MOS capacitor on hold, about 25 fF, so that weak XMhn lets hold fall over 1 to 2 ns;
+* a MOS device for density, its voltage dependence is of no matter in a delay
 XMhc vss hold vss vss sg13_lv_nmos w=2u l=1u ng=1
 * joins ct to gate while on; well at ct
 XM8 gate g8 ct ct sg13_lv_pmos w=3u l=0.13u ng=2
