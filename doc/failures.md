@@ -1,3 +1,62 @@
 # Design failures
 
-Each failure met while building the modulator, with its cause and the fix.
+Each failure met while building the modulator, with its cause and the fix. Block benches named here
+were development decks, run with `signoff sim` at the corner given.
+
+## OTA1 gain was 36 dB
+
+The lv NMOS reaches an intrinsic gain of only 20 to 35 in this kit, even at long channels, and the
+folding sinks sat in triode. The NMOS cascodes were moved into weak inversion at L = 1 um, the sinks
+were made 2 um long, and the triode devices of the cascode bias were retuned. OTA1 then gave 53.4 dB
+at tt and 50.1 dB at ss_hot with the outputs at vcmo.
+
+## OTA output common mode off by 24 to 55 mV
+
+With a switched-capacitor CMFB the output common-mode error equals the error of the cmref replica one
+to one. The first replica used diodes with other finger widths and drain voltages than the main
+devices. It was replaced by a one-tenth copy of one half of the OTA at equal finger widths, and the
+error fell below 0.6 mV at all four corners.
+
+## OTA1 gain at ss_hot falls at the edge of the swing (open)
+
+At 105 C the sink saturation voltage rises to 0.21 V and the weak-inversion cascode needs about
+0.12 V, which does not fit in the 0.34 V left at 1.08 V. OTA1 gives 42.5 dB with the outputs at
++-0.16 V and 37 dB at +-0.2 V, against the 50 dB budget. Gain boosting of the NMOS cascodes, as in the
+published OTA, is the planned fix. It is listed in signoff/pending.
+
+## Loop benches had no operating point
+
+Floating plates (Cd2 left plates, CMFB refresh capacitors) see only capacitors in `.op`, and the
+boosted gate floated to about 1.16 V where leakage left it. The loop benches use `rshunt = 1e12`,
+tie the boosted gate through 1 Mohm to its boosted level in the p1 state, and pull the comparator's
+latches to a decided state through 1 kohm. With equal inputs the StrongARM and SR latch otherwise
+settle at their metastable point, and the latch gain loads o2 through the input pair.
+
+## Loop bench common mode just over 1 mV off
+
+`.op` holds the outputs to about 1 mV at default tolerance, so the bisection cannot do better. Tighter
+tolerances made gmin and source stepping fail. The benches keep default tolerances and print the
+error, which is at most 1.26 mV (integrator1_loop, ff_cold, p1 state), far inside the 20 mV bound.
+
+## Comparator stuck at d = 1 with 1 mV input
+
+The SR latch gates loaded the two StrongARM outputs unequally depending on the stored decision, which
+moved the threshold toward the last decision by more than 1 mV. Equal inverters were placed between
+the StrongARM outputs and the latch.
+
+## The first planted clock fault did not break the order
+
+Wiring the OR guard to the early tap still gave +0.14 ns at tt, because the NOR, pass gate and
+buffer add delay that the hand estimate did not count. Taking the delayed phase from the head of
+the p1 chain (`n1`) gives -0.13 ns on the real top, so the fault now does that. A variant that took
+`a1n` gave only -0.007 ns on the real top, whose p1 load is lighter than the 250 fF estimate.
+
+## Whole-circuit run far over its CPU budget
+
+The first integrator bench (17.5 us) took 7.5 CPU-min at reltol = 1e-4, about 12.6 ms per time
+point with 357 PSP transistors. At reltol = 1e-3 a shortened copy ran in 81 s instead of 168 s with
+the same settling (52.4 ns) and offset (-0.055 mV), so the whole-circuit and integrator benches
+use the default tolerance. Removing the 1 ns step limit made the run slower (39,600 points against
+12,400). The sampler keeps reltol = 1e-4, since its figure is read below -80 dBc. The counted window
+of the modulator bench was shortened from 320 to 128 cycles, which still resolves the ones density
+to 0.008 against the 0.03 limit.
