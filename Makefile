@@ -2,6 +2,7 @@
 
 CONFIG := signoff/skodel.toml
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
 .PHONY: sim bench test check signoff clean
 
@@ -17,7 +18,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff:
-	@bash -c 'TIMEFORMAT="sign-off CPU time: %U s user, %S s system, %R s wall"; time signoff run $(CONFIG)'
+	@bash -c 'TIMEFORMAT="sign-off CPU time: %U s user, %S s system, %R s wall"; time signoff run -j $(JOBS) $(CONFIG)'
 
 
 check: test signoff

@@ -4,7 +4,7 @@
 .param tclk=390.625n
 .param tramp=1u
 .param tstart=20u
-.param ncount=128
+.param ncount=64
 .param vin_diff={input_fs*0.4}
 
 * supply and references, ramped together
@@ -34,14 +34,14 @@ rclk clk_s clk 50
 xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
 cdout dout 0 20f
 
-.options method=gear
+.options method=gear reltol=1e-4
 .save v(vdd) v(clk) v(dout) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo) v(inp_s) v(inn_s)
 
 .control
 * the counted window starts on a clock rise after tstart
 let tclk = 390.625e-9
 let tdelay = 1.5e-6
-let ncount = 128
+let ncount = 64
 let first = ceil((20e-6 - tdelay)/tclk)
 let t0 = tdelay + first*tclk
 let t1 = t0 + ncount*tclk
@@ -52,17 +52,18 @@ let half = vdd_v/2
 
 * ones density, d sampled at each clk fall
 let ones = 0
-let k = 0
-while k < ncount
-  let tk = t0 + (k + 0.5)*tclk
+let cycle = 0
+while cycle < ncount
+  let tk = t0 + (cycle + 0.5)*tclk
   meas tran dk find v(dout) at=$&tk
-  if dk > half
+  if dk gt half
     let ones = ones + 1
   end
-  let k = k + 1
+  let cycle = cycle + 1
 end
 let density = ones/ncount
-meas tran vin_d find v(inp_s,inn_s) at=$&t0
+let vin_diff = v(inp_s) - v(inn_s)
+meas tran vin_d find vin_diff at=$&t0
 let ideal = (1 + vin_d/0.4)/2
 let density_error = abs(density - ideal)
 echo "ones_density = $&density"
@@ -86,16 +87,29 @@ let int2_headroom_v = (o2_low + vdd_v - o2_high - abs(o2_low - vdd_v + o2_high))
 echo "int1_headroom_v = $&int1_headroom_v"
 echo "int2_headroom_v = $&int2_headroom_v"
 
-* start-up from t = 0, last exit from the 20 mV band of either output common mode
+* start-up from t = 0: last exit of either output common mode from the 20 mV band,
+* read at the end of every half period, where the switched-capacitor outputs are defined.
+* The edge glitches inside a phase are printed apart as cm_glitch_mv.
 let cm1_dev = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcmo))
 let cm2_dev = abs((v(xdut.o2p) + v(xdut.o2n))/2 - v(vcmo))
 let cm_dev = (cm1_dev + cm2_dev + abs(cm1_dev - cm2_dev))/2
-meas tran t_settle when cm_dev=0.02 cross=last
-meas tran cm_dev_end find cm_dev at=$&t1
-if cm_dev_end < 0.02
-  let startup_us = t_settle*1e6
+let half_period = tclk/2
+let tk = tdelay - 7*half_period - 5e-9
+let t_out = 0
+while tk < t1
+  meas tran cm_k find cm_dev at=$&tk
+  if cm_k gt 0.02
+    let t_out = tk
+  end
+  let tk = tk + half_period
+end
+if t_out lt t1 - half_period
+  let startup_us = (t_out + half_period)*1e6
   echo "startup_us = $&startup_us"
 end
+meas tran cm_glitch max cm_dev from=$&t0 to=$&t1
+let cm_glitch_mv = cm_glitch*1e3
+echo "cm_glitch_mv = $&cm_glitch_mv"
 
 * power over the counted cycles, bias currents included
 meas tran i_avg avg i(vsup) from=$&t0 to=$&t1

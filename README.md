@@ -1,0 +1,71 @@
+# skodel
+
+Skodel is a second-order, single-bit, switched-capacitor delta-sigma modulator for IHP SG13G2 at
+1.2 V (1.08 to 1.32 V, -40 to 105 C). It samples a differential input at 2.56 MHz and resolves a
+10 kHz band at an oversampling ratio of 128, for the current- and bridge-sensor channel of an
+industrial drive. Its input switches are bootstrapped NMOS devices with delayed bottom-plate
+sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale.
+
+```
+ inp ──┤bootstrap├─ Cs1 ─┐                         ┌─ Cs2 ─┐
+       │  (p1d)  │       ├─ OTA1 + Ci1 ── o1p/o1n ─┤       ├─ OTA2 + Ci2 ── o2p/o2n ── StrongARM ── SR latch ── dout
+ inn ──┤bootstrap├─ Cs1 ─┘   (SC CMFB)             └─ Cd2 ─┘   (SC CMFB)                  (p1)          │
+            ▲ refp/refn DAC on p2d                      ▲ refp/refn DAC on p2d                          d, db
+ clk ── clockgen ── p1 p1d p2 p2d and complements
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard |
+| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1, Ci1, SC CMFB |
+| integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB |
+| comparator | circuits/comparator.spice | StrongARM latch, SR latch, dout buffer |
+
+The top, circuits/skodel.spice, only wires the four cells. Sub-blocks (bootstrap, ota1, ota2, cmfb,
+dacsw) sit in their own files.
+
+## Results
+
+Every figure below comes from the schematic at the typical corner (tt, 1.2 V, 27 C), from the run
+named beside it. Figures at the other corners are not yet recorded here.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| density error at +-0.5 FS | 0.03 max | 0 (0.75 and 0.25 ones density over 64 cycles) | `signoff sim signoff/skodel.toml modulator --corner tt` |
+| first integrator headroom | 0.25 V min | 0.419 V | same |
+| second integrator headroom | 0.25 V min | 0.478 V | same |
+| start-up from t = 0 | 20 us max | 3.06 us | same |
+| supply power | 0.7 mW max | 0.223 mW | same |
+| first integrator settling to 0.1% | 150 ns max | 52.0 ns | `signoff sim signoff/skodel.toml integrator1 --corner tt` |
+| offset, 3 sigma of 8 samples | reported | 4.5 mV | same |
+| integrator1 loop phase margin | 60 deg min | 88.1 deg (CM 106.4 deg) | `signoff sim signoff/skodel.toml integrator1_loop --corner tt` |
+| integrator2 loop phase margin | 60 deg min | 78.2 deg (CM 77.3 deg) | `signoff sim signoff/skodel.toml integrator2_loop --corner tt` |
+| clock order | 0 ns min | 0.483 ns (0.47 ns worst of 5 mismatch samples) | `signoff sim signoff/skodel.toml clockgen --corner tt` |
+| clock nonoverlap | 0.5 ns min | 2.155 ns | same |
+
+The output common modes show edge glitches of up to 48 mV inside a phase (cm_glitch_mv of the
+modulator bench). The start-up figure reads the common modes at the end of each half period, where
+the switched-capacitor outputs are defined. The sampler THD and bootstrap stress on the whole
+circuit, the model, the decimator and the drawn input core are not done yet, and signoff/pending
+lists each of them with its reason.
+
+## Running
+
+On a fresh machine of this project's kind:
+
+```
+bash .ci/run      # installs the Python packages, runs the tests and the sign-off
+make sim          # the whole modulator at the typical corner, with its figures
+```
+
+`make check` runs the tests and `signoff run signoff/skodel.toml`. `make bench BENCH=sampler
+CORNER=ss_hot` runs one bench at one corner.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the IHP SG13G2 models | every bench |
+| signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
+| Python 3 with numpy and pytest | the THD fit and its tests |
+| GNU make, patch | targets and the planted faults |
