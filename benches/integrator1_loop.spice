@@ -50,15 +50,9 @@ xswn inn ln p1d p1db vdd vss bootstrap
 xdacp lp refp refn d db p2d vdd vss dacsw
 xdacn ln refp refn db d p2d vdd vss dacsw
 
-* Cs1, 4 x 250 fF a side, bottom plate on the driven side
-XCs1p1 rp lp cap_cmim w=12.91u l=12.91u
-XCs1p2 rp lp cap_cmim w=12.91u l=12.91u
-XCs1p3 rp lp cap_cmim w=12.91u l=12.91u
-XCs1p4 rp lp cap_cmim w=12.91u l=12.91u
-XCs1n1 rn ln cap_cmim w=12.91u l=12.91u
-XCs1n2 rn ln cap_cmim w=12.91u l=12.91u
-XCs1n3 rn ln cap_cmim w=12.91u l=12.91u
-XCs1n4 rn ln cap_cmim w=12.91u l=12.91u
+* Cs1 as in the input core: 1 pF a side, bottom plate on the driven side
+XCs1p rp lp cap_cmim w=25.82u l=25.82u
+XCs1n rn ln cap_cmim w=25.82u l=25.82u
 
 * right plates, sampled to vcmi on p1 and dumped on p2
 XMr1p rp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
@@ -66,39 +60,9 @@ XMr1n rn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
 XMr2p rp p2 sn vss sg13_lv_nmos w=1u l=0.13u
 XMr2n rn p2 sp vss sg13_lv_nmos w=1u l=0.13u
 
-* Ci1, 16 x 250 fF a side, bottom plate on the OTA output
-XCi1p1  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p2  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p3  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p4  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p5  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p6  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p7  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p8  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p9  sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p10 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p11 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p12 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p13 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p14 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p15 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1p16 sn o1p cap_cmim w=12.91u l=12.91u
-XCi1n1  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n2  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n3  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n4  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n5  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n6  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n7  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n8  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n9  sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n10 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n11 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n12 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n13 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n14 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n15 sp o1n cap_cmim w=12.91u l=12.91u
-XCi1n16 sp o1n cap_cmim w=12.91u l=12.91u
+* Ci1 as in the input core: 4 pF a side, bottom plate on the OTA output
+XCi1p sn o1p cap_cmim w=51.64u l=51.64u
+XCi1n sp o1n cap_cmim w=51.64u l=51.64u
 
 * OTA1 and its common-mode loop, the OTA outputs at the probes
 xota sp sn o1p_ota o1n_ota cmc1 cmref1 ibias1 vdd vss ota1
