@@ -42,7 +42,9 @@ error, which is at most 1.26 mV (integrator1_loop, ff_cold, p1 state), far insid
 
 The SR latch gates loaded the two StrongARM outputs unequally depending on the stored decision, which
 moved the threshold toward the last decision by more than 1 mV. Equal inverters were placed between
-the StrongARM outputs and the latch.
+the StrongARM outputs and the latch. Behind the inverters the set and reset inputs are active
+high, so the latch is a NOR SR latch where the architecture names a NAND latch fed straight from
+the StrongARM outputs; the logic is the same, and only the loading differs.
 
 ## The first planted clock fault did not break the order
 
@@ -55,8 +57,12 @@ the p1 chain (`n1`) gives -0.13 ns on the real top, so the fault now does that. 
 
 The first integrator bench (17.5 us) took 7.5 CPU-min at reltol = 1e-4, about 12.6 ms per time
 point with 357 PSP transistors. At reltol = 1e-3 a shortened copy ran in 81 s instead of 168 s with
-the same settling (52.4 ns) and offset (-0.055 mV), so the whole-circuit and integrator benches
-use the default tolerance. Removing the 1 ns step limit made the run slower (39,600 points against
-12,400). The sampler keeps reltol = 1e-4, since its figure is read below -80 dBc. The counted window
-of the modulator bench was shortened from 320 to 128 cycles, which still resolves the ones density
-to 0.008 against the 0.03 limit.
+the same settling (52.4 ns) and offset (-0.055 mV), but the whole-circuit run at 1e-3 stopped with
+"timestep too small" at the refp node, so every bench keeps reltol = 1e-4 with the gear method and
+a 2 ns step limit. Removing the step limit made the run slower (39,600 points against 12,400).
+The counted window of the modulator bench was shortened from 320 to 64 cycles after the 20 us
+power-up, which still resolves the ones density to 0.016 against the 0.03 limit. A 6 us copy of the
+whole circuit at tt (`ngspice -b` with `rusage all`) spent 40,700 Newton iterations on 11,700 time
+points, 23 % of them rejected, at about 5 ms an iteration on a loaded machine; the KLU solver gave
+the same count and time, so the cost is in the device evaluations, and the time points follow the
+chains of clock edges (about 700 a clock cycle).
