@@ -64,17 +64,28 @@ let offset_mv = (o1d_b - o1d_a)/16*4*1e3
 echo "offset_mv = $&offset_mv"
 
 * settling of the full-scale step in the stretched p2
+* A measure that fails keeps the value it had, so a missing edge or crossing leaves no figure.
+let tp2 = -1
 meas tran tp2 when v(p2)=$&half rise=last
-meas tran o1d_start find o1d at=$&tp2
-let tfinal = tend - 2e-9
-meas tran o1d_final find o1d at=$&tfinal
-let step_v = abs(o1d_final - o1d_start)
-let band = 1e-3*step_v
-let o1d_error = abs(o1d - o1d_final)
-meas tran tsettle when o1d_error=$&band cross=last from=$&tp2
-let settle_ns = (tsettle - tp2)*1e9
-echo "step_v = $&step_v"
-echo "settle_ns = $&settle_ns"
+if tp2 gt 0
+  meas tran o1d_start find o1d at=$&tp2
+  let tfinal = tend - 2e-9
+  meas tran o1d_final find o1d at=$&tfinal
+  let step_v = abs(o1d_final - o1d_start)
+  let band = 1e-3*step_v
+  let o1d_error = abs(o1d - o1d_final)
+  let tsettle = -1
+  meas tran tsettle when o1d_error=$&band cross=last from=$&tp2
+  echo "step_v = $&step_v"
+  if tsettle gt 0
+    let settle_ns = (tsettle - tp2)*1e9
+    echo "settle_ns = $&settle_ns"
+  else
+    echo "integrator1: the settling band was not crossed, no figure"
+  end
+else
+  echo "integrator1: no rise of p2 found, no figure"
+end
 .endc
 
 .end
