@@ -28,15 +28,11 @@ XMt1p a1 vss a1t vdd sg13_lv_pmos w=1u l=0.13u
 XMob1n p1b a1t vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
 XMob1p p1b a1t vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
-* later tap, 0.4 um stages for 0.3 ns of order
-XMl11n l11 a1 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl11p l11 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl12n l12 l11 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl12p l12 l11 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl13n l13 l12 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl13p l13 l12 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl14n late1 l13 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl14p late1 l13 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
+* later tap, two stages of L = 0.8 um for 0.43 ns (ff_cold) to 0.97 ns (ss_hot) of order
+XMl11n l11 a1 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XMl11p l11 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XMl12n late1 l11 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XMl12p late1 l11 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
 
 * or guard from the far end of p1
 * The guard lets go when p1 crosses the NOR threshold, before p1 is off, so the later tap
@@ -58,22 +54,15 @@ XMv1p r1n r1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XModb1n p1db r1n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XModb1p p1db r1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
-* nonoverlap delay from the far end of p1d
-* 1.1 um stages, 2.1 ns at tt and 1.45 ns at ff_cold
+* nonoverlap delay from the far end of p1d: a small inverter, one slow stage, a restoring
+* inverter. The L = 4 um stage sets 1.03 ns (ff_cold) to 2.44 ns (ss_hot) of nonoverlap
+* with one slow edge, which also keeps the simulator's event count low.
 XMq10n q10 p1d vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMq10p q10 p1d vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMq11n q11 q10 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq11p q11 q10 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq12n q12 q11 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq12p q12 q11 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq13n q13 q12 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq13p q13 q12 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq14n q14 q13 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq14p q14 q13 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq15n q15 q14 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMq15p q15 q14 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMq16n enable2 q15 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMq16p enable2 q15 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMq11n q11 q10 vss vss sg13_lv_nmos w=0.3u l=4u $ slow stage, minimum width
+XMq11p q11 q10 vdd vdd sg13_lv_pmos w=0.6u l=4u $ twice the NMOS for equal edges
+XMq12n enable2 q11 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMq12p enable2 q11 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load, estimated
 Cw1 p1 vss 20f
@@ -100,15 +89,11 @@ XMt2p a2 vss a2t vdd sg13_lv_pmos w=1u l=0.13u
 XMob2n p2b a2t vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
 XMob2p p2b a2t vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
-* later tap, 0.4 um stages for 0.3 ns of order
-XMl21n l21 a2 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl21p l21 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl22n l22 l21 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl22p l22 l21 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl23n l23 l22 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl23p l23 l22 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
-XMl24n late2 l23 vss vss sg13_lv_nmos w=0.3u l=0.4u
-XMl24p late2 l23 vdd vdd sg13_lv_pmos w=0.6u l=0.4u
+* later tap, two stages of L = 0.8 um for 0.43 ns (ff_cold) to 0.97 ns (ss_hot) of order
+XMl21n l21 a2 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XMl21p l21 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
+XMl22n late2 l21 vss vss sg13_lv_nmos w=0.3u l=0.8u
+XMl22p late2 l21 vdd vdd sg13_lv_pmos w=0.6u l=0.8u
 
 * or guard from the far end of p2
 XMr2p1 r2s p2 vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -128,22 +113,15 @@ XMv2p r2n r2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 XModb2n p2db r2n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2
 XModb2p p2db r2n vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
 
-* nonoverlap delay from the far end of p2d
-* 1.1 um stages, 2.1 ns at tt and 1.45 ns at ff_cold
+* nonoverlap delay from the far end of p2d: a small inverter, one slow stage, a restoring
+* inverter. The L = 4 um stage sets 1.03 ns (ff_cold) to 2.44 ns (ss_hot) of nonoverlap
+* with one slow edge, which also keeps the simulator's event count low.
 XMq20n q20 p2d vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMq20p q20 p2d vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMq21n q21 q20 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq21p q21 q20 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq22n q22 q21 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq22p q22 q21 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq23n q23 q22 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq23p q23 q22 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq24n q24 q23 vss vss sg13_lv_nmos w=0.3u l=1.1u
-XMq24p q24 q23 vdd vdd sg13_lv_pmos w=0.6u l=1.1u
-XMq25n q25 q24 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMq25p q25 q24 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMq26n enable1 q25 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMq26p enable1 q25 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMq21n q21 q20 vss vss sg13_lv_nmos w=0.3u l=4u $ slow stage, minimum width
+XMq21p q21 q20 vdd vdd sg13_lv_pmos w=0.6u l=4u $ twice the NMOS for equal edges
+XMq22n enable1 q21 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMq22p enable1 q21 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire load, estimated
 Cw2 p2 vss 20f

@@ -66,3 +66,27 @@ whole circuit at tt (`ngspice -b` with `rusage all`) spent 40,700 Newton iterati
 points, 23 % of them rejected, at about 5 ms an iteration on a loaded machine; the KLU solver gave
 the same count and time, so the cost is in the device evaluations, and the time points follow the
 chains of clock edges (about 700 a clock cycle).
+
+## Clock generator set most of the run time
+
+A 6 us copy of the whole circuit at tt took 100.6 s, and a diagnostic copy whose phases came from
+ideal pulse sources 38.2 s, run side by side on a loaded machine; the generator's 100 transistors and its chains of fast stages (four in the later
+tap, seven in the nonoverlap delay, each switching at its own time) added about 3,000 time points
+and half the Newton iterations. The later tap now has two stages of L = 0.8 um and the nonoverlap
+delay one slow stage of L = 4 um between two small inverters: 76 transistors, and the same copy
+runs in 35.9 s against 42.9 s, run side by side (`ngspice -b` with `rusage all`). Clock order is
+0.43 to 0.97 ns and nonoverlap 1.03 to 2.44 ns over the four corners
+(`signoff sim signoff/skodel.toml clockgen --corner C`), and the planted clock fault still gives
+-0.143 ns at tt.
+
+## OTA1 gain at full swing, ss_hot
+
+At ss_hot (1.08 V, 105 C) OTA1 gives 50.1 dB with both outputs at vcmo but 42.4 dB with 0.16 V a
+side, against the 50 dB budget. A DC sweep with ideal common-mode control (a study deck, not a
+bench) shows why: at +0.32 V differential the PMOS cascode keeps 0.10 V and the NMOS cascode
+0.11 V, while the folding sink holds 0.28 V and the PMOS source 0.29 V. Widening the triode
+devices that set those voltages (0.5 um to 0.8 um) gives 45.5 dB at full swing but only 47.8 dB at
+vcmo, and 1.2 um gives 41.8 and 42.7 dB, because the sinks and sources, held near 0.2 V of
+saturation voltage for noise, then leave saturation. The gain stays at or above 1/OSR (42.1 dB)
+at full swing. Gain boosting of the cascodes is the planned fix; the model, once built, gives the
+SNDR cost of the present gain. The item stays in signoff/pending.
