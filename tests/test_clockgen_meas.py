@@ -6,12 +6,11 @@ Each phase is a pulse of 1.2 V with 0.1 ns edges in a 390.6 ns period, as in the
 Thresholds: the advanced phase at 10 % of the supply, the delayed phase at 90 % (order), and
 the delayed phase off at 10 % against the next advanced phase on at 10 % (nonoverlap).
 """
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchdeck import figure, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "clockgen.spice"
@@ -27,8 +26,6 @@ def phase(rise, fall):
 
 def run_bench(tmp_path, p1, p1d, p2, p2d):
     """Run the bench's measurement with the stand-in phases; return its printed lines."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     text = BENCH.read_text()
     inc = ".include ../circuits/skodel.spice"
     assert inc in text, "the clock bench no longer includes the top as expected"
@@ -43,17 +40,9 @@ def run_bench(tmp_path, p1, p1d, p2, p2d):
         "rl5 ibias2 vss 1k", "rl6 clk vss 1k", "rl7 dout vss 1k", "rl8 vdd vss 1meg",
         ".ends skodel",
     ])
-    deck = tmp_path / "clockgen.spice"
-    deck.write_text(text.replace(inc, standin))
-    out = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120)
-    return out.stdout + out.stderr
+    return run_deck(tmp_path, "clockgen.spice", text.replace(inc, standin), timeout=120)
 
 
-def figure(log, name):
-    m = re.search(rf"^{name} = (\S+)$", log, re.M)
-    assert m, f"no '{name} = ' line in:\n{log[-2000:]}"
-    return float(m.group(1))
 
 
 # Edge crossings of a 0.1 ns edge from 0 to 1.2 V: 10 % is 0.01 ns into it, 90 % is 0.09 ns.

@@ -10,12 +10,11 @@ The bench's four cells are replaced by stand-ins with known answers:
 - integrator2 and comparator are resistors on their ports.
 """
 import math
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchdeck import figure, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "integrator1.spice"
@@ -28,8 +27,6 @@ T_LAST_P2 = TCLK0 + (NPULSE - 1) * TCLK + TCLK / 2 + 0.1e-9
 
 
 def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     t_r0, t_r1 = 2e-6, 14e-6          # the ramp covers the bench's offset window
     v1 = 0.6 + drift * (t_r1 - t_r0) / TCLK
     src = (f"pwl(0 0.6 {t_r0} 0.6 {t_r1} {v1} {T_LAST_P2} {v1} "
@@ -58,17 +55,10 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
     text = BENCH.read_text()
     marker = "xclk clk p1"
     assert marker in text, "the integrator bench no longer instances clockgen as expected"
-    deck = tmp_path / "integrator1.spice"
-    deck.write_text(text.replace(marker, cells + "\n" + marker, 1))
-    out = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    return out.stdout + out.stderr
+    deck = text.replace(marker, cells + "\n" + marker, 1)
+    return run_deck(tmp_path, "integrator1.spice", deck, timeout=300)
 
 
-def figure(log, name):
-    m = re.search(rf"^{name} = (\S+)$", log, re.M)
-    assert m, f"no '{name} = ' line in:\n{log[-2000:]}"
-    return float(m.group(1))
 
 
 def test_known_settling_and_offset(tmp_path):

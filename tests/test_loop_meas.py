@@ -12,12 +12,12 @@ The differential loop gain is A(s) times the capacitive feedback factor of each 
 Ci / (sum of the capacitors on the summing node), so the phase margin has a closed form.
 """
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from benchdeck import figure, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CMIM = 1.5e-3          # F/m2 of the stand-in cap_cmim
@@ -91,8 +91,6 @@ cl2 o1n vss 50f
 
 
 def run_bench(tmp_path, bench, ota_text):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     text = (ROOT / "benches" / f"{bench}.spice").read_text()
     swaps = {
         ".include ../circuits/ota1.spice": ota_text,
@@ -109,17 +107,9 @@ def run_bench(tmp_path, bench, ota_text):
     assert found >= 3, "the loop bench no longer includes its sub-blocks as expected"
     head = "\n".join([".param vdd=1.2", KIT, STANDINS])
     first, rest = text.split("\n", 1)
-    deck = tmp_path / f"{bench}.spice"
-    deck.write_text(first + "\n" + head + "\n" + rest)
-    out = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    return out.stdout + out.stderr
+    return run_deck(tmp_path, f"{bench}.spice", first + "\n" + head + "\n" + rest, timeout=300)
 
 
-def figure(log, name):
-    m = re.search(rf"^{name} = (\S+)$", log, re.M)
-    assert m, f"no '{name} = ' line in:\n{log[-3000:]}"
-    return float(m.group(1))
 
 
 def margin(t0, f1, f2):

@@ -7,12 +7,11 @@ The bench's top is replaced by a stand-in `skodel` whose outputs have known answ
 - c(t) sits `dev0` away from vcmo until `t_settle`, then at vcmo + `cm_off`;
 - a resistor from vdd to vss sets the supply current, on top of the two bias currents.
 """
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchdeck import figure, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "modulator.spice"
@@ -35,8 +34,6 @@ def pair(name, amp, cm_off, dev0, t_settle):
 
 def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0.0,
               dev0=0.1, t_settle=5e-6, r_supply=2400.0):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
     text = BENCH.read_text()
     inc = ".include ../circuits/skodel.spice"
     assert inc in text, "the modulator bench no longer includes the top as expected"
@@ -55,17 +52,9 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
         "rl5 ibias2 vss 1k", "rl6 clk vss 1k", "rl7 vcmo vss 1g",
         ".ends skodel",
     ])
-    deck = tmp_path / "modulator.spice"
-    deck.write_text(text.replace(inc, standin))
-    out = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    return out.stdout + out.stderr
+    return run_deck(tmp_path, "modulator.spice", text.replace(inc, standin), timeout=300)
 
 
-def figure(log, name):
-    m = re.search(rf"^{name} = (\S+)$", log, re.M)
-    assert m, f"no '{name} = ' line in:\n{log[-2000:]}"
-    return float(m.group(1))
 
 
 def test_known_figures(tmp_path):
