@@ -20,7 +20,7 @@ PER = 390.6   # clock period, ns
 
 
 def phase(rise, fall):
-    """Pulse source text for a phase that rises at `rise` and falls at `fall` (ns, starts of the edges)."""
+    """Pulse source for a phase rising at `rise` and falling at `fall` (ns, edge starts)."""
     return f"pulse(0 {VDD} {rise}n {TR}n {TR}n {fall - rise - TR}n {PER}n)"
 
 

@@ -36,7 +36,8 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
         f".param vdd={VDD}",
         ".subckt clockgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss",
         p2, "rc1 clk vss 1meg",
-        *[f"rq{i} {n} vss 1meg" for i, n in enumerate(["p1", "p1b", "p1d", "p1db", "p2b", "p2d", "p2db"])],
+        *[f"rq{i} {n} vss 1meg"
+          for i, n in enumerate(["p1", "p1b", "p1d", "p1db", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
         ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n vdd vss",

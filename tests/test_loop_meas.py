@@ -77,7 +77,8 @@ rl1 dout vss 1k
 rl2 d vss 1k
 rl3 db vss 1k
 .ends comparator
-.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss
+.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db
++ o2p o2n vdd vss
 rsp sp vcmi 1k
 rsn sn vcmi 1k
 rcmc cmc vss 1meg
