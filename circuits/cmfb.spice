@@ -9,6 +9,9 @@ XCsn cmc outn cap_cmim w=10u l=10u $ 150 fF
 XCrp rtp rbp cap_cmim w=5.8u l=5.8u $ 50 fF, a quarter of the error each cycle
 XCrn rtn rbn cap_cmim w=5.8u l=5.8u $ 50 fF
 
+* Every switch is a transmission gate, NMOS 1u and PMOS 2u (twice for the hole mobility), as in
+* the integrators: the 50 fF and 150 fF capacitors settle in well under 1 ns by hand estimate.
+
 * charge between vcmo and cmref on ph2
 XMc1n rbp ph2 vcmo vss sg13_lv_nmos w=1u l=0.13u
 XMc1p rbp ph2b vcmo vdd sg13_lv_pmos w=2u l=0.13u
