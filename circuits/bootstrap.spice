@@ -7,7 +7,8 @@
 * so XMs turns on with Vgd under vdd and out equalises to in; then hold falls (about
 * 1 ns at ff_cold), XM9 lifts cb to in and gate to in + 0.89 vdd. Vgd of XMs at the p1d
 * edge, with out still at refn and in at 0.8 V, stays under vdd (1.20 V at ff_cold).
-* Worst device stress 1.39 V at ff_cold (limit 1.45 V), 1.29 V at tt, 1.17 V at ss.
+* Worst device stress on the whole circuit (sampler bench): 1.431 V at ff_cold against the
+* 1.45 V limit, on XMdis as np rises 0.11 V over vdd each cycle, and 1.299 V at tt.
 
 * main switch: Ron 93 ohm at 0.8 V in at ss_hot 1.08 V, 80 ohm at 0.4 V (body effect, bulk
 * at vss); 61 ohm at tt

@@ -90,3 +90,13 @@ vcmo, and 1.2 um gives 41.8 and 42.7 dB, because the sinks and sources, held nea
 saturation voltage for noise, then leave saturation. The gain stays at or above 1/OSR (42.1 dB)
 at full swing. Gain boosting of the cascodes is the planned fix; the model, once built, gives the
 SNDR cost of the present gain. The item stays in signoff/pending.
+
+## Bootstrap stress margin at ff_cold
+
+On the whole circuit with the leaner clock generator the sampler bench reads 1.431 V of device
+stress at ff_cold against the 1.45 V limit (`signoff sim signoff/skodel.toml sampler --corner
+ff_cold --samples 0`). An 8 us copy that prints each device's figure puts the worst on XMdis, whose
+drain np rises to 1.43 V, 0.11 V over the supply, every cycle, with XMg (the g8 pull-down) next at
+1.42 V. Doubling XMnp, which holds np at vdd while the switch is on, made it worse: 1.478 V, over
+the limit, so XMnp stays at 0.3 um. The row is met with 19 mV to spare; the cause of the overshoot
+is still to be traced when the corners are closed.
