@@ -1,9 +1,7 @@
-* DAC switch pair for one capacitor plate: on phase ph the plate goes to refp when d is high
-* and to refn when db is high; both off while ph is low. The gating is a NAND of the decision
-* and the phase, then an inverter, so each switch sees a full-swing complementary pair.
+* DAC switch pair for one capacitor plate
 .subckt dacsw plate refp refn d db ph vdd vss
 
-* gating
+* gating, NAND of decision and phase, then an inverter
 XMna1 enpb d  na1 vss sg13_lv_nmos w=0.5u l=0.13u $ stacked NAND pull-down, 0.5u: loads of a few fF only
 XMna2 na1  ph vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMpa1 enpb d  vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ parallel pull-ups, not stacked, so 0.5u matches the stacked pull-down

@@ -26,28 +26,32 @@ dacsw) sit in their own files.
 
 ## Results
 
-Every figure below comes from the schematic at the typical corner (tt, 1.2 V, 27 C), from the run
-named beside it. Figures at the other corners are not yet recorded here.
+Every figure in this table comes from the schematic at the typical corner (tt, 1.2 V, 27 C), from
+the run named beside it.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | density error at +-0.5 FS | 0.03 max | 0 (0.75 and 0.25 ones density over 64 cycles) | `signoff sim signoff/skodel.toml modulator --corner tt` |
-| first integrator headroom | 0.25 V min | 0.419 V | same |
-| second integrator headroom | 0.25 V min | 0.478 V | same |
+| first integrator headroom | 0.25 V min | 0.418 V | same |
+| second integrator headroom | 0.25 V min | 0.479 V | same |
 | start-up from t = 0 | 20 us max | 3.06 us | same |
 | supply power | 0.7 mW max | 0.223 mW | same |
-| first integrator settling to 0.1% | 150 ns max | 52.0 ns | `signoff sim signoff/skodel.toml integrator1 --corner tt` |
-| offset, 3 sigma of 8 samples | reported | 4.5 mV | same |
-| integrator1 loop phase margin | 60 deg min | 88.1 deg (CM 106.4 deg) | `signoff sim signoff/skodel.toml integrator1_loop --corner tt` |
-| integrator2 loop phase margin | 60 deg min | 78.2 deg (CM 77.3 deg) | `signoff sim signoff/skodel.toml integrator2_loop --corner tt` |
-| clock order | 0 ns min | 0.483 ns (0.47 ns worst of 5 mismatch samples) | `signoff sim signoff/skodel.toml clockgen --corner tt` |
-| clock nonoverlap | 0.5 ns min | 2.155 ns | same |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | -115.8 dBc | `signoff sim signoff/skodel.toml sampler --corner tt --samples 0` |
+| bootstrap device stress | 1.45 V max (own row) | 1.299 V | same |
+| first integrator settling to 0.1% | 150 ns max | 51.9 ns | `signoff sim signoff/skodel.toml integrator1 --corner tt --samples 0` |
+| integrator1 loop phase margin | 60 deg min (CM 45) | 88.1 deg (CM 106.4 deg) | `signoff sim signoff/skodel.toml integrator1_loop --corner tt` |
+| integrator2 loop phase margin | 60 deg min (CM 45) | 78.2 deg (CM 77.3 deg) | `signoff sim signoff/skodel.toml integrator2_loop --corner tt` |
+| clock order | 0 ns min | 0.631 ns (0.629 ns worst of 5 mismatch samples) | `signoff sim signoff/skodel.toml clockgen --corner tt` |
+| clock nonoverlap | 0.5 ns min | 1.568 ns | same |
+
+CORNERS
 
 The output common modes show edge glitches of up to 48 mV inside a phase (cm_glitch_mv of the
 modulator bench). The start-up figure reads the common modes at the end of each half period, where
-the switched-capacitor outputs are defined. The sampler THD and bootstrap stress on the whole
-circuit, the model, the decimator and the drawn input core are not done yet, and signoff/pending
-lists each of them with its reason.
+the switched-capacitor outputs are defined. The model, the decimator and the drawn input core are
+not built yet, and signoff/pending lists each of them with its reason, with OTA1's gain at full
+swing at ss_hot, which misses the 50 dB budget of the architecture (no row of the specification
+fails on it).
 
 ## Running
 
