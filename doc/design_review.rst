@@ -73,7 +73,8 @@ too.
      - A relative tolerance of 1e-4 is 20 uV on a 0.2 V signal, so a THD read below -80 dBc rests
        on the simulator's accuracy.
      - false pass
-     - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB.
+     - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB. At
+       ff_cold it moved by 0.12 dB (-98.70 to -98.58 dBc).
      - the recorded run in ``doc/runtime.md``
    * - R2-1
      - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the

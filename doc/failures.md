@@ -56,7 +56,7 @@ the p1 chain (`n1`) gives -0.13 ns on the real top, so the fault now does that. 
 ## Whole-circuit run far over its CPU budget
 
 The first integrator bench (17.5 us) took 7.5 CPU-min at reltol = 1e-4, about 12.6 ms per time
-point with 357 PSP transistors. At reltol = 1e-3 a shortened copy ran in 81 s instead of 168 s with
+point with 325 PSP transistors. At reltol = 1e-3 a shortened copy ran in 81 s instead of 168 s with
 the same settling (52.4 ns) and offset (-0.055 mV), but the whole-circuit run at 1e-3 stopped with
 "timestep too small" at the refp node, so every bench keeps reltol = 1e-4 with the gear method and
 a 2 ns step limit. Removing the step limit made the run slower (39,600 points against 12,400).
