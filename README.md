@@ -44,7 +44,28 @@ the run named beside it.
 | clock order | 0 ns min | 0.631 ns (0.629 ns worst of 5 mismatch samples) | `signoff sim signoff/skodel.toml clockgen --corner tt` |
 | clock nonoverlap | 0.5 ns min | 1.568 ns | same |
 
-CORNERS
+Over the four corners of the specification (tt at 1.2 V and 27 C, ss at 1.08 V with -40 and
+105 C, ff at 1.32 V and -40 C, passives following the transistors), every row is met on the
+schematic. The worst figures below come from one `bash .ci/run` in a fresh clone, that is
+`signoff run signoff/skodel.toml`, on 2026-12-22.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| density error at +-0.5 FS | 0.03 max | 0 | every corner |
+| first integrator headroom | 0.25 V min | 0.384 V | ss_hot, -0.5 FS |
+| second integrator headroom | 0.25 V min | 0.424 V | ss_hot, +0.5 FS |
+| start-up from t = 0 | 20 us max | 4.23 us | ff_cold |
+| sampler THD | -78 dBc max (-84 stretch) | -98.7 dBc | ff_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | -104.4 dBc | tt |
+| bootstrap device stress | 1.45 V max (own row) | 1.431 V | ff_cold |
+| first integrator settling | 150 ns max | 76.4 ns | ss_cold |
+| integrator1 loop phase margin | 60 deg min (CM 45) | 66.8 deg (CM 80.3 deg) | ss_cold |
+| integrator2 loop phase margin | 60 deg min (CM 45) | 75.3 deg (CM 77.3 deg) | ff_cold (CM tt) |
+| clock order | 0 ns min | 0.426 ns (0.629 ns over 5 mismatch samples at tt) | ff_cold |
+| clock nonoverlap | 0.5 ns min | 1.028 ns | ff_cold |
+| offset, mean and 3 sigma of 8 samples | reported | -4.44 to 2.99 mV | tt |
+
+The stress row has only 19 mV to spare at ff_cold, which is noted with the design failures.
 
 The output common modes show edge glitches of up to 48 mV inside a phase (cm_glitch_mv of the
 modulator bench). The start-up figure reads the common modes at the end of each half period, where
