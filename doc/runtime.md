@@ -27,7 +27,7 @@ and -98.58 dBc at 1e-5, a change of 0.12 dB against the 1 dB allowed. The bootst
 
 ## CI
 
-The specification aims at 30 minutes of CI. The whole sign-off takes far longer, because every
+The specification aims at 30 minutes of CI. The whole sign-off takes longer, because every
 row runs the whole circuit at four corners and the sampler needs one 104 us input period a run.
 In one fresh-clone `bash .ci/run` on 8 cores (2026-12-22) the spec check took 2,290 s of wall time
 and 15,714 CPU-s, against 5,487 s and 41,439 CPU-s for the run before the clock generator was
