@@ -67,8 +67,8 @@ schematic. The worst figures below come from one `bash .ci/run` in a fresh clone
 
 The stress row has only 19 mV to spare at ff_cold, which is noted with the design failures.
 
-The output common modes show edge glitches of up to 48 mV inside a phase (cm_glitch_mv of the
-modulator bench). The start-up figure reads the common modes at the end of each half period, where
+The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench):
+48 mV at tt and up to 63 mV over the corners in the same fresh-clone run. The start-up figure reads the common modes at the end of each half period, where
 the switched-capacitor outputs are defined. The model, the decimator and the drawn input core are
 not built yet, and signoff/pending lists each of them with its reason, with OTA1's gain at full
 swing at ss_hot, which misses the 50 dB budget of the architecture (no row of the specification
@@ -92,5 +92,5 @@ CORNER=ss_hot` runs one bench at one corner.
 |---|---|
 | ngspice 45 with the IHP SG13G2 models | every bench |
 | signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
-| Python 3 with numpy and pytest | the THD fit and its tests |
+| Python 3 with numpy and pytest | the THD fit and the tests of every bench measurement |
 | GNU make, patch | targets and the planted faults |
