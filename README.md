@@ -46,8 +46,8 @@ the run named beside it.
 
 Over the four corners of the specification (tt at 1.2 V and 27 C, ss at 1.08 V with -40 and
 105 C, ff at 1.32 V and -40 C, passives following the transistors), every row is met on the
-schematic. The worst figures below come from one `bash .ci/run` in a fresh clone, that is
-`signoff run signoff/skodel.toml`, on 2026-12-22.
+schematic. The worst figures below come from `bash .ci/run` in a fresh clone, that is
+`signoff run signoff/skodel.toml`, on 2026-12-22; two such runs gave the same figures.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

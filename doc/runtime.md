@@ -29,8 +29,7 @@ and -98.58 dBc at 1e-5, a change of 0.12 dB against the 1 dB allowed. The bootst
 
 The specification aims at 30 minutes of CI. The whole sign-off takes longer, because every
 row runs the whole circuit at four corners and the sampler needs one 104 us input period a run.
-In one fresh-clone `bash .ci/run` on 8 cores (2026-12-22) the spec check took 2,290 s of wall time
-and 15,714 CPU-s, against 5,487 s and 41,439 CPU-s for the run before the clock generator was
-thinned. That run stopped its fault check at once on a patch that had lost its header; the fault
-check took 263 s in the run before. On a machine of 2 cores the same work would take over two
-hours, beyond CI's limit.
+The last fresh-clone `bash .ci/run` on 8 cores (2026-12-22) took 1,963 s in all: the spec check
+1,860 s and the planted clock fault 90 s, with 14,765 CPU-s of sign-off. The run before the clock
+generator was thinned took 5,487 s and 41,439 CPU-s. On a machine of 2 cores the same work would
+take about two hours, at CI's limit.
