@@ -43,8 +43,6 @@ def run_bench(tmp_path, p1, p1d, p2, p2d):
     return run_deck(tmp_path, "clockgen.spice", text.replace(inc, standin), timeout=120)
 
 
-
-
 # Edge crossings of a 0.1 ns edge from 0 to 1.2 V: 10 % is 0.01 ns into it, 90 % is 0.09 ns.
 # Falling edges: 90 % is crossed 0.01 ns after the edge starts, 10 % 0.09 ns after.
 

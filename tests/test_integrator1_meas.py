@@ -60,8 +60,6 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
     return run_deck(tmp_path, "integrator1.spice", deck, timeout=300)
 
 
-
-
 def test_known_settling_and_offset(tmp_path):
     log = run_bench(tmp_path)
     assert figure(log, "step_v") == pytest.approx(0.2, rel=0.01)

@@ -35,27 +35,26 @@ c1 plus minus {w*l*1.5e-3}
 """
 
 
-def ota(name, a0, f1, f2, acm0, fc1, fc2):
-    """Stand-in OTA: 1 mS into R1 || C1 (first pole), a unity buffer into 1 kohm || C2."""
-    r1 = a0 / 1e-3
-    rc = acm0 / 1e-3
+def two_pole(tag, inp, inn, out, gain, f1, f2):
+    """`out` = gain (inp - inn) / (1 + s/w1)(1 + s/w2): 1 mS into R || C, then a unity buffer
+    into 1 kohm || C."""
+    r = gain / 1e-3
+    return f"""g{tag}1 0 {tag}1 {inp} {inn} 1m
+r{tag}1 {tag}1 0 {r}
+c{tag}1 {tag}1 0 {1 / (2 * np.pi * r * f1)}
+e{tag}2 {tag}b 0 {tag}1 0 1
+r{tag}2 {tag}b {out} 1k
+c{tag}2 {out} 0 {1 / (2 * np.pi * 1e3 * f2)}
+"""
+
+
+def ota(name, a0, f1, f2, acm0, fc1, fc2, inputs="inp inn"):
+    """Stand-in OTA: a differential and a common-mode path, each of two poles."""
     return f"""
 .subckt {name} inp inn outp outn cmc cmref ibias vdd vss
-g1 0 a1 inp inn 1m
-r1 a1 0 {r1}
-c1 a1 0 {1 / (2 * np.pi * r1 * f1)}
-e2 b2 0 a1 0 1
-r2 b2 a2 1k
-c2 a2 0 {1 / (2 * np.pi * 1e3 * f2)}
-ep outp cmo a2 0 0.5
+{two_pole("d", *inputs.split(), "a2", a0, f1, f2)}ep outp cmo a2 0 0.5
 en cmo outn a2 0 0.5
-gc 0 k1 cmc cmref 1m
-rc1 k1 0 {rc}
-cc1 k1 0 {1 / (2 * np.pi * rc * fc1)}
-ek b3 0 k1 0 1
-rc2 b3 k2 1k
-cc2 k2 0 {1 / (2 * np.pi * 1e3 * fc2)}
-vx x 0 0.6
+{two_pole("c", "cmc", "cmref", "k2", acm0, fc1, fc2)}vx x 0 0.6
 ecm cmo x k2 0 -1
 rb ibias vss 1k
 .ends {name}
@@ -109,8 +108,6 @@ def run_bench(tmp_path, bench, ota_text):
     head = "\n".join([".param vdd=1.2", KIT, STANDINS])
     first, rest = text.split("\n", 1)
     return run_deck(tmp_path, f"{bench}.spice", first + "\n" + head + "\n" + rest, timeout=300)
-
-
 
 
 def margin(t0, f1, f2):
@@ -170,8 +167,7 @@ def test_cm_and_differential_not_swapped(tmp_path, bench):
 def test_positive_feedback_gives_no_margin(tmp_path, bench):
     # the OTA's inputs swapped: the differential loop is positive feedback
     name, _ = CASES[bench]
-    text = ota(name, 1000, 159e3, 100e6, 100, 159e3, 20e6).replace(
-        "g1 0 a1 inp inn 1m", "g1 0 a1 inn inp 1m")
+    text = ota(name, 1000, 159e3, 100e6, 100, 159e3, 20e6, inputs="inn inp")
     log = run_bench(tmp_path, bench, text)
     assert not re.search(r"^pm_deg = ", log, re.M)
     assert re.search(r"^cm_pm_deg = ", log, re.M)

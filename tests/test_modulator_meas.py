@@ -44,7 +44,7 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
         f".param vdd={VDD}",
         f".param input_fs={input_fs}",
         ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss",
-        dout if ones > 0 else "rdout dout vss 1k",
+        dout,
         *pair("1", a1, cm_off, dev0, t_settle),
         *pair("2", a2, cm_off, dev0, t_settle),
         f"rsup vdd vss {r_supply}",
@@ -53,8 +53,6 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
         ".ends skodel",
     ])
     return run_deck(tmp_path, "modulator.spice", text.replace(inc, standin), timeout=300)
-
-
 
 
 def test_known_figures(tmp_path):
