@@ -37,8 +37,8 @@ rd d_s d 50
 rdb db_s db 50
 
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
-xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n vdd vss input_core
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss integrator2
+xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
 cdout dout 0 20f
 

@@ -1,5 +1,5 @@
 * Second integrator
-.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss
+.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss
 
 * Cs2 left plates, o1 on p1d and vcmo on p2d
 * Transmission gates, NMOS 1u and PMOS 2u (twice for the hole mobility): about 1 to 2 kohm by
@@ -50,6 +50,7 @@ Cwop o2p vss 10f $ wire load, estimated
 Cwon o2n vss 10f $ wire load, estimated
 
 * amplifier and common-mode feedback
-xota sp sn o2p o2n cmc cmref ibias2 vdd vss ota2
+* The OTA drives oa2p/oa2n, which the top joins to o2p/o2n, so the loop bench can open it there.
+xota sp sn oa2p oa2n cmc cmref ibias2 vdd vss ota2
 xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
 .ends integrator2
