@@ -10,17 +10,19 @@ vss vss 0 0
 ibias1 vdd ibias1 pwl(0 0 1u 10u)
 ibias2 vdd ibias2 pwl(0 0 1u 5u)
 
-* inputs and references
-vinp inps 0 0.6
-vinn inns 0 0.6
+* inputs and references, ramped with the supply
+* Levels applied while the supply is still at 0 V forward-bias junctions into the wells, and the
+* operating point at t = 0 then fails at ss_cold.
+vinp inps 0 pwl(0 0 1u 0.6)
+vinn inns 0 pwl(0 0 1u 0.6)
 rinp inps inp 50
 rinn inns inn 50
-vrefp refps 0 0.8
-vrefn refns 0 0.4
+vrefp refps 0 pwl(0 0 1u 0.8)
+vrefn refns 0 pwl(0 0 1u 0.4)
 rrefp refps refp 20
 rrefn refns refn 20
-vcmi vcmis 0 0.25
-vcmo vcmos 0 {vdd/2}
+vcmi vcmis 0 pwl(0 0 1u 0.25)
+vcmo vcmos 0 pwl(0 0 1u {vdd/2})
 rcmi vcmis vcmi 20
 rcmo vcmos vcmo 20
 

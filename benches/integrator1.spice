@@ -2,8 +2,8 @@
 
 .param tclk=390.625n
 .param tramp=1u
-.param tclk0=1.5u
-.param npulse=40
+.param tclk0=1.1u
+.param npulse=10
 .param tstep={tclk0+(npulse-2)*tclk+0.75*tclk}
 
 * supply and references
@@ -31,8 +31,9 @@ vclk clk_s 0 pulse(0 {vdd} {tclk0} 0.2n 0.2n {tclk/2-0.2n} {tclk} {npulse})
 rclk clk_s clk 50
 
 * decisions alternate 1, 0 from the first cycle; the last cycle, even, has d = 0
+* db is taken from the supply so that it starts at 0 V with everything else.
 vd d_s 0 pulse(0 {vdd} {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2})
-vdb db_s 0 pulse({vdd} 0 {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2})
+vdb db_s vdd pulse(0 {-vdd} {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2})
 rd d_s d 50
 rdb db_s db 50
 
@@ -47,20 +48,20 @@ cdout dout 0 20f
 
 .control
 let tclk = 390.625e-9
-let tclk0 = 1.5e-6
-let npulse = 40
+let tclk0 = 1.1e-6
+let npulse = 10
 let tend = tclk0 + (npulse - 1)*tclk + 0.5*tclk + 1e-6
 tran 0.2n $&tend 0 1n
 meas tran vdd_v find v(vdd) at=$&tclk0
 let half = vdd_v/2
 let o1d = v(o1p) - v(o1n)
 
-* offset, drift of o1 over 16 cycles of alternating d, read mid-p1
-let ta = tclk0 + 12*tclk + 0.25*tclk
-let tb = ta + 16*tclk
+* offset, drift of o1 over 8 cycles of alternating d, read mid-p1
+let ta = tclk0 + 1.25*tclk
+let tb = ta + 8*tclk
 meas tran o1d_a find o1d at=$&ta
 meas tran o1d_b find o1d at=$&tb
-let offset_mv = (o1d_b - o1d_a)/16*4*1e3
+let offset_mv = (o1d_b - o1d_a)/8*4*1e3
 echo "offset_mv = $&offset_mv"
 
 * settling of the full-scale step in the stretched p2

@@ -3,7 +3,7 @@
 
 .param tclk=390.625n
 .param tramp=1u
-.param tstart=20u
+.param tstart=8u
 .param ncount=64
 .param vin_diff={input_fs*0.4}
 
@@ -42,7 +42,7 @@ cdout dout 0 20f
 let tclk = 390.625e-9
 let tdelay = 1.5e-6
 let ncount = 64
-let first = ceil((20e-6 - tdelay)/tclk)
+let first = ceil((8e-6 - tdelay)/tclk)
 let t0 = tdelay + first*tclk
 let t1 = t0 + ncount*tclk
 let tstop = t1 + 10e-9

@@ -1,5 +1,4 @@
 * skodel sampler: THD of the charge sampled on Cs1, and stress of the bootstrap devices
-.include ../circuits/skodel.spice
 
 .param tclk=390.625n
 .param tramp=1u
@@ -17,11 +16,12 @@ rrefn refn_s refn 20
 rvcmi vcmi_s vcmi 20
 rvcmo vcmo_s vcmo 20
 ibias1 vdd ibias1 pwl(0 0 {tramp} 10u)
-ibias2 vdd ibias2 pwl(0 0 {tramp} 5u)
 
 * input: 9.8 kHz, 0.8 Vpp differential at 0.6 V common mode, from 2 x 50 ohm
-vinp inp_s 0 sin(0.6 0.2 {fin})
-vinn inn_s 0 sin(0.6 -0.2 {fin})
+* The common mode ramps with the supply, so that every node is at 0 V at t = 0.
+vincm incm 0 pwl(0 0 {tramp} 0.6)
+vinp inp_s incm sin(0 0.2 {fin})
+vinn inn_s incm sin(0 -0.2 {fin})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
@@ -29,17 +29,22 @@ rinn inn_s inn 50
 vclk clk_s 0 pulse(0 {vdd} 1.1u 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
 
-xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+* clock generator, input core and comparator
+* The second integrator is left out and the comparator closes a first-order loop on o1. The charge
+* on Cs1 in p1 does not depend on the load of o1, and the run costs about a third less.
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xcmp o1p o1n p1 p1b d db dout vdd vss comparator
 cdout dout 0 20f
 
 .options method=gear reltol=1e-4
 * the Cs1 plates and p1d for the samples; every bootstrap node for the stress
-.save v(vdd) v(vss) v(inp) v(inn) v(xdut.p1d) v(xdut.p1db)
-.save v(xdut.xin.lp) v(xdut.xin.ln) v(xdut.xin.rp) v(xdut.xin.rn)
-.save v(xdut.xin.xswp.gate) v(xdut.xin.xswp.ct) v(xdut.xin.xswp.cb) v(xdut.xin.xswp.g8)
-.save v(xdut.xin.xswp.np) v(xdut.xin.xswp.hold)
-.save v(xdut.xin.xswn.gate) v(xdut.xin.xswn.ct) v(xdut.xin.xswn.cb) v(xdut.xin.xswn.g8)
-.save v(xdut.xin.xswn.np) v(xdut.xin.xswn.hold)
+.save v(vdd) v(vss) v(inp) v(inn) v(p1d) v(p1db)
+.save v(xin.lp) v(xin.ln) v(xin.rp) v(xin.rn)
+.save v(xin.xswp.gate) v(xin.xswp.ct) v(xin.xswp.cb) v(xin.xswp.g8)
+.save v(xin.xswp.np) v(xin.xswp.hold)
+.save v(xin.xswn.gate) v(xin.xswn.ct) v(xin.xswn.cb) v(xin.xswn.g8)
+.save v(xin.xswn.np) v(xin.xswn.hold)
 
 .control
 set numdgt=12
@@ -50,15 +55,15 @@ tran 0.5n 104.04u 0 2n
 * supply), each cycle after 2 us, written as ts/qs line pairs for benches/thd.py
 meas tran vdd_v find v(vdd) at=2u
 let vth = 0.9*vdd_v
-let qd = 1e-12*(v(xdut.xin.lp) - v(xdut.xin.rp) - v(xdut.xin.ln) + v(xdut.xin.rn))
-let above = v(xdut.p1d) gt vth
+let qd = 1e-12*(v(xin.lp) - v(xin.rp) - v(xin.ln) + v(xin.rn))
+let above = v(p1d) gt vth
 let npts = length(above)
 let falls = (time[1,npts-1] gt 2e-6)*above[0,npts-2]*(1 - above[1,npts-1])
 let nfall = mean(falls)*length(falls)
 echo "# ts: time of the p1d fall (s), qs: differential charge on Cs1 (C)" > samples.txt
 let k = 1
 while k <= nfall
-  meas tran ts when v(xdut.p1d)=$&vth fall=$&k from=2e-6
+  meas tran ts when v(p1d)=$&vth fall=$&k from=2e-6
   meas tran qs find qd at=$&ts
   print ts qs >> samples.txt
   let k = k + 1
@@ -74,25 +79,48 @@ define vmn(x, y) ((x + y - abs(x - y))/2)
 * worst over the window w of |Vgs|, |Vgd|, |Vds|, and of |Vgb| while the device is off
 define nst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((g - vmn(d, s)) lt 0.3)*abs(g - b))))
 define pst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((vmx(d, s) - g) lt 0.3)*abs(g - b))))
+
+* bootstrap nodes of both switches
+* A node missing from the netlist leaves its vector at the scalar start value, and the length
+* check below then withholds the figure, so a renamed node never reads as zero stress.
+let gate_p = 0
+let ct_p = 0
+let cb_p = 0
+let g8_p = 0
+let np_p = 0
+let hold_p = 0
+let gate_n = 0
+let ct_n = 0
+let cb_n = 0
+let g8_n = 0
+let np_n = 0
+let hold_n = 0
+let gate_p = v(xin.xswp.gate)
+let ct_p = v(xin.xswp.ct)
+let cb_p = v(xin.xswp.cb)
+let g8_p = v(xin.xswp.g8)
+let np_p = v(xin.xswp.np)
+let hold_p = v(xin.xswp.hold)
+let gate_n = v(xin.xswn.gate)
+let ct_n = v(xin.xswn.ct)
+let cb_n = v(xin.xswn.cb)
+let g8_n = v(xin.xswn.g8)
+let np_n = v(xin.xswn.np)
+let hold_n = v(xin.xswn.hold)
+let found = 1
+foreach node gate_p ct_p cb_p g8_p np_p hold_p gate_n ct_n cb_n g8_n np_n hold_n
+  if length($node) ne length(time)
+    echo "sampler: bootstrap node $node is missing"
+    let found = 0
+  end
+end
+
 let stress = 0
-* internal nodes of both switches (a control variable cannot stand before a dot)
-let gate_p = v(xdut.xin.xswp.gate)
-let ct_p = v(xdut.xin.xswp.ct)
-let cb_p = v(xdut.xin.xswp.cb)
-let g8_p = v(xdut.xin.xswp.g8)
-let np_p = v(xdut.xin.xswp.np)
-let hold_p = v(xdut.xin.xswp.hold)
-let gate_n = v(xdut.xin.xswn.gate)
-let ct_n = v(xdut.xin.xswn.ct)
-let cb_n = v(xdut.xin.xswn.cb)
-let g8_n = v(xdut.xin.xswn.g8)
-let np_n = v(xdut.xin.xswn.np)
-let hold_n = v(xdut.xin.xswn.hold)
 foreach side p n
   let b_in = v(in$side)
-  let b_out = v(xdut.xin.l$side)
-  let b_on = v(xdut.p1d)
-  let b_onb = v(xdut.p1db)
+  let b_out = v(xin.l$side)
+  let b_on = v(p1d)
+  let b_onb = v(p1db)
   let b_vdd = v(vdd)
   let b_vss = v(vss)
   let b_gate = gate_$side
@@ -128,20 +156,27 @@ foreach side p n
   * XMg, NMOS: d g8, g on, s cb, b vss
   let sd = nst(win, b_g8, b_on, b_cb, b_vss)
   let stress = vmx(stress, sd)
+  * XMg2, NMOS: d g8, g gate, s cb, b vss
+  let sd = nst(win, b_g8, b_gate, b_cb, b_vss)
+  let stress = vmx(stress, sd)
   * XM12, PMOS: d g8, g on, s vdd, b vdd
   let sd = pst(win, b_g8, b_on, b_vdd, b_vdd)
   let stress = vmx(stress, sd)
   * XMpr, NMOS: d gate, g vdd, s np, b vss
   let sd = nst(win, b_gate, b_vdd, b_np, b_vss)
   let stress = vmx(stress, sd)
-  * XMdis, NMOS: d np, g onb, s vss, b vss
-  let sd = nst(win, b_np, b_onb, b_vss, b_vss)
+  * XMdis, NMOS: d np, g hold, s vss, b vss
+  let sd = nst(win, b_np, b_hold, b_vss, b_vss)
   let stress = vmx(stress, sd)
   * XMnp, PMOS: d np, g onb, s vdd, b vdd
   let sd = pst(win, b_np, b_onb, b_vdd, b_vdd)
   let stress = vmx(stress, sd)
 end
-echo "stress_v = $&stress"
+if found
+  echo "stress_v = $&stress"
+else
+  echo "sampler: no stress figure"
+end
 .endc
 
 .end

@@ -20,14 +20,14 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "integrator1.spice"
 VDD = 1.2
 TCLK = 390.625e-9
-TCLK0 = 1.5e-6
-NPULSE = 40
+TCLK0 = 1.1e-6
+NPULSE = 10
 # middle of the last clk fall: rise 0.2 ns, high for tclk/2 - 0.2 ns, fall 0.2 ns
 T_LAST_P2 = TCLK0 + (NPULSE - 1) * TCLK + TCLK / 2 + 0.1e-9
 
 
 def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
-    t_r0, t_r1 = 2e-6, 14e-6          # the ramp covers the bench's offset window
+    t_r0, t_r1 = 1.3e-6, 4.75e-6          # the ramp covers the bench's offset window
     v1 = 0.6 + drift * (t_r1 - t_r0) / TCLK
     src = (f"pwl(0 0.6 {t_r0} 0.6 {t_r1} {v1} {T_LAST_P2} {v1} "
            f"{T_LAST_P2 + 1e-12} {v1 + step})")
