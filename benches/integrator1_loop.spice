@@ -1,12 +1,4 @@
 * First integrator, differential and common-mode loop gain in the p1 and p2 states
-* The loop closes inside input_core, so it is rebuilt here from the cell's sub-blocks to take a probe.
-
-* sub-blocks
-* cmfb and dacsw come in again with the integrator2 cell; ngspice warns and keeps the first copy.
-.include ../circuits/ota1.spice
-.include ../circuits/cmfb.spice
-.include ../circuits/bootstrap.spice
-.include ../circuits/dacsw.spice
 
 * supply, references and bias
 vsup vdd 0 {vdd}
@@ -42,50 +34,17 @@ vp2db p2db 0 {vdd}
 vd d 0 {vdd}
 vdb db 0 0
 
-* input switches, boosted
-xswp inp lp p1d p1db vdd vss bootstrap
-xswn inn ln p1d p1db vdd vss bootstrap
-
-* feedback DAC on the driven plates
-xdacp lp refp refn d db p2d vdd vss dacsw
-xdacn ln refp refn db d p2d vdd vss dacsw
-
-* Cs1 as in the input core: 1 pF a side, bottom plate on the driven side
-XCs1p rp lp cap_cmim w=25.82u l=25.82u
-XCs1n rn ln cap_cmim w=25.82u l=25.82u
-
-* right plates, sampled to vcmi on p1 and dumped on p2
-XMr1p rp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMr1n rn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMr2p rp p2 sn vss sg13_lv_nmos w=1u l=0.13u
-XMr2n rn p2 sp vss sg13_lv_nmos w=1u l=0.13u
-
-* Ci1 as in the input core: 4 pF a side, bottom plate on the OTA output
-XCi1p sn o1p cap_cmim w=51.64u l=51.64u
-XCi1n sp o1n cap_cmim w=51.64u l=51.64u
-
-* OTA1 and its common-mode loop, the OTA outputs at the probes
-xota sp sn o1p_ota o1n_ota cmc1 cmref1 ibias1 vdd vss ota1
-xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
-
-* wire loads, estimated
-Cwlp lp vss 40f
-Cwln ln vss 40f
-Cwrp rp vss 15f
-Cwrn rn vss 15f
-Cwsp sp vss 20f
-Cwsn sn vss 20f
-Cwo1p o1p vss 30f
-Cwo1n o1n vss 30f
+* first integrator, its OTA outputs joined to o1p/o1n through the probes
+xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss input_core
 
 * loop probes, OTA side first
-vprobep o1p_ota o1p dc 0 ac 0
-vproben o1n_ota o1n dc 0 ac 0
-iprobep 0 o1p_ota dc 0 ac 0
-iproben 0 o1n_ota dc 0 ac 0
+vprobep oa1p o1p dc 0 ac 0
+vproben oa1n o1n dc 0 ac 0
+iprobep 0 oa1p dc 0 ac 0
+iproben 0 oa1n dc 0 ac 0
 
 * second integrator as the load, at the same phases
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n vdd vss integrator2
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 
 * comparator, its decision held at 1 like d
 * With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
@@ -100,23 +59,20 @@ rhold dbcmp vss 1k
 * DC ties for the operating point
 * With the phases held, the summing nodes and the sense nodes see only capacitors (Design review
 * of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 60 mV at ff_cold.
-rsump sp vcmi 1g
-rsumn sn vcmi 1g
+rsump xin.sp vcmi 1g
+rsumn xin.sn vcmi 1g
 vsense sense 0 {vdd/2}
-rsense cmc1 sense 1g
+rsense xin.cmc1 sense 1g
 rloadsump xint2.sp vcmi 1g
 rloadsumn xint2.sn vcmi 1g
 vloadsense loadsense 0 {vdd/2}
 rloadsense xint2.cmc loadsense 1g
 
-* boosted gates
-* While p1d is high the boosted gate floats on its boost capacitor, and .op would leave it where
-* leakage puts it, well below the boosted level. It is held at the 0.6 V input plus 0.92 vdd, the
-* level the boost gives, and at 0 V in the p2 state, where the cell holds it low. The tie is
-* 1 Mohm because leakage drops up to 0.3 V across 1 Gohm (ff_cold).
-vboost boost 0 {0.6+0.92*vdd}
-rboostp xswp.gate boost 1meg
-rboostn xswn.gate boost 1meg
+* The boosted gates of the input switches are left untied, because a tie there would reach into
+* the bootstrap sub-block, whose nodes are renamed in an extracted netlist. In the p1 state the
+* gates float to where leakage puts them (0.9 to 1.3 V over the corners), below the boosted level,
+* but Cs1 is then off the summing nodes and the loop does not see it. In the p2 state the cell
+* holds them low.
 
 * Plates between open switches see only capacitors, so .op needs rshunt.
 .options rshunt=1e12
@@ -143,7 +99,6 @@ foreach state 1 2
   * p2 state
   if $state = 2
     alter vdecide dc = {$search}.supply
-    alter vboost dc = 0
     alter vp1 dc = 0
     alter vp1b dc = {$search}.supply
     alter vp1d dc = 0
@@ -219,7 +174,7 @@ foreach state 1 2
       alter @vproben[acphase] = $phase_n
       ac dec 40 1k 1g
       set voltage_run = $curplot
-      let voltage = v(o1p_ota) + $sign*v(o1n_ota)
+      let voltage = v(oa1p) + $sign*v(oa1n)
       let current = i(vprobep) + $sign*i(vproben)
       alter @vprobep[acmag] = 0
       alter @vproben[acmag] = 0
@@ -227,7 +182,7 @@ foreach state 1 2
       alter @iproben[acmag] = 0.5
       alter @iproben[acphase] = $phase_n
       ac dec 40 1k 1g
-      let voltage = v(o1p_ota) + $sign*v(o1n_ota)
+      let voltage = v(oa1p) + $sign*v(oa1n)
       let current = i(vprobep) + $sign*i(vproben)
       alter @iprobep[acmag] = 0
       alter @iproben[acmag] = 0

@@ -1,10 +1,4 @@
 * Second integrator, differential and common-mode loop gain in the p1 and p2 states
-* The loop closes inside integrator2, so it is rebuilt here from the cell's sub-blocks to take a probe.
-
-* sub-blocks
-.include ../circuits/ota2.spice
-.include ../circuits/cmfb.spice
-.include ../circuits/dacsw.spice
 
 * supply, references and bias
 vsup vdd 0 {vdd}
@@ -42,58 +36,14 @@ ro1n o1n_s o1n 2.2k
 co1p o1p vss 40f
 co1n o1n vss 40f
 
-* Cs2 left plates, o1 on p1d and vcmo on p2d
-XMa1n lp p1d o1p vss sg13_lv_nmos w=1u l=0.13u
-XMa1p lp p1db o1p vdd sg13_lv_pmos w=2u l=0.13u
-XMa2n ln p1d o1n vss sg13_lv_nmos w=1u l=0.13u
-XMa2p ln p1db o1n vdd sg13_lv_pmos w=2u l=0.13u
-XMa3n lp p2d vcmo vss sg13_lv_nmos w=1u l=0.13u
-XMa3p lp p2db vcmo vdd sg13_lv_pmos w=2u l=0.13u
-XMa4n ln p2d vcmo vss sg13_lv_nmos w=1u l=0.13u
-XMa4p ln p2db vcmo vdd sg13_lv_pmos w=2u l=0.13u
-
-* Cs2, bottom plates on the driven side
-XCsp rp lp cap_cmim w=14.14u l=14.14u $ 0.3 pF, a2 = 1/2
-XCsn rn ln cap_cmim w=14.14u l=14.14u $ 0.3 pF
-
-* Cd2 left plates, shorted on p1d, references on p2d
-XMd1n dp p1d dn vss sg13_lv_nmos w=1u l=0.13u
-XMd1p dp p1db dn vdd sg13_lv_pmos w=2u l=0.13u
-xdacp dp refp refn d db p2d vdd vss dacsw
-xdacn dn refp refn db d p2d vdd vss dacsw
-
-* Cd2, bottom plates on the driven side
-XCdp rdp dp cap_cmim w=10u l=10u $ 0.15 pF, b2 = 1/4
-XCdn rdn dn cap_cmim w=10u l=10u $ 0.15 pF
-
-* right plates, vcmi on p1 and the summing nodes on p2
-XMv1 rp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMv2 rn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMv3 rdp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMv4 rdn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-XMg1 rp p2 sn vss sg13_lv_nmos w=1u l=0.13u
-XMg2 rn p2 sp vss sg13_lv_nmos w=1u l=0.13u
-XMg3 rdp p2 sn vss sg13_lv_nmos w=1u l=0.13u
-XMg4 rdn p2 sp vss sg13_lv_nmos w=1u l=0.13u
-
-* feedback capacitors, top plates on the summing nodes
-XCip sn o2p cap_cmim w=20u l=20u $ 0.6 pF
-XCin sp o2n cap_cmim w=20u l=20u $ 0.6 pF
-
-Cwsp sp vss 20f $ wire load, estimated
-Cwsn sn vss 20f $ wire load, estimated
-Cwop o2p vss 10f $ wire load, estimated
-Cwon o2n vss 10f $ wire load, estimated
-
-* amplifier and common-mode feedback, the OTA outputs at the probes
-xota sp sn o2p_ota o2n_ota cmc cmref ibias2 vdd vss ota2
-xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
+* second integrator, its OTA outputs joined to o2p/o2n through the probes
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss integrator2
 
 * loop probes, OTA side first
-vprobep o2p_ota o2p dc 0 ac 0
-vproben o2n_ota o2n dc 0 ac 0
-iprobep 0 o2p_ota dc 0 ac 0
-iproben 0 o2n_ota dc 0 ac 0
+vprobep oa2p o2p dc 0 ac 0
+vproben oa2n o2n dc 0 ac 0
+iprobep 0 oa2p dc 0 ac 0
+iproben 0 oa2n dc 0 ac 0
 
 * comparator, its decision held at 1 like d
 * With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
@@ -108,10 +58,10 @@ rhold dbcmp vss 1k
 * DC ties for the operating point
 * With the phases held, the summing nodes and the sense node see only capacitors (Design review
 * of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 70 mV at ff_cold.
-rsump sp vcmi 1g
-rsumn sn vcmi 1g
+rsump xint2.sp vcmi 1g
+rsumn xint2.sn vcmi 1g
 vsense sense 0 {vdd/2}
-rsense cmc sense 1g
+rsense xint2.cmc sense 1g
 
 * Plates between open switches see only capacitors, so .op needs rshunt.
 .options rshunt=1e12
@@ -189,7 +139,7 @@ foreach state 1 2
       alter @vproben[acphase] = $phase_n
       ac dec 40 1k 1g
       set voltage_run = $curplot
-      let voltage = v(o2p_ota) + $sign*v(o2n_ota)
+      let voltage = v(oa2p) + $sign*v(oa2n)
       let current = i(vprobep) + $sign*i(vproben)
       alter @vprobep[acmag] = 0
       alter @vproben[acmag] = 0
@@ -197,7 +147,7 @@ foreach state 1 2
       alter @iproben[acmag] = 0.5
       alter @iproben[acphase] = $phase_n
       ac dec 40 1k 1g
-      let voltage = v(o2p_ota) + $sign*v(o2n_ota)
+      let voltage = v(oa2p) + $sign*v(oa2n)
       let current = i(vprobep) + $sign*i(vproben)
       alter @iprobep[acmag] = 0
       alter @iproben[acmag] = 0

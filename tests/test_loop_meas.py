@@ -1,16 +1,5 @@
-"""Tests of the loop benches' measurements (benches/integrator1_loop.spice and
-benches/integrator2_loop.spice: the Tian probe, the unity crossing and the phase margin).
-
-Every active part is replaced by a stand-in with a known loop:
-- the kit's MOS are gate-controlled conductances (1 S on, 1e-12 S off, threshold 0.6 V;
-  the PMOS conducts with its gate low) and cap_cmim is an ideal 1.5 fF/um2 capacitor;
-- the OTA is ideal-output: outp - outn = A(s) (inp - inn) with A(s) = A0 / (1 + s/w1)(1 + s/w2),
-  and its output common mode is 0.6 V - Acm(s) (cmc - cmref), with two poles as well;
-- the CMFB gives cmc - cmref = (outp + outn)/2 - vcmo, and the bootstrap switch, comparator and
-  second integrator (as a load) are switches and resistors.
-The differential loop gain is A(s) times the capacitive feedback factor of each phase state,
-Ci / (sum of the capacitors on the summing node), so the phase margin has a closed form.
-"""
+"""Tests of the loop benches' measurements: the Tian probe, the unity crossing, the phase margin
+and the choice of the worse phase state, run on stand-in cells with a closed-form loop."""
 import re
 from pathlib import Path
 
@@ -20,19 +9,99 @@ import pytest
 from benchdeck import figure, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-CMIM = 1.5e-3          # F/m2 of the stand-in cap_cmim
 
+# The kit's MOS become gate-controlled conductances, 1 S on and 1e-12 S off.
 KIT = """
 .subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1
 b1 d s i=v(d,s)*(1e-12+(1+tanh(50*(v(g)-0.6)))/2)
 .ends sg13_lv_nmos
-.subckt sg13_lv_pmos d g s b w=1u l=0.13u ng=1
-b1 d s i=v(d,s)*(1e-12+(1-tanh(50*(v(g)-0.6)))/2)
-.ends sg13_lv_pmos
-.subckt cap_cmim plus minus w=7u l=7u
-c1 plus minus {w*l*1.5e-3}
-.ends cap_cmim
 """
+
+ROUT = 1e3             # output resistance of the stand-in OTAs
+SENSE = 150e-15        # each CMFB sense capacitor
+CS2 = 0.6e-12          # sampling capacitor of the integrator2 stand-in
+
+# The sense capacitors feed cmc, whose DC level comes from the bench's tie, so the bench's
+# bisection sets the output common mode as it does on the real cells.
+CMFB = f"""
+.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b vdd vss
+csp cmc outp {SENSE}
+csn cmc outn {SENSE}
+vr cmref vss 0.5
+.ends cmfb
+"""
+
+COMPARATOR = """
+.subckt comparator o2p o2n p1 p1b d db dout vdd vss
+rsn sn vss 1meg
+rl1 dout vss 1k
+rl2 d vss 1k
+rl3 db vss 1k
+.ends comparator
+"""
+
+# Both cells sample in one phase and dump into the summing nodes in the other. The tests run
+# them as drawn (sample on p1) and with the phases swapped, so either state can be the worse.
+INPUT_CORE = """
+.subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db
++ o1p o1n oa1p oa1n vdd vss
+XMip inp {sample}d lp vss sg13_lv_nmos
+XMin inn {sample}d ln vss sg13_lv_nmos
+XMdp lp {dump}d refp vss sg13_lv_nmos
+XMdn ln {dump}d refn vss sg13_lv_nmos
+ccsp rp lp 2p
+ccsn rn ln 2p
+XMr1p rp {sample} vcmi vss sg13_lv_nmos
+XMr1n rn {sample} vcmi vss sg13_lv_nmos
+XMr2p rp {dump} sn vss sg13_lv_nmos
+XMr2n rn {dump} sp vss sg13_lv_nmos
+ccip sn o1p 2p
+ccin sp o1n 2p
+cwrp rp vss 15f
+cwrn rn vss 15f
+cwsp sp vss 20f
+cwsn sn vss 20f
+cwop o1p vss 30f
+cwon o1n vss 30f
+xota sp sn oa1p oa1n cmc1 cmref1 ibias1 vdd vss ota1
+xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
+.ends input_core
+"""
+
+INTEGRATOR2 = f"""
+.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db
++ o2p o2n oa2p oa2n vdd vss
+XMap o1p {{sample}}d lp vss sg13_lv_nmos
+XMan o1n {{sample}}d ln vss sg13_lv_nmos
+XMbp vcmo {{dump}}d lp vss sg13_lv_nmos
+XMbn vcmo {{dump}}d ln vss sg13_lv_nmos
+ccsp rp lp {CS2}
+ccsn rn ln {CS2}
+XMvp rp {{sample}} vcmi vss sg13_lv_nmos
+XMvn rn {{sample}} vcmi vss sg13_lv_nmos
+XMgp rp {{dump}} sn vss sg13_lv_nmos
+XMgn rn {{dump}} sp vss sg13_lv_nmos
+ccip sn o2p 0.6p
+ccin sp o2n 0.6p
+cwsp sp vss 20f
+cwsn sn vss 20f
+cwop o2p vss 10f
+cwon o2n vss 10f
+xota sp sn oa2p oa2n cmc cmref ibias2 vdd vss ota2
+xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
+.ends integrator2
+"""
+
+# capacitors of the device under test, as in the stand-ins above
+NETWORK = {
+    "integrator1_loop": dict(ci=2e-12, cs=2e-12, wire_sum=20e-15, wire_right=15e-15,
+                             wire_out=30e-15, load=CS2),
+    "integrator2_loop": dict(ci=0.6e-12, cs=CS2, wire_sum=20e-15, wire_right=0,
+                             wire_out=10e-15, load=0),
+}
+ORDERS = {"as drawn": ("p1", "p2"), "swapped": ("p2", "p1")}
+
+NORMAL = dict(a0=1000, f1=50e3, f2=100e6, acm0=100, fc1=300e3, fc2=60e6)
 
 
 def two_pole(tag, inp, inn, out, gain, f1, f2):
@@ -48,126 +117,147 @@ c{tag}2 {out} 0 {1 / (2 * np.pi * 1e3 * f2)}
 """
 
 
-def ota(name, a0, f1, f2, acm0, fc1, fc2, inputs="inp inn"):
-    """Stand-in OTA: a differential and a common-mode path, each of two poles."""
+def ota(name, a0, f1, f2, acm0, fc1, fc2, inputs="inp inn", floor=0.0):
+    """Stand-in OTA: a differential and a common-mode path of two poles each, behind ROUT.
+    The output common mode cannot fall below `floor`."""
     return f"""
 .subckt {name} inp inn outp outn cmc cmref ibias vdd vss
-{two_pole("d", *inputs.split(), "a2", a0, f1, f2)}ep outp cmo a2 0 0.5
-en cmo outn a2 0 0.5
-{two_pole("c", "cmc", "cmref", "k2", acm0, fc1, fc2)}vx x 0 0.6
-ecm cmo x k2 0 -1
+{two_pole("d", *inputs.split(), "a2", a0, f1, f2)}ep xp cmo a2 0 0.5
+en cmo xn a2 0 0.5
+rop xp outp {ROUT}
+ron xn outn {ROUT}
+{two_pole("c", "cmc", "cmref", "k2", acm0, fc1, fc2)}bcm cmo 0 v=max(0.6-v(k2),{floor})
 rb ibias vss 1k
 .ends {name}
 """
 
 
-STANDINS = """
-.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b vdd vss
-vr cmref vss 0.5
-bc cmc cmref v=(v(outp)+v(outn))/2-v(vcmo)
-.ends cmfb
-.subckt bootstrap in out on onb vdd vss
-rg gate vss 1g
-b1 in out i=v(in,out)*(1e-12+(1+tanh(50*(v(gate)-0.6)))/2)
-.ends bootstrap
-.subckt comparator o2p o2n p1 p1b d db dout vdd vss
-rsn sn vss 1meg
-rl1 dout vss 1k
-rl2 d vss 1k
-rl3 db vss 1k
-.ends comparator
-.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db
-+ o2p o2n vdd vss
-rsp sp vcmi 1k
-rsn sn vcmi 1k
-rcmc cmc vss 1meg
-rl1 o2p vss 1k
-rl2 o2n vss 1k
-rl3 ibias2 vss 1k
-cl1 o1p vss 50f
-cl2 o1n vss 50f
-.ends integrator2
-"""
-
-
-def run_bench(tmp_path, bench, ota_text):
+def run_bench(tmp_path, bench, order="as drawn", inputs="inp inn", floor=0.0, **loop):
+    """Run the bench on the stand-in cells, its own OTA set by `loop`."""
+    sample, dump = ORDERS[order]
     text = (ROOT / "benches" / f"{bench}.spice").read_text()
-    swaps = {
-        ".include ../circuits/ota1.spice": ota_text,
-        ".include ../circuits/ota2.spice": ota_text,
-        ".include ../circuits/cmfb.spice": "",
-        ".include ../circuits/bootstrap.spice": "",
-        ".include ../circuits/dacsw.spice": (ROOT / "circuits" / "dacsw.spice").read_text(),
-    }
-    found = 0
-    for old, new in swaps.items():
-        if old in text:
-            text = text.replace(old, new)
-            found += 1
-    assert found >= 3, "the loop bench no longer includes its sub-blocks as expected"
-    head = "\n".join([".param vdd=1.2", KIT, STANDINS])
+    assert ".include" not in text, "the loop bench should take its cells from the netlist"
+    dut = ota("ota1" if bench == "integrator1_loop" else "ota2", inputs=inputs, floor=floor,
+              **{**NORMAL, **loop})
+    cells = [KIT, CMFB, COMPARATOR, dut,
+             INTEGRATOR2.format(sample=sample, dump=dump)]
+    if bench == "integrator1_loop":
+        cells += [ota("ota2", **NORMAL), INPUT_CORE.format(sample=sample, dump=dump)]
+    head = "\n".join([".param vdd=1.2"] + cells)
     first, rest = text.split("\n", 1)
     return run_deck(tmp_path, f"{bench}.spice", first + "\n" + head + "\n" + rest, timeout=300)
 
 
-def margin(t0, f1, f2):
-    """Phase margin of T0 / (1 + jf/f1)(1 + jf/f2), in degrees."""
-    f = np.logspace(3, 10, 200001)
-    t = t0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+def crossing(t0, *poles):
+    """Phase margin (deg) and unity-gain frequency (MHz) of t0 / prod(1 + jf/fp)."""
+    f = np.logspace(3, 9, 600001)
+    t = t0 * np.ones_like(f, dtype=complex)
+    for pole in poles:
+        t /= 1 + 1j * f / pole
     k = np.argmax(np.abs(t) < 1)
-    return 180 + np.degrees(np.angle(t[k]))
+    assert 0 < k, "no unity crossing in the closed form"
+    return 180 + np.degrees(np.angle(t[k])), f[k] / 1e6
 
 
-def cap(side):
-    return CMIM * (side * 1e-6) ** 2
+def expected(bench, order, a0, f1, f2, acm0, fc1, fc2):
+    """Closed-form figures of each state: (pm, ugf, cm_pm, cm_ugf).
 
-
-# Feedback factors: Ci over all capacitors on the summing node in each state.
-# integrator1_loop: Ci1 4 pF, wire 20 fF; in p2, Cs1 (1 pF, its far plate held by the DAC)
-# and the 15 fF wire of its right plate join.
-CI1, CS1 = cap(51.64), cap(25.82)
-BETA1 = {"p1": CI1 / (CI1 + 20e-15), "p2": CI1 / (CI1 + 20e-15 + CS1 + 15e-15)}
-# integrator2_loop: Ci2 0.6 pF, wire 20 fF; in p2, Cs2 (0.3 pF) and Cd2 (0.15 pF) join.
-CI2, CS2, CD2 = cap(20), cap(14.14), cap(10)
-BETA2 = {"p1": CI2 / (CI2 + 20e-15), "p2": CI2 / (CI2 + 20e-15 + CS2 + CD2)}
-
-CASES = {
-    "integrator1_loop": ("ota1", BETA1),
-    "integrator2_loop": ("ota2", BETA2),
-}
-
-
-@pytest.mark.parametrize("bench", sorted(CASES))
-@pytest.mark.parametrize("f2", [100e6, 50e6])
-def test_known_margins(tmp_path, bench, f2):
-    name, beta = CASES[bench]
-    a0, f1, acm0, fc1, fc2 = 1000, 159e3, 100, 159e3, 20e6
-    log = run_bench(tmp_path, bench, ota(name, a0, f1, f2, acm0, fc1, fc2))
+    The summing node sees Ci against its wire, and in the dump state also Cs and its right-plate
+    wire, which gives the feedback factor. The OTA output sees ROUT into the series of Ci with
+    that sum, the output wire and, in the sample state of integrator1_loop, the load's Cs2; the
+    sense capacitors load the differential loop only, since cmc follows the common mode."""
+    net = NETWORK[bench]
+    sample, dump = ORDERS[order]
+    figures = {}
     for state in ("p1", "p2"):
-        want = margin(a0 * beta[state], f1, f2)
-        assert figure(log, f"pm_{state}_deg") == pytest.approx(want, abs=1.0), state
-        assert figure(log, f"cm_pm_{state}_deg") == pytest.approx(margin(acm0, fc1, fc2), abs=1.0)
-    # the worse state is reported
-    worse = min(margin(a0 * beta[s], f1, f2) for s in ("p1", "p2"))
-    assert figure(log, "pm_deg") == pytest.approx(worse, abs=1.0)
-    assert figure(log, "cm_pm_deg") == pytest.approx(margin(acm0, fc1, fc2), abs=1.0)
+        total = net["wire_sum"] + (net["cs"] + net["wire_right"] if state == dump else 0)
+        beta = net["ci"] / (net["ci"] + total)
+        shared = net["ci"] * total / (net["ci"] + total) + net["wire_out"]
+        shared += net["load"] if state == sample else 0
+        pole_dm = 1 / (2 * np.pi * ROUT * (shared + SENSE))
+        pole_cm = 1 / (2 * np.pi * ROUT * shared)
+        figures[state] = (*crossing(a0 * beta, f1, f2, pole_dm),
+                          *crossing(acm0, fc1, fc2, pole_cm))
+    return figures
 
 
-@pytest.mark.parametrize("bench", sorted(CASES))
+def check_state(log, want, state):
+    pm, ugf, cm_pm, cm_ugf = want
+    assert figure(log, f"pm_{state}_deg") == pytest.approx(pm, abs=1.0), state
+    assert figure(log, f"ugf_{state}_mhz") == pytest.approx(ugf, rel=0.02), state
+    assert figure(log, f"cm_pm_{state}_deg") == pytest.approx(cm_pm, abs=1.0), state
+    assert figure(log, f"cm_ugf_{state}_mhz") == pytest.approx(cm_ugf, rel=0.02), state
+    assert abs(figure(log, f"out_cm_{state}_error_mv")) < 1, state
+
+
+def no_line(log, name):
+    return not re.search(rf"^{name} = ", log, re.M)
+
+
+@pytest.mark.parametrize("bench", sorted(NETWORK))
+@pytest.mark.parametrize("order", sorted(ORDERS))
+@pytest.mark.parametrize("f2", [100e6, 50e6])
+def test_known_margins(tmp_path, bench, order, f2):
+    want = expected(bench, order, **{**NORMAL, "f2": f2})
+    # the stand-ins must make the states differ in both loops, each way round in the two orders
+    assert abs(want["p1"][0] - want["p2"][0]) > 2
+    assert abs(want["p1"][2] - want["p2"][2]) > 2
+    log = run_bench(tmp_path, bench, order, f2=f2)
+    for state in ("p1", "p2"):
+        check_state(log, want[state], state)
+        if bench == "integrator1_loop":
+            assert abs(figure(log, f"load_cm_{state}_error_mv")) < 1, state
+    assert figure(log, "pm_deg") == pytest.approx(
+        min(want[s][0] for s in want), abs=1.0)
+    assert figure(log, "cm_pm_deg") == pytest.approx(
+        min(want[s][2] for s in want), abs=1.0)
+
+
+def test_orders_pick_other_states():
+    # the differential and the common-mode worst move to the other state when the phases swap
+    for bench in NETWORK:
+        drawn = expected(bench, "as drawn", **NORMAL)
+        swapped = expected(bench, "swapped", **NORMAL)
+        for index in (0, 2):
+            worse_drawn = min(drawn, key=lambda s: drawn[s][index])
+            worse_swapped = min(swapped, key=lambda s: swapped[s][index])
+            assert worse_drawn != worse_swapped, (bench, index)
+
+
+@pytest.mark.parametrize("bench", sorted(NETWORK))
 def test_cm_and_differential_not_swapped(tmp_path, bench):
     # a slow common-mode loop and a fast differential one
-    name, beta = CASES[bench]
-    log = run_bench(tmp_path, bench, ota(name, 1000, 159e3, 300e6, 100, 159e3, 5e6))
-    assert figure(log, "cm_pm_deg") == pytest.approx(margin(100, 159e3, 5e6), abs=1.0)
-    assert figure(log, "pm_deg") == pytest.approx(
-        min(margin(1000 * beta[s], 159e3, 300e6) for s in ("p1", "p2")), abs=1.0)
+    loop = {**NORMAL, "f2": 300e6, "fc2": 5e6}
+    want = expected(bench, "as drawn", **loop)
+    log = run_bench(tmp_path, bench, **loop)
+    for state in ("p1", "p2"):
+        check_state(log, want[state], state)
 
 
-@pytest.mark.parametrize("bench", sorted(CASES))
+@pytest.mark.parametrize("bench", sorted(NETWORK))
 def test_positive_feedback_gives_no_margin(tmp_path, bench):
     # the OTA's inputs swapped: the differential loop is positive feedback
-    name, _ = CASES[bench]
-    text = ota(name, 1000, 159e3, 100e6, 100, 159e3, 20e6, inputs="inn inp")
-    log = run_bench(tmp_path, bench, text)
-    assert not re.search(r"^pm_deg = ", log, re.M)
+    log = run_bench(tmp_path, bench, inputs="inn inp")
+    for name in ("pm_p1_deg", "pm_p2_deg", "pm_deg"):
+        assert no_line(log, name), name
     assert re.search(r"^cm_pm_deg = ", log, re.M)
+
+
+@pytest.mark.parametrize("bench", sorted(NETWORK))
+def test_missing_crossing_gives_no_margin(tmp_path, bench):
+    # a differential gain of 0.5 never reaches unity
+    log = run_bench(tmp_path, bench, a0=0.5)
+    for name in ("pm_p1_deg", "pm_p2_deg", "pm_deg", "ugf_p1_mhz", "ugf_p2_mhz"):
+        assert no_line(log, name), name
+    assert re.search(r"^no margin in p1: 0 unity crossings", log, re.M)
+    assert re.search(r"^cm_pm_deg = ", log, re.M)
+
+
+@pytest.mark.parametrize("bench", sorted(NETWORK))
+def test_common_mode_off_gives_no_figures(tmp_path, bench):
+    # the output common mode cannot come below vcmo + 30 mV
+    log = run_bench(tmp_path, bench, floor=0.63)
+    assert figure(log, "out_cm_p1_error_mv") == pytest.approx(30, abs=0.5)
+    assert figure(log, "out_cm_p2_error_mv") == pytest.approx(30, abs=0.5)
+    for name in ("pm_p1_deg", "pm_p2_deg", "pm_deg", "cm_pm_p1_deg", "cm_pm_p2_deg", "cm_pm_deg"):
+        assert no_line(log, name), name
