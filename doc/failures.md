@@ -27,16 +27,18 @@ published OTA, is the planned fix. It is listed in signoff/pending.
 ## Loop benches had no operating point
 
 Floating plates (Cd2 left plates, CMFB refresh capacitors) see only capacitors in `.op`, and the
-boosted gate floated to about 1.16 V where leakage left it. The loop benches use `rshunt = 1e12`,
-tie the boosted gate through 1 Mohm to its boosted level in the p1 state, and pull the comparator's
-latches to a decided state through 1 kohm. With equal inputs the StrongARM and SR latch otherwise
-settle at their metastable point, and the latch gain loads o2 through the input pair.
+comparator's latches settle at their metastable point with equal inputs, where the latch gain
+loads o2 through the input pair. The loop benches use `rshunt = 1e12` and pull the comparator's
+latches to a decided state through 1 kohm. The boosted gates of the input switches are left
+untied, because Cs1 is off the summing nodes in the p1 state and the cell holds the gates low in
+the p2 state.
 
 ## Loop bench common mode just over 1 mV off
 
 `.op` holds the outputs to about 1 mV at default tolerance, so the bisection cannot do better. Tighter
 tolerances made gmin and source stepping fail. The benches keep default tolerances and print the
-error, which is at most 1.26 mV (integrator1_loop, ff_cold, p1 state), far inside the 20 mV bound.
+error. On the cells it is at most 0.74 mV (integrator1_loop, ss_hot, p1 state), far inside the
+20 mV bound.
 
 ## Comparator stuck at d = 1 with 1 mV input
 
@@ -100,3 +102,29 @@ drain np rises to 1.43 V, 0.11 V over the supply, every cycle, with XMg (the g8 
 1.42 V. Doubling XMnp, which holds np at vdd while the switch is on, made it worse: 1.478 V, over
 the limit, so XMnp stays at 0.3 um. The row is met with 19 mV to spare; the cause of the overshoot
 is still to be traced when the corners are closed.
+
+## Pin change broke the first-integrator loop bench
+
+When integrator2 got its own OTA output pins (oa2p, oa2n), integrator1_loop still instanced it with
+the old pin list and ngspice stopped with "Too few parameters for subcircuit type integrator2".
+Its measurement test kept passing, because the stand-in integrator2 of the test also kept the old
+pins. Both loop benches now instance the cells themselves, and the stand-ins of the tests follow
+the present port lists.
+
+## Sampler stress list out of step with the switch
+
+The stress figure listed XMdis with its gate on onb, while the switch drives it from hold, and it
+left XMg2 out. Both were found when the bench moved onto the cells. With the list corrected the
+stress at tt reads 1.316 V against 1.299 V before (`signoff sim signoff/skodel.toml sampler
+--corner tt --samples 0`). A node of the list that is missing from the netlist now withholds the
+figure, where it used to count as zero stress (tests/test_sampler_meas.py).
+
+## Clock bench started from the transient fallback
+
+At ss_cold the clock bench reached its operating point only through ngspice's transient fallback,
+after gmin and source stepping failed. The bench applied the references, the input common mode
+and vcmo at t = 0 while the supply was still at 0 V, which forward-biases junctions into the
+wells. They now ramp with the supply, as in the other benches, and `.op` converges at t = 0 at
+every corner with the figures unchanged (order 0.427 ns and nonoverlap 1.028 ns at ff_cold).
+The sampler's input sine now rides on a common mode that ramps with the supply for the same
+reason, and the first-integrator bench takes db from the supply.
