@@ -42,9 +42,9 @@ cdout dout 0 20f
 .save v(vdd) v(vss) v(inp) v(inn) v(p1d) v(p1db)
 .save v(xin.lp) v(xin.ln) v(xin.rp) v(xin.rn)
 .save v(xin.xswp.gate) v(xin.xswp.ct) v(xin.xswp.cb) v(xin.xswp.g8)
-.save v(xin.xswp.np) v(xin.xswp.hold)
+.save v(xin.xswp.np) v(xin.xswp.hold) v(xin.xswp.nd)
 .save v(xin.xswn.gate) v(xin.xswn.ct) v(xin.xswn.cb) v(xin.xswn.g8)
-.save v(xin.xswn.np) v(xin.xswn.hold)
+.save v(xin.xswn.np) v(xin.xswn.hold) v(xin.xswn.nd)
 
 .control
 set numdgt=12
@@ -61,10 +61,12 @@ let npts = length(above)
 let falls = (time[1,npts-1] gt 2e-6)*above[0,npts-2]*(1 - above[1,npts-1])
 let nfall = mean(falls)*length(falls)
 echo "# ts: time of the p1d fall (s), qs: differential charge on Cs1 (C)" > samples.txt
+* The charge is found at the crossing itself: a measured time holds only 7 digits, 0.1 ns at
+* 100 us, and the charge at a time rounded so far into the edge is off by up to 0.3 mV.
 let k = 1
 while k <= nfall
   meas tran ts when v(p1d)=$&vth fall=$&k from=2e-6
-  meas tran qs find qd at=$&ts
+  meas tran qs find qd when v(p1d)=$&vth fall=$&k from=2e-6
   print ts qs >> samples.txt
   let k = k + 1
 end
@@ -89,26 +91,30 @@ let cb_p = 0
 let g8_p = 0
 let np_p = 0
 let hold_p = 0
+let nd_p = 0
 let gate_n = 0
 let ct_n = 0
 let cb_n = 0
 let g8_n = 0
 let np_n = 0
 let hold_n = 0
+let nd_n = 0
 let gate_p = v(xin.xswp.gate)
 let ct_p = v(xin.xswp.ct)
 let cb_p = v(xin.xswp.cb)
 let g8_p = v(xin.xswp.g8)
 let np_p = v(xin.xswp.np)
 let hold_p = v(xin.xswp.hold)
+let nd_p = v(xin.xswp.nd)
 let gate_n = v(xin.xswn.gate)
 let ct_n = v(xin.xswn.ct)
 let cb_n = v(xin.xswn.cb)
 let g8_n = v(xin.xswn.g8)
 let np_n = v(xin.xswn.np)
 let hold_n = v(xin.xswn.hold)
+let nd_n = v(xin.xswn.nd)
 let found = 1
-foreach node gate_p ct_p cb_p g8_p np_p hold_p gate_n ct_n cb_n g8_n np_n hold_n
+foreach node gate_p ct_p cb_p g8_p np_p hold_p nd_p gate_n ct_n cb_n g8_n np_n hold_n nd_n
   if length($node) ne length(time)
     echo "sampler: bootstrap node $node is missing"
     let found = 0
@@ -129,6 +135,7 @@ foreach side p n
   let b_g8 = g8_$side
   let b_np = np_$side
   let b_hold = hold_$side
+  let b_nd = nd_$side
   * XMs, NMOS: d in, g gate, s out, b vss
   let sd = nst(win, b_in, b_gate, b_out, b_vss)
   let stress = vmx(stress, sd)
@@ -144,9 +151,6 @@ foreach side p n
   * XMhn, NMOS: d hold, g on, s vss, b vss
   let sd = nst(win, b_hold, b_on, b_vss, b_vss)
   let stress = vmx(stress, sd)
-  * XMhc, NMOS: d vss, g hold, s vss, b vss
-  let sd = nst(win, b_vss, b_hold, b_vss, b_vss)
-  let stress = vmx(stress, sd)
   * XM8, PMOS: d gate, g g8, s ct, b ct
   let sd = pst(win, b_gate, b_g8, b_ct, b_ct)
   let stress = vmx(stress, sd)
@@ -159,17 +163,23 @@ foreach side p n
   * XMg2, NMOS: d g8, g gate, s cb, b vss
   let sd = nst(win, b_g8, b_gate, b_cb, b_vss)
   let stress = vmx(stress, sd)
-  * XM12, PMOS: d g8, g on, s vdd, b vdd
-  let sd = pst(win, b_g8, b_on, b_vdd, b_vdd)
+  * XM12, PMOS: d g8, g np, s vdd, b vdd
+  let sd = pst(win, b_g8, b_np, b_vdd, b_vdd)
   let stress = vmx(stress, sd)
   * XMpr, NMOS: d gate, g vdd, s np, b vss
   let sd = nst(win, b_gate, b_vdd, b_np, b_vss)
   let stress = vmx(stress, sd)
-  * XMdis, NMOS: d np, g hold, s vss, b vss
-  let sd = nst(win, b_np, b_hold, b_vss, b_vss)
+  * XMdis, NMOS: d np, g hold, s nd, b vss
+  let sd = nst(win, b_np, b_hold, b_nd, b_vss)
+  let stress = vmx(stress, sd)
+  * XMdis2, NMOS: d nd, g onb, s vss, b vss
+  let sd = nst(win, b_nd, b_onb, b_vss, b_vss)
   let stress = vmx(stress, sd)
   * XMnp, PMOS: d np, g onb, s vdd, b vdd
   let sd = pst(win, b_np, b_onb, b_vdd, b_vdd)
+  let stress = vmx(stress, sd)
+  * XMnp2, PMOS: d np, g hold, s vdd, b vdd
+  let sd = pst(win, b_np, b_hold, b_vdd, b_vdd)
   let stress = vmx(stress, sd)
 end
 if found

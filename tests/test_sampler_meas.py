@@ -7,16 +7,21 @@ p1d high from 3.1 us, then sets a known worst figure. The switch stand-in is 1 k
 out, and inp, inn and the Cs1 plates are loaded by 1 Mohm only, so in and out follow the
 bench's source within 0.1 %.
 """
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benchdeck import figure, run_deck
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from thd import FIN, read_samples, thd_dbc  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "sampler.spice"
 VDD = 1.2
-NODES = ["gate", "ct", "cb", "g8", "np", "hold"]
+NODES = ["gate", "ct", "cb", "g8", "np", "hold", "nd"]
 
 
 def bootstrap(name, pulses, missing=()):
@@ -96,3 +101,15 @@ def test_missing_node_gives_no_figure(tmp_path):
     log = run_bench(tmp_path, missing=("np",))
     assert "stress_v" not in log
     assert "bootstrap node np_p is missing" in log
+
+
+def test_samples_follow_the_input(tmp_path):
+    # The stand-in switch passes the input to Cs1's left plates and the right plates sit at 0 V,
+    # so every sample is 1 pF times the differential input at its p1d fall, less 0.1 % lost in
+    # the 50 ohm source. A sample taken one clock cycle off would be 2.4 % off.
+    run_bench(tmp_path)
+    t, q = read_samples(tmp_path / "samples.txt")
+    assert len(t) == 262
+    expected = 1e-12 * 0.4 * np.sin(2 * np.pi * FIN * t)
+    assert np.max(np.abs(q - expected)) < 1e-12 * 0.4 * 5e-3
+    assert thd_dbc(t, q) < -100
