@@ -91,3 +91,66 @@ too.
      - Bits are coded 0 and 1, the output is unsigned from 0 to 2^21, and zero input reads 2^20.
        The bench adds all-ones and all-zeros streams longer than three frames with fixed words.
      - ``decimator_bench`` (pending, the decimator is not built)
+   * - R3-1
+     - ``.ci/run`` took 14,765 to 18,253 CPU-s of sign-off, over CI's 120-minute limit on a
+       2-core machine, before the drawn core, the model and the flow add their runs. The sampler,
+       7 runs of 104 us of the whole circuit, was two thirds of it.
+     - blocks CI
+     - 200 CPU-min at most for all of ``.ci/run``. The sampler runs the clock generator, the
+       input core and the comparator, which closes a first-order loop on o1. The modulator counts
+       64 cycles from 8 us and the first-integrator bench runs 5.8 us. No row or mismatch sample
+       was cut.
+     - the CPU time that ``.ci/run`` prints, ``doc/runtime.md``
+   * - R3-2
+     - The loop benches rebuilt the first integrator from its sub-blocks, so a drawn core's
+       extracted netlist would never be measured.
+     - misses a row once drawn
+     - The cells bring the OTA outputs out on oa1p/oa1n and oa2p/oa2n, joined at the top. Both
+       loop benches instance the cells and put the probe between the pins.
+     - ``integrator1_loop``, ``integrator2_loop``, ``tests/test_loop_meas.py``
+   * - R3-3
+     - The sampler read xdut.xin.xswp.gate, which a flat extracted netlist calls xswp_gate, and a
+       missing node counted as zero stress.
+     - misses a row once drawn
+     - A node of the stress list that the netlist lacks withholds the figure. The list was also
+       found to read XMdis on the wrong gate and to miss XMg2, and was corrected. The move to the
+       extracted names comes with the drawn core.
+     - ``sampler_stress``, ``tests/test_sampler_meas.py``
+   * - R3-4
+     - np overshot vdd by 0.11 V at ff_cold, leaving 19 mV of stress margin.
+     - costs margin
+     - np floated for 0.1 ns at turn-off between XMnp (onb) and XMdis (hold). It is now a NAND of
+       onb and hold, and XM12 is driven by np. STRESS_SUMMARY
+     - ``sampler_stress`` at every corner, ``doc/crossings.md``
+   * - R3-5
+     - OTA1 fell from 50.1 dB at vcmo to 42.4 dB at 0.16 V a side at ss_hot, which the first
+       integrator turns into harmonics near -81 dBc at -3 dBFS.
+     - costs margin
+     - OTA1_SUMMARY
+     - ``ota1_gain_center``, ``ota1_gain_swing``, ``ota1_boost_pm`` at every corner,
+       ``doc/crossings.md``
+   * - R3-6
+     - The crossings of the specification's ranges had not been run.
+     - closes corners
+     - ``make crossings`` runs each block's shortest bench at ff 105 C 1.08 V, at ss with bcs
+       passives and at ff with wcs passives, and writes ``doc/crossings.md``.
+     - ``doc/crossings.md``
+   * - R3-7
+     - A Cs1 slip patched into the input core never reaches a simulation once the core is drawn.
+     - blocks CI
+     - The model fault goes into integrator2, which stays schematic, and the model measures its
+       loop coefficients from block runs.
+     - the model fault (pending, the model is not built)
+   * - R3-8
+     - The 1 Gohm ties would dominate OTA1's .noise and the model would read about 63 dB.
+     - blocks a row
+     - noisy=0 on every tie of the noise deck, checked once against 1 Tohm ties.
+     - ``model_sndr`` (pending, the model is not built)
+   * - R3-9
+     - The sampler and clock benches reached their operating point only through ngspice's
+       transient fallback.
+     - hides floating nodes
+     - Every source of every transient bench now starts at 0 V with the supply, and .op converges
+       at t = 0. At ss_cold the clock bench had failed because references applied at 0 V supply
+       forward-biased junctions into the wells. No run of the last sign-off notes the fallback.
+     - the sign-off's notes
