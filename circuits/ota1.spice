@@ -1,31 +1,39 @@
-* Folded-cascode OTA of the first integrator
+* Folded-cascode OTA of the first integrator, with boosted cascodes
 .subckt ota1 inp inn outp outn cmc cmref ibias vdd vss
+xcore inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp ota1_core
+xbn fp fn rf gcp gcn ibias vbp vdd vss gainboost_n
+xbp sp sn rs gpp gpn ibias vbp vdd vss gainboost_p
+.ends ota1
+
+* The core has the cascode gates on ports, so the booster loops can be opened in a testbench.
+.subckt ota1_core inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
 
 * bias from ibias
 XMb1 ibias ibias vss vss sg13_lv_nmos w=5.2u l=2u ng=4 $ 10 uA diode, sink density
 XMb2 vbp ibias vss vss sg13_lv_nmos w=1.3u l=2u $ 2.5 uA to the tail diode
 XMb3 vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u $ 1/20 of the tail
 
-* NMOS cascode bias
+* NMOS cascode bias of the replica
 XMb4 vcasn vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u $ 2.5 uA
 XMb5 vcasn vcasn xn vss sg13_lv_nmos w=3.2u l=1u $ cascode replica, same density
 XMb6 xn vcasn vss vss sg13_lv_nmos w=0.5u l=2.5u $ triode, sets sink Vds near Vdsat + 60 mV
 
-* PMOS cascode bias
+* PMOS cascode bias of the replica
 XMb7 vcasp ibias vss vss sg13_lv_nmos w=1.3u l=2u $ 2.5 uA
 XMb8 vcasp vcasp xp vdd sg13_lv_pmos w=2u l=0.5u $ cascode replica, same density
 XMb9 xp vcasp vdd vdd sg13_lv_pmos w=0.5u l=1.5u $ triode, sets source Vsd near Vdsat + 80 mV
 
 * cmref replica of one half at 1/10
-* The replica carries the same tail, sink, cascode and source densities as the main
-* branch, so cmref is the cmc that balances it within 1 mV at every corner.
-XMr1 rs cmref vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMr2 cmref vcasp rs vdd sg13_lv_pmos w=2u l=0.5u
-XMr3 cmref vcasn rf vss sg13_lv_nmos w=3.2u l=1u
-XMr4 rf ibias vss vss sg13_lv_nmos w=2.6u l=2u ng=2
-XMr5 rt vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u
-XMr6 rf inp rt vdd sg13_lv_pmos w=2u l=0.4u
-XMr7 rf inn rt vdd sg13_lv_pmos w=2u l=0.4u
+* The replica carries the same tail, sink, cascode and source densities as the main branch.
+* Its drain levels rf and rs are the references of the boosters, so the main sinks and sources
+* sit at the replica's voltages and cmref is the cmc that balances the main branch within 1 mV.
+XMr1 rs cmref vdd vdd sg13_lv_pmos w=1u l=0.5u $ 1/10 of a source
+XMr2 cmref vcasp rs vdd sg13_lv_pmos w=2u l=0.5u $ 1/10 of a PMOS cascode
+XMr3 cmref vcasn rf vss sg13_lv_nmos w=3.2u l=1u $ 1/10 of an NMOS cascode
+XMr4 rf ibias vss vss sg13_lv_nmos w=2.6u l=2u ng=2 $ 1/10 of a sink
+XMr5 rt vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u $ 1/20 of the tail
+XMr6 rf inp rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
+XMr7 rf inn rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
 
 * input pair
 XMt tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=20 $ 50 uA tail
@@ -35,12 +43,12 @@ XM2 fp inn tail vdd sg13_lv_pmos w=40u l=0.4u ng=20 $ 25 uA, gm/Id 18, gm 450 uS
 * folding sinks and NMOS cascodes
 XM3 fn ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
 XM4 fp ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
-XM5 outn vcasn fn vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
-XM6 outp vcasn fp vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
+XM5 outn gcn fn vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
+XM6 outp gcp fp vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
 
 * PMOS cascodes and common-mode controlled sources
-XM7 outn vcasp sn vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
-XM8 outp vcasp sp vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
+XM7 outn gpn sn vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
+XM8 outp gpp sp vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
 XM9 sn cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
 XM10 sp cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
-.ends ota1
+.ends ota1_core
