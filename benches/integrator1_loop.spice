@@ -61,12 +61,18 @@ rhold dbcmp vss 1k
 * of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 60 mV at ff_cold.
 rsump xin.sp vcmi 1g
 rsumn xin.sn vcmi 1g
-vsense sense 0 {vdd/2}
 rsense xin.cmc1 sense 1g
 rloadsump xint2.sp vcmi 1g
 rloadsumn xint2.sn vcmi 1g
-vloadsense loadsense 0 {vdd/2}
 rloadsense xint2.cmc loadsense 1g
+
+* sense ties held by servos inside .op
+* The boosted OTA1 has about 80 dB of common-mode gain from cmc, so a bisection on a fixed tie
+* voltage cannot hold o1 within 1 mV of vcmo: .op's own tolerance on the tie moves o1 by tens of
+* millivolts. Each tie instead follows its stage's cmref by a smooth-clamped gain of 30 on the
+* output common-mode error. Behind 1 Gohm its path ends below 1 kHz, under the sweep.
+bsense sense 0 v=v(xin.cmref1)+0.3*tanh(100*((v(o1p)+v(o1n))/2-v(vcmo)))
+bloadsense loadsense 0 v=v(xint2.cmref)+0.3*tanh(100*((v(o2p)+v(o2n))/2-v(vcmo)))
 
 * The boosted gates of the input switches are left untied, because a tie there would reach into
 * the bootstrap sub-block, whose nodes are renamed in an extracted netlist. In the p1 state the
@@ -78,76 +84,27 @@ rloadsense xint2.cmc loadsense 1g
 .options rshunt=1e12
 
 .control
-* Each analysis starts a new plot, so the search keeps its numbers in a plot of its own.
+* Each analysis starts a new plot, so the supply is kept in a plot of its own.
 setplot new
-set search = $curplot
+set fixed = $curplot
 let supply = @vsup[dc]
-let low = 0
-let high = 0
-let trial = 0
-let best_sense = 0
-let best_error = 0
-let load_low = 0
-let load_high = 0
-let load_trial = 0
-let load_best_sense = 0
-let load_best_error = 0
 
 foreach state 1 2
   set tag = p$state
 
   * p2 state
   if $state = 2
-    alter vdecide dc = {$search}.supply
+    alter vdecide dc = {$fixed}.supply
     alter vp1 dc = 0
-    alter vp1b dc = {$search}.supply
+    alter vp1b dc = {$fixed}.supply
     alter vp1d dc = 0
-    alter vp1db dc = {$search}.supply
-    alter vp2 dc = {$search}.supply
+    alter vp1db dc = {$fixed}.supply
+    alter vp2 dc = {$fixed}.supply
     alter vp2b dc = 0
-    alter vp2d dc = {$search}.supply
+    alter vp2d dc = {$fixed}.supply
     alter vp2db dc = 0
   end
 
-  * output common modes at vcmo, bisection on the sense ties of this stage and of the load
-  * A higher sense voltage weakens the PMOS sources and lowers the outputs.
-  let {$search}.low = 0
-  let {$search}.high = {$search}.supply
-  let {$search}.best_error = 1
-  let {$search}.load_low = 0
-  let {$search}.load_high = {$search}.supply
-  let {$search}.load_best_error = 1
-  repeat 24
-    let {$search}.trial = ({$search}.low + {$search}.high)/2
-    let {$search}.load_trial = ({$search}.load_low + {$search}.load_high)/2
-    alter vsense dc = {$search}.trial
-    alter vloadsense dc = {$search}.load_trial
-    op
-    let error = (v(o1p) + v(o1n))/2 - v(vcmo)
-    let best_error = {$search}.best_error
-    if abs(error) lt best_error
-      let {$search}.best_error = abs(error)
-      let {$search}.best_sense = {$search}.trial
-    end
-    if error gt 0
-      let {$search}.low = {$search}.trial
-    else
-      let {$search}.high = {$search}.trial
-    end
-    let load_error = (v(o2p) + v(o2n))/2 - v(vcmo)
-    let load_best_error = {$search}.load_best_error
-    if abs(load_error) lt load_best_error
-      let {$search}.load_best_error = abs(load_error)
-      let {$search}.load_best_sense = {$search}.load_trial
-    end
-    if load_error gt 0
-      let {$search}.load_low = {$search}.load_trial
-    else
-      let {$search}.load_high = {$search}.load_trial
-    end
-  end
-  alter vsense dc = {$search}.best_sense
-  alter vloadsense dc = {$search}.load_best_sense
   op
   let out_cm = (v(o1p) + v(o1n))/2
   let error_mv = 1000*(out_cm - v(vcmo))
