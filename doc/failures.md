@@ -17,13 +17,6 @@ to one. The first replica used diodes with other finger widths and drain voltage
 devices. It was replaced by a one-tenth copy of one half of the OTA at equal finger widths, and the
 error fell below 0.6 mV at all four corners.
 
-## OTA1 gain at ss_hot falls at the edge of the swing (open)
-
-At 105 C the sink saturation voltage rises to 0.21 V and the weak-inversion cascode needs about
-0.12 V, which does not fit in the 0.34 V left at 1.08 V. OTA1 gives 42.5 dB with the outputs at
-+-0.16 V and 37 dB at +-0.2 V, against the 50 dB budget. Gain boosting of the NMOS cascodes, as in the
-published OTA, is the planned fix. It is listed in signoff/pending.
-
 ## Loop benches had no operating point
 
 Floating plates (Cd2 left plates, CMFB refresh capacitors) see only capacitors in `.op`, and the
@@ -83,25 +76,76 @@ runs in 35.9 s against 42.9 s, run side by side (`ngspice -b` with `rusage all`)
 
 ## OTA1 gain at full swing, ss_hot
 
-At ss_hot (1.08 V, 105 C) OTA1 gives 50.1 dB with both outputs at vcmo but 42.4 dB with 0.16 V a
-side, against the 50 dB budget. A DC sweep with ideal common-mode control (a study deck, not a
-bench) shows why: at +0.32 V differential the PMOS cascode keeps 0.10 V and the NMOS cascode
-0.11 V, while the folding sink holds 0.28 V and the PMOS source 0.29 V. Widening the triode
-devices that set those voltages (0.5 um to 0.8 um) gives 45.5 dB at full swing but only 47.8 dB at
-vcmo, and 1.2 um gives 41.8 and 42.7 dB, because the sinks and sources, held near 0.2 V of
-saturation voltage for noise, then leave saturation. The gain stays at or above 1/OSR (42.1 dB)
-at full swing. Gain boosting of the cascodes is the planned fix; the model, once built, gives the
-SNDR cost of the present gain. The item stays in signoff/pending.
+At ss_hot (1.08 V, 105 C) OTA1 gave 50.1 dB with both outputs at vcmo but 42.4 dB with 0.16 V a
+side. A DC study at +0.32 V differential showed the PMOS cascode at 0.10 V and the NMOS cascode at
+0.11 V, while the folding sink held 0.28 V and the PMOS source 0.29 V. Widening the triode devices
+that set those voltages (0.5 um to 0.8 um) gave 45.5 dB at full swing but only 47.8 dB at vcmo,
+and 1.2 um gave 41.8 and 42.7 dB, because the sinks and sources, held near 0.2 V of saturation
+voltage for noise, then left saturation. No bias fits: the low output sits at 0.38 V, which must
+hold the sink's 0.21 V of saturation voltage and about 0.13 V for the weak-inversion cascode.
+
+The cascodes are now gain-boosted (circuits/gainboost.spice). Each booster shifts its sensed node
+by a source follower into a five-transistor amplifier, against a reference that an equal follower
+takes from the cmref replica's own drain levels, so the main sinks and sources sit at the
+replica's voltages and the replica still balances the common mode. Boosting multiplies whatever
+output resistance is left, so a cascode near triode at full swing still gives about 66 dB. OTA1
+gives 75.3 dB at vcmo and 65.8 dB at 0.16 V a side at ss_hot, for 18.6 uA more supply current
+(`signoff sim signoff/skodel.toml ota1_gain --corner ss_hot --samples 0`). The half swing of the
+first integrator (a1 = 1/8) was not taken, since it doubles Ci1 and the gain at full swing must
+hold in any case.
+
+Attempts on the way:
+
+- The first booster cut had 5 deg of margin in the PMOS booster loop, from a large input pair
+  loading the follower and slow mirrors. The pair is now 4u/1u and each booster output carries a
+  150 fF MIM capacitor, which puts the booster loops near 10 to 20 MHz.
+- Settling then rang at about 14 MHz (85.5 ns at tt) with booster margins of 61 to 64 deg,
+  because large mirror loads put a slow pole in each booster. Smaller mirror loads (1u/2u PMOS,
+  0.5u/2u NMOS) give 71 to 82 deg and 53.7 ns.
+- PMOS followers with their wells at vdd pushed the NMOS booster pair toward triode (0.08 V across
+  it at tt), and the booster offsets reached 15 to 20 mV, with 1.8 mV of cmref error. The
+  followers now sit in their own wells at 6u/0.5u.
+- Driving the replica's cascodes from the booster outputs gave up to 1.17 mV of cmref error,
+  because the replica's cascodes sit at another Vds, and was dropped.
+- The gain bench first used unbounded servos, and .op settled on railed outputs (cmc at 522 V).
+  A servo gain of 1e4 sent .op to the transient fallback for over 10 minutes. The servos now have
+  a gain of 100 with smooth clamps.
+- The booster loop bench first tied its inputs through 1 Gohm, and gate leakage lifted them to
+  1.04 V at ff_cold. The ties are now 10 Mohm behind 1 s low-pass filters.
+- With 80 dB of common-mode gain from cmc, the bisection of integrator1_loop on a fixed sense tie
+  left o1 87 mV off vcmo at tt, because .op's own tolerance on the tie moves o1 by tens of
+  millivolts. The sense ties of that bench now follow the stage's cmref through a smooth-clamped
+  servo inside .op, and o1 sits within 5.6 mV of vcmo at every corner.
 
 ## Bootstrap stress margin at ff_cold
 
-On the whole circuit with the leaner clock generator the sampler bench reads 1.431 V of device
-stress at ff_cold against the 1.45 V limit (`signoff sim signoff/skodel.toml sampler --corner
-ff_cold --samples 0`). An 8 us copy that prints each device's figure puts the worst on XMdis, whose
-drain np rises to 1.43 V, 0.11 V over the supply, every cycle, with XMg (the g8 pull-down) next at
-1.42 V. Doubling XMnp, which holds np at vdd while the switch is on, made it worse: 1.478 V, over
-the limit, so XMnp stays at 0.3 um. The row is met with 19 mV to spare; the cause of the overshoot
-is still to be traced when the corners are closed.
+The sampler bench read 1.431 V of device stress at ff_cold, and 1.446 V once the stress list
+counted every device on its real gate. np, between XMnp (gate on onb) and XMdis (gate on hold),
+rose 0.11 V over the supply every cycle. At turn-off onb rises about 0.1 ns before hold, so in
+that gap XMnp was already off and XMdis not yet on, np floated, and the channel charge that XMnp
+released lifted it. Doubling XMnp doubled that charge, which is why it made things worse. np is
+now a NAND of onb and hold (XMnp and XMnp2 pulling up, XMdis and XMdis2 in series pulling down),
+so it never floats. XMdis2 also ends a loss of gate charge through XMpr in the first step of the
+turn-on, which raises the boost from 0.89 to 0.94 vdd and lowers Ron by about 7 %.
+
+Mending np uncovered three more faults:
+
+- XM12, driven by on, kicked g8 0.10 V over the supply at turn-on (1.42 V on XMg), and at
+  turn-off fed current through XMg2 into cb while only the weak XM9 held it, lifting cb 0.08 V
+  over in. XM12 is now driven by np, which stays high until hold has risen.
+- With the higher boost, gate less cb reached 1.41 V as cb fell at turn-off. XM8 was doubled to
+  6u so that gate follows ct. Halving XMhp also worked but slowed the turn-off by up to 0.5 ns at
+  ss_cold.
+- hold dipped 0.06 V below vss at the falling edge of on, because the MOS capacitor XMhc is
+  depleted near 0 V. It is now a 25 fF MIM capacitor.
+
+Two trials were dropped. Driving XMnp from hold alone left np low through the first step, and XMpr
+drained the gate (boost 1.10 V at ff_cold). Two PMOS in series for XM12 let the rising gate pump
+their middle node to 1.57 V.
+
+The sampler bench now reads 1.379 V at ff_cold, the worst corner, against 1.45 V, and the
+crossings are in doc/crossings.md. Ron at 0.8 V input fell from 95.4 to 88.8 ohm at ss_hot and from
+62.6 to 58.0 ohm at tt (a development deck with the switch alone, 100 uA forced through it).
 
 ## Pin change broke the first-integrator loop bench
 
@@ -128,3 +172,16 @@ wells. They now ramp with the supply, as in the other benches, and `.op` converg
 every corner with the figures unchanged (order 0.427 ns and nonoverlap 1.028 ns at ff_cold).
 The sampler's input sine now rides on a common mode that ramps with the supply for the same
 reason, and the first-integrator bench takes db from the supply.
+
+## Sampler THD set by a rounded sample time
+
+The sampler bench read each sample's time with `meas ... when` and then the charge with `find
+... at` that time. A measured time holds only 7 significant digits, 0.1 ns above 100 us, and the
+time falls inside the p1d edge, where the left plate moves with the switch's turn-off. The charge
+was therefore read up to 0.05 ns off its instant, which put errors of up to 0.3 mV on the last
+samples of the record and a floor near -98 dBc on the THD at ff_cold. The charge is now found
+at the crossing itself (`find qd when`). At ff_cold, with the present switch, the bench reads
+-131.9 dBc where it read -107.9 dBc, and a copy of it on the whole circuit reads -133.4 dBc where it
+read -97.8 dBc. The floor near -98 dBc of the earlier whole-circuit figures was therefore this
+measurement and not the switch. The old switch was not run again with the corrected bench. A test
+compares every sample of a stand-in with the input at its own time (tests/test_sampler_meas.py).
