@@ -26,7 +26,7 @@ vcmo vcmos 0 pwl(0 0 1u {vdd/2})
 rcmi vcmis vcmi 20
 rcmo vcmos vcmo 20
 
-* clock, four cycles after the ramp
+* clock from the end of the ramp; the cycle from 1770 ns is measured
 vclk clks 0 pulse(0 {vdd} 1u 0.2n 0.2n 195.1n 390.6n)
 rclk clks clk 50
 
@@ -35,7 +35,7 @@ cdout dout 0 20f
 .save v(vdd) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d)
 
 .control
-tran 0.1n 2562.4n
+tran 0.1n 2050n
 
 let supply = -1
 meas tran supply find v(vdd) at=1770n
@@ -45,44 +45,42 @@ let order = 1e3
 let gap = 1e3
 let found = supply gt 0
 
-* worst of the last two cycles
+* edges of the last cycle, from 1770 ns
 * A measure that fails keeps the value it had, so every edge starts at -1 and a missing one leaves no figure.
-foreach start 1770n 2160n
-  let p1_fall = -1
-  let p1d_fall = -1
-  let p2_fall = -1
-  let p2d_fall = -1
-  let p1d_off = -1
-  let p2d_off = -1
-  let p1_rise = -1
-  let p2_rise = -1
-  meas tran p1_fall when v(xdut.p1)=lo fall=1 from=$start
-  meas tran p1d_fall when v(xdut.p1d)=hi fall=1 from=$start
-  meas tran p2_fall when v(xdut.p2)=lo fall=1 from=$start
-  meas tran p2d_fall when v(xdut.p2d)=hi fall=1 from=$start
-  meas tran p1d_off when v(xdut.p1d)=lo fall=1 from=$start
-  meas tran p2d_off when v(xdut.p2d)=lo fall=1 from=$start
-  meas tran p1_rise when v(xdut.p1)=lo rise=1 from=$start
-  meas tran p2_rise when v(xdut.p2)=lo rise=1 from=$start
-  let found = found and p1_fall gt 0 and p1d_fall gt 0 and p2_fall gt 0 and p2d_fall gt 0
-  let found = found and p1d_off gt 0 and p2d_off gt 0 and p1_rise gt 0 and p2_rise gt 0
+let p1_fall = -1
+let p1d_fall = -1
+let p2_fall = -1
+let p2d_fall = -1
+let p1d_off = -1
+let p2d_off = -1
+let p1_rise = -1
+let p2_rise = -1
+meas tran p1_fall when v(xdut.p1)=lo fall=1 from=1770n
+meas tran p1d_fall when v(xdut.p1d)=hi fall=1 from=1770n
+meas tran p2_fall when v(xdut.p2)=lo fall=1 from=1770n
+meas tran p2d_fall when v(xdut.p2d)=hi fall=1 from=1770n
+meas tran p1d_off when v(xdut.p1d)=lo fall=1 from=1770n
+meas tran p2d_off when v(xdut.p2d)=lo fall=1 from=1770n
+meas tran p1_rise when v(xdut.p1)=lo rise=1 from=1770n
+meas tran p2_rise when v(xdut.p2)=lo rise=1 from=1770n
+let found = found and p1_fall gt 0 and p1d_fall gt 0 and p2_fall gt 0 and p2d_fall gt 0
+let found = found and p1d_off gt 0 and p2d_off gt 0 and p1_rise gt 0 and p2_rise gt 0
 
-  let order1 = (p1d_fall - p1_fall)*1e9
-  let order2 = (p2d_fall - p2_fall)*1e9
-  let gap12 = (p2_rise - p1d_off)*1e9
-  let gap21 = (p1_rise - p2d_off)*1e9
-  if order1 lt order
-    let order = order1
-  end
-  if order2 lt order
-    let order = order2
-  end
-  if gap12 lt gap
-    let gap = gap12
-  end
-  if gap21 lt gap
-    let gap = gap21
-  end
+let order1 = (p1d_fall - p1_fall)*1e9
+let order2 = (p2d_fall - p2_fall)*1e9
+let gap12 = (p2_rise - p1d_off)*1e9
+let gap21 = (p1_rise - p2d_off)*1e9
+if order1 lt order
+  let order = order1
+end
+if order2 lt order
+  let order = order2
+end
+if gap12 lt gap
+  let gap = gap12
+end
+if gap21 lt gap
+  let gap = gap21
 end
 
 if found

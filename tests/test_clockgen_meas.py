@@ -48,8 +48,8 @@ def run_bench(tmp_path, p1, p1d, p2, p2d):
 
 def nominal(order1=0.5, order2=0.5, gap12=2.0, gap21=2.0):
     """Phases with given order (p1d 90 % fall after p1 10 % fall) and gaps (ns)."""
-    p1_rise = 100.0
-    p1_fall = 290.0
+    p1_rise = 221.5   # as on the real top: p1 rises 1783.9 ns into the run
+    p1_fall = 411.5
     # p1d falls so that its 90 % crossing is order1 after p1's 10 % crossing
     p1d_fall = p1_fall + 0.09 + order1 - 0.01
     p1d_rise = p1_rise + 0.5
