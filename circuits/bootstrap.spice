@@ -8,9 +8,9 @@
 * so XMs turns on with Vgd under vdd and out equalises to in; then hold falls (about
 * 1 ns at ff_cold), XM9 lifts cb to in and gate to in + 0.94 vdd. Out has equalised to in
 * before the boost, so Vgs and Vgd of XMs stay at the boost itself (1.25 V at ff_cold).
-* Worst device stress on the whole circuit (sampler bench, every device below counted):
-* 1.374 V at ff_cold against the 1.45 V limit, on XMdis at the first clock edge, and 1.244 V
-* at tt; np stays within 0.05 V of vdd.
+* Worst device stress (sampler bench, every device below counted): 1.377 V at ff_cold against
+* the 1.45 V limit, on XMdis at the first clock edge, and 1.246 V at tt; np stays within 0.05 V
+* of vdd.
 
 * main switch: Ron 89 ohm at 0.8 V in at ss_hot 1.08 V, 77 ohm at 0.4 V (body effect, bulk
 * at vss); 58 ohm at tt

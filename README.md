@@ -17,62 +17,70 @@ sampling, so their on-resistance stays flat across the 0.8 Vpp differential full
 | Cell | File | Contents |
 |---|---|---|
 | clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard |
-| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1, Ci1, SC CMFB |
+| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1 with boosted cascodes, Ci1, SC CMFB |
 | integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB |
 | comparator | circuits/comparator.spice | StrongARM latch, SR latch, dout buffer |
 
-The top, circuits/skodel.spice, only wires the four cells. Sub-blocks (bootstrap, ota1, ota2, cmfb,
-dacsw) sit in their own files.
+The top, circuits/skodel.spice, only wires the four cells. Sub-blocks (bootstrap, ota1, gainboost,
+ota2, cmfb, dacsw) sit in their own files. Each integrator brings its OTA's outputs out on their
+own pins (oa1p/oa1n, oa2p/oa2n), which the top joins to o1p/o1n and o2p/o2n, so that the loop
+benches open both loops on the cell itself.
+
+OTA1's NMOS and PMOS cascodes are gain-boosted. At 1.08 V the first integrator's outputs swing to
+0.38 V from either rail, which leaves no room to keep a plain cascode saturated under a sink held
+near 0.2 V of saturation voltage for noise. The boosters hold the sinks and sources at the levels
+of the cmref replica, and OTA1 keeps 65.8 dB or more at 0.16 V a side.
 
 ## Results
 
-Every figure in this table comes from the schematic at the typical corner (tt, 1.2 V, 27 C), from
-the run named beside it.
+Every figure below comes from the schematic; no block is drawn yet. The figures over the corners
+are from `bash .ci/run` in a fresh clone (that is `signoff run signoff/skodel.toml`) on
+2026-12-22, at commit 7e0a548.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| density error at +-0.5 FS | 0.03 max | 0 (0.75 and 0.25 ones density over 64 cycles) | `signoff sim signoff/skodel.toml modulator --corner tt` |
-| first integrator headroom | 0.25 V min | 0.418 V | same |
-| second integrator headroom | 0.25 V min | 0.479 V | same |
-| start-up from t = 0 | 20 us max | 3.06 us | same |
-| supply power | 0.7 mW max | 0.223 mW | same |
-| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | -115.8 dBc | `signoff sim signoff/skodel.toml sampler --corner tt --samples 0` |
-| bootstrap device stress | 1.45 V max (own row) | 1.299 V | same |
-| first integrator settling to 0.1% | 150 ns max | 51.9 ns | `signoff sim signoff/skodel.toml integrator1 --corner tt --samples 0` |
-| integrator1 loop phase margin | 60 deg min (CM 45) | 88.1 deg (CM 106.4 deg) | `signoff sim signoff/skodel.toml integrator1_loop --corner tt` |
-| integrator2 loop phase margin | 60 deg min (CM 45) | 78.2 deg (CM 77.3 deg) | `signoff sim signoff/skodel.toml integrator2_loop --corner tt` |
-| clock order | 0 ns min | 0.631 ns (0.629 ns worst of 5 mismatch samples) | `signoff sim signoff/skodel.toml clockgen --corner tt` |
-| clock nonoverlap | 0.5 ns min | 1.568 ns | same |
+| Row | Limit | tt | Worst over the corners | Worst corner |
+|---|---|---|---|---|
+| density error at +-0.5 FS | 0.03 max | 0 | 0 | every corner |
+| first integrator headroom | 0.25 V min | 0.442 V | 0.405 V | ss_hot |
+| second integrator headroom | 0.25 V min | 0.500 V | 0.445 V | ss_hot |
+| start-up from t = 0 | 20 us max | 3.06 us | 4.23 us | ff_cold |
+| supply power (tt only) | 0.7 mW max | 0.246 mW | | |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | -120.2 dBc | -111.4 dBc | ss_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | | -119.6 dBc | tt |
+| first integrator settling to 0.1% | 150 ns max | 53.4 ns | 80.6 ns | ss_cold |
+| integrator1 loop phase margin | 60 deg min (CM 45) | 87.4 deg (CM 105.6) | 65.9 deg (CM 76.0) | ss_cold |
+| integrator2 loop phase margin | 60 deg min (CM 45) | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
+| clock order | 0 ns min | 0.632 ns | 0.427 ns | ff_cold |
+| clock order, 5 mismatch samples | 0 ns min | | 0.631 ns | tt |
+| clock nonoverlap | 0.5 ns min | 1.569 ns | 1.028 ns | ff_cold |
+| offset, mean and 3 sigma of 8 samples | reported | | -5.83 to 6.08 mV | tt |
 
-Over the four corners of the specification (tt at 1.2 V and 27 C, ss at 1.08 V with -40 and
-105 C, ff at 1.32 V and -40 C, passives following the transistors), every row is met on the
-schematic. The worst figures below come from `bash .ci/run` in a fresh clone, that is
-`signoff run signoff/skodel.toml`, on 2026-12-22; two such runs gave the same figures.
+Rows of the project's own, in the same run:
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| density error at +-0.5 FS | 0.03 max | 0 | every corner |
-| first integrator headroom | 0.25 V min | 0.384 V | ss_hot, -0.5 FS |
-| second integrator headroom | 0.25 V min | 0.424 V | ss_hot, +0.5 FS |
-| start-up from t = 0 | 20 us max | 4.23 us | ff_cold |
-| sampler THD | -78 dBc max (-84 stretch) | -98.7 dBc | ff_cold |
-| sampler THD, 3 mismatch samples | -78 dBc max | -104.4 dBc | tt |
-| bootstrap device stress | 1.45 V max (own row) | 1.431 V | ff_cold |
-| first integrator settling | 150 ns max | 76.4 ns | ss_cold |
-| integrator1 loop phase margin | 60 deg min (CM 45) | 66.8 deg (CM 80.3 deg) | ss_cold |
-| integrator2 loop phase margin | 60 deg min (CM 45) | 75.3 deg (CM 77.3 deg) | ff_cold (CM tt) |
-| clock order | 0 ns min | 0.426 ns (0.629 ns over 5 mismatch samples at tt) | ff_cold |
-| clock nonoverlap | 0.5 ns min | 1.028 ns | ff_cold |
-| offset, mean and 3 sigma of 8 samples | reported | -4.44 to 2.99 mV | tt |
+| Row | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|
+| bootstrap device stress | 1.45 V max | 1.246 V | 1.377 V | ff_cold |
+| OTA1 gain, outputs at vcmo | 50 dB min | 80.3 dB | 75.3 dB | ss_hot |
+| OTA1 gain, worse of +-0.16 V a side | 46 dB min | 79.9 dB | 65.8 dB | ss_hot |
+| OTA1 booster loops, worst phase margin | 60 deg min | | 70.6 deg | ff_cold |
 
-The stress row has only 19 mV to spare at ff_cold, which is noted with the design failures.
+The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench),
+52 mV at tt and up to 67 mV at ff_cold. The start-up figure reads the common modes at the end of
+each half period, where the switched-capacitor outputs are defined.
 
-The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench):
-48 mV at tt and up to 63 mV over the corners in the same fresh-clone run. The start-up figure reads the common modes at the end of each half period, where
-the switched-capacitor outputs are defined. The model, the decimator and the drawn input core are
-not built yet, and signoff/pending lists each of them with its reason, with OTA1's gain at full
-swing at ss_hot, which misses the 50 dB budget of the architecture (no row of the specification
-fails on it).
+The sampler bench runs the clock generator, the input core and the comparator, which closes a
+first-order loop on o1. A copy of it on the whole circuit, run side by side at ff_cold, read
+-133.4 dBc against -131.9 dBc, and its samples differ from the bench's by 0.11 uV rms on a 0.4 V
+signal. Both THD figures sit at the resolution of the simulation there: a copy of the bench at
+reltol = 1e-5 read -133.7 dBc at ff_cold, 1.8 dB from the figure at 1e-4. The check of the design
+review that such a run move the THD by less than 1 dB is therefore missed at ff_cold, 50 dB
+inside the limit; doc/runtime.md has these runs.
+
+Each block's shortest bench was also run at the crossings of the specification's ranges (fast
+transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
+largest), outside CI, with `make crossings`. The figures are in doc/crossings.md.
+
+The model, the decimator and the drawn input core are not built yet, and signoff/pending lists
+each of them with its reason.
 
 ## Running
 
@@ -84,7 +92,12 @@ make sim          # the whole modulator at the typical corner, with its figures
 ```
 
 `make check` runs the tests and `signoff run signoff/skodel.toml`. `make bench BENCH=sampler
-CORNER=ss_hot` runs one bench at one corner.
+CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each block's shortest bench at
+the three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md.
+
+.ci/run prints the CPU time of all it ran and the time of the sign-off's simulations by bench.
+It must stay under 200 CPU-min, because a CI machine may have only 2 cores and a CI run stops at
+120 minutes; doc/runtime.md has the figures.
 
 ## Tools
 
