@@ -26,9 +26,9 @@ too.
        1 mV. The bench prints that common mode and gives no margin beyond 20 mV.
      - ``integrator1_loop``, ``integrator2_loop`` at every corner
    * - DR2
-     - Gate-to-bulk of the boosted switch reaches Vin + 0.9 vdd (1.99 V at ff_cold) while the
+     - Gate-to-bulk of the boosted switch reaches Vin + 0.94 vdd (2.04 V at ff_cold) while the
        device is on, where the channel shields the oxide, yet Vgd at the p1d edge (gate heading
-       for 1.99 V while Cs1 still holds refn) was not counted.
+       for 2.04 V while Cs1 still holds refn) was not counted.
      - misses a row
      - ``stress_v`` is the worst over time of abs(Vgs), abs(Vgd) and abs(Vds), with abs(Vgb)
        only while the device is off, held to 1.45 V.
@@ -73,8 +73,10 @@ too.
      - A relative tolerance of 1e-4 is 20 uV on a 0.2 V signal, so a THD read below -80 dBc rests
        on the simulator's accuracy.
      - false pass
-     - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB. At
-       ff_cold it moved by 0.12 dB (-98.70 to -98.58 dBc).
+     - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB. The first
+       such run (-98.70 to -98.58 dBc at ff_cold) read a floor of the sample timing, since
+       mended. On the mended bench ff_cold moved by 1.8 dB (-131.9 to -133.7 dBc), at the
+       resolution of the simulation, so this check is missed there, 50 dB inside the limit.
      - the recorded run in ``doc/runtime.md``
    * - R2-1
      - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the
@@ -120,13 +122,15 @@ too.
      - np overshot vdd by 0.11 V at ff_cold, leaving 19 mV of stress margin.
      - costs margin
      - np floated for 0.1 ns at turn-off between XMnp (onb) and XMdis (hold). It is now a NAND of
-       onb and hold, and XM12 is driven by np. STRESS_SUMMARY
+       onb and hold, and XM12 is driven by np. The stress is 1.377 V at ff_cold, the worst
+       corner, and at most 1.374 V at the crossings, with Ron about 7 % lower.
      - ``sampler_stress`` at every corner, ``doc/crossings.md``
    * - R3-5
      - OTA1 fell from 50.1 dB at vcmo to 42.4 dB at 0.16 V a side at ss_hot, which the first
        integrator turns into harmonics near -81 dBc at -3 dBFS.
      - costs margin
-     - OTA1_SUMMARY
+     - The cascodes are gain-boosted by amplifiers referenced to the cmref replica. At ss_hot
+       OTA1 gives 75.3 dB at vcmo and 65.8 dB at 0.16 V a side, for 18.6 uA more current.
      - ``ota1_gain_center``, ``ota1_gain_swing``, ``ota1_boost_pm`` at every corner,
        ``doc/crossings.md``
    * - R3-6

@@ -1,35 +1,47 @@
 # Run times
 
-The whole circuit has 301 PSP transistors (76 of them in the clock generator). Every bench runs
-at reltol = 1e-4 with the gear method and a 2 ns step limit. The wall times below were taken with
-five or six other ngspice runs on the same 8 cores, so a run alone is faster.
-
-| Run | Simulated | Time | Settings |
-|---|---|---|---|
-| `signoff sim signoff/skodel.toml modulator --corner tt` | 45.3 us | 7.4 min wall a run | as above |
-| `signoff sim signoff/skodel.toml sampler --corner tt --samples 0` | 104 us | 18.3 min wall | as above |
-| `signoff sim signoff/skodel.toml sampler --corner ff_cold --samples 0` | 104 us | 19.0 min wall | as above |
-| the same at reltol = 1e-5 (a copy of the deck) | 104 us | 40.4 min wall | 1e-5 |
-| 6 us copy of the whole circuit at tt, `ngspice -b` with `rusage all` | 6 us | 35.9 s analysis, 37,100 Newton iterations, 10,800 time points | as above |
-
-The budget of 6 CPU-min for 145 us of the whole circuit is missed by about four times. The counted
-window of the modulator bench was shortened to 64 cycles after the 20 us power-up, which resolves
-the ones density to 0.016 against the 0.03 limit. No row was cut. The clock generator was thinned
-from 100 to 76 transistors with fewer stages in its delay chains, which took 16 % off the run (see
-the design failures).
-
-## Simulator tolerance of the THD
-
-The sampler THD is read below -80 dBc, where a relative tolerance of 1e-4 is not obviously enough.
-At ff_cold, the corner with the highest THD, the sampler bench gives -98.70 dBc at reltol = 1e-4
-and -98.58 dBc at 1e-5, a change of 0.12 dB against the 1 dB allowed. The bootstrap stress is
-1.431 V in both runs.
+Every bench runs at reltol = 1e-4 with the gear method and a 2 ns step limit, one single-thread
+ngspice a run. CI may run on a machine of 2 cores and stops at 120 minutes, so all of `.ci/run`
+must stay under 200 CPU-min.
 
 ## CI
 
-The specification aims at 30 minutes of CI. The whole sign-off takes longer, because every
-row runs the whole circuit at four corners and the sampler needs one 104 us input period a run.
-The last fresh-clone `bash .ci/run` on 8 cores (2026-12-22) took 1,963 s in all: the spec check
-1,860 s and the planted clock fault 90 s, with 14,765 CPU-s of sign-off. The run before the clock
-generator was thinned took 5,487 s and 41,439 CPU-s. On a machine of 2 cores the same work would
-take about two hours, at CI's limit.
+`.ci/run` prints the CPU time of everything it ran (from the shell's `times`) and, for each
+bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
+run's time is its CPU time only while the machine runs no more simulations than it has cores.
+
+CI_RUN_TABLE
+
+## Benches
+
+The sampler bench runs the clock generator, the input core and the comparator, which closes a
+first-order loop on o1, for a 2 us power-up and one 9.8 kHz input period. Leaving out the second
+integrator costs nothing in the figure, since the charge on Cs1 in p1 does not depend on the load
+of o1. A copy of the bench on the whole circuit, run side by side with it at ff_cold
+(`signoff sim` of both, 2 cores), read -133.4 dBc against -131.9 dBc, and its 262 samples differ
+from the bench's by 0.11 uV rms (0.20 uV at most) on a 0.4 V signal.
+
+The modulator counts its 64 cycles from 8 us, which puts them 3.8 us after the slowest start-up
+(4.23 us at ff_cold). The first-integrator bench runs 5.8 us. Its offset window is 8 cycles from
+the second cycle, and its step comes in the tenth. Against the 17.7 us bench it replaced, at tt
+with two mismatch samples, the offsets were -0.106, -1.448 and -0.642 mV against -0.108, -1.358
+and -0.641 mV, and the settling 52.4 ns against 51.9 ns. At ss_cold the settling reads 83.4 ns
+against 76.4 ns from the longer bench (before OTA1's boosters), since the step now comes earlier
+after the power-up. The clock bench measures the cycle from 1770 ns and stops at 2.05 us.
+
+No row and no mismatch sample was cut.
+
+## Simulator tolerance of the THD
+
+The sampler THD is read far below -80 dBc, so it was run once at reltol = 1e-5 (a copy of the
+deck, `signoff sim` at one corner):
+
+| Corner | reltol = 1e-4 | reltol = 1e-5 | Change | Stress at 1e-4 / 1e-5 |
+|---|---|---|---|---|
+| ff_cold | -131.93 dBc | -133.72 dBc | 1.8 dB | 1.3786 / 1.3781 V |
+| ss_cold (worst corner) | -111.42 dBc | SSCOLD_TIGHT | | |
+
+At ff_cold the THD sits at the resolution of the simulation, where two runs of the same input
+differ by about 0.1 uV a sample, and the 1 dB that the design review allows is missed there, 50 dB
+inside the limit. The earlier run of this check (-98.70 against -98.58 dBc at ff_cold) read the
+floor of a measurement fault that is described with the design failures.
