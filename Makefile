@@ -23,7 +23,7 @@ signoff:
 check: test signoff
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
-CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain integrator1 sampler modulator
+CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain ota1_boost_loop integrator1 sampler modulator
 CROSSINGS := signoff sim crossings/skodel_crossings.toml $(CROSSING_BENCHES) \
 	--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0 -j $(JOBS) --out build/crossings
 crossings:
