@@ -35,7 +35,7 @@ of the cmref replica, and OTA1 keeps 65.8 dB or more at 0.16 V a side.
 
 Every figure below comes from the schematic; no block is drawn yet. The figures over the corners
 are from `bash .ci/run` in a fresh clone (that is `signoff run signoff/skodel.toml`) on
-2026-12-22, at commit 7e0a548.
+2026-12-22, at commit e303780, which printed 188.5 CPU-min for the whole of CI.
 
 | Row | Limit | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ are from `bash .ci/run` in a fresh clone (that is `signoff run signoff/skodel.to
 | integrator2 loop phase margin | 60 deg min (CM 45) | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
 | clock order | 0 ns min | 0.632 ns | 0.427 ns | ff_cold |
 | clock order, 5 mismatch samples | 0 ns min | | 0.631 ns | tt |
-| clock nonoverlap | 0.5 ns min | 1.569 ns | 1.028 ns | ff_cold |
+| clock nonoverlap | 0.5 ns min | 1.570 ns | 1.028 ns | ff_cold |
 | offset, mean and 3 sigma of 8 samples | reported | | -5.83 to 6.08 mV | tt |
 
 Rows of the project's own, in the same run:

@@ -10,7 +10,32 @@ must stay under 200 CPU-min.
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
 
-CI_RUN_TABLE
+The last fresh-clone `bash .ci/run` (commit e303780, 2026-12-22, 8 cores, no other simulation
+after its first minutes) printed 188.5 CPU-min in all: 187.4 CPU-min of sign-off and half a
+minute of tests, in 26 minutes of wall time. The sign-off ended SIGNOFF OPEN, with only the rows
+of signoff/pending open. Its runs by bench:
+
+| Bench | Runs | Seconds | Longest run, s |
+|---|---|---|---|
+| sampler | 7 | 6,222 | 919 |
+| modulator | 8 | 3,519 | 452 |
+| integrator1 | 12 | 764 | 74 |
+| clockgen | 9 | 716 | 86 |
+| integrator1_loop | 4 | 126 | 50 |
+| ota1_boost_loop | 4 | 74 | 26 |
+| integrator2_loop | 4 | 72 | 27 |
+| ota1_gain | 4 | 9 | 3 |
+| all benches | 52 | 11,502 | |
+
+The planted clock fault took 80 s of wall time on top. The first-cut benches took 14,765 to
+18,253 CPU-s of sign-off alone.
+
+That leaves about 11 CPU-min for what the next steps add: the input core's analog configuration,
+the extracted input core in every bench that holds it (more nodes, so slower runs), the model, the
+decimator with its flow, and their faults, which the plan puts at about 30 CPU-min. The bound is
+therefore not yet kept with those additions. The sampler is the lever: its 7 runs are over half
+of the sign-off, each one input period of the clock generator, the input core and the comparator,
+and about 700 time points a clock cycle follow the chains of clock edges.
 
 ## Benches
 
