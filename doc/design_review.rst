@@ -77,8 +77,9 @@ too.
      - false pass
      - One run at reltol = 1e-5 at the worst corner must move thd_dbc by less than 1 dB. The first
        such run (-98.70 to -98.58 dBc at ff_cold) read a floor of the sample timing, since
-       mended. On the mended bench ff_cold moved by 1.8 dB (-131.9 to -133.7 dBc), at the
-       resolution of the simulation, so this check is missed there, 50 dB inside the limit.
+       mended. On the mended bench ss_cold, the worst corner, moved by 0.7 dB (-111.4 to
+       -110.7 dBc). ff_cold moved by 1.8 dB (-131.9 to -133.7 dBc), at the resolution of the
+       simulation, so the check is missed there, 50 dB inside the limit.
      - the recorded run in ``doc/runtime.md``
    * - R2-1
      - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the

@@ -70,10 +70,10 @@ each half period, where the switched-capacitor outputs are defined.
 The sampler bench runs the clock generator, the input core and the comparator, which closes a
 first-order loop on o1. A copy of it on the whole circuit, run side by side at ff_cold, read
 -133.4 dBc against -131.9 dBc, and its samples differ from the bench's by 0.11 uV rms on a 0.4 V
-signal. Both THD figures sit at the resolution of the simulation there: a copy of the bench at
-reltol = 1e-5 read -133.7 dBc at ff_cold, 1.8 dB from the figure at 1e-4. The check of the design
-review that such a run move the THD by less than 1 dB is therefore missed at ff_cold, 50 dB
-inside the limit; doc/runtime.md has these runs.
+signal. Both THD figures sit at the resolution of the simulation there. A copy of the bench at
+reltol = 1e-5 moved the THD by 0.7 dB at ss_cold, the worst corner (-111.4 to -110.7 dBc), inside
+the 1 dB that the design review allows, but by 1.8 dB at ff_cold (-131.9 to -133.7 dBc), where the
+check is missed 50 dB inside the limit; doc/runtime.md has these runs.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the

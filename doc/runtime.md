@@ -10,9 +10,10 @@ must stay under 200 CPU-min.
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
 
-The last fresh-clone `bash .ci/run` (commit e303780, 2026-12-22, 8 cores, no other simulation
-after its first minutes) printed 188.5 CPU-min in all: 187.4 CPU-min of sign-off and half a
-minute of tests, in 26 minutes of wall time. The sign-off ended SIGNOFF OPEN, with only the rows
+A fresh-clone `bash .ci/run` at commit e303780 (2026-12-22, 8 cores, no other simulation after
+its first minutes) printed 188.5 CPU-min in all: 187.4 CPU-min of sign-off and half a minute of
+tests, in 26 minutes of wall time. The last one, at commit df28f89 with one other simulation
+beside it, printed 178.9 CPU-min, so the figure moves by about 5 % from run to run. The sign-off ended SIGNOFF OPEN, with only the rows
 of signoff/pending open. Its runs by bench:
 
 | Bench | Runs | Seconds | Longest run, s |
@@ -64,9 +65,10 @@ deck, `signoff sim` at one corner):
 | Corner | reltol = 1e-4 | reltol = 1e-5 | Change | Stress at 1e-4 / 1e-5 |
 |---|---|---|---|---|
 | ff_cold | -131.93 dBc | -133.72 dBc | 1.8 dB | 1.3786 / 1.3781 V |
-| ss_cold (worst corner) | -111.42 dBc | SSCOLD_TIGHT | | |
+| ss_cold (worst corner) | -111.42 dBc | -110.74 dBc | 0.7 dB | 1.1572 / 1.1786 V |
 
-At ff_cold the THD sits at the resolution of the simulation, where two runs of the same input
-differ by about 0.1 uV a sample, and the 1 dB that the design review allows is missed there, 50 dB
-inside the limit. The earlier run of this check (-98.70 against -98.58 dBc at ff_cold) read the
+At ss_cold, the corner with the highest THD, the run moves it by 0.7 dB, inside the 1 dB that the
+design review allows. At ff_cold the THD sits at the resolution of the simulation, where two runs
+of the same input differ by about 0.1 uV a sample, and the 1 dB is missed there, 50 dB inside the
+limit. The earlier run of this check (-98.70 against -98.58 dBc at ff_cold) read the
 floor of a measurement fault that is described with the design failures.
