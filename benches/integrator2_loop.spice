@@ -60,61 +60,38 @@ rhold dbcmp vss 1k
 * of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 70 mV at ff_cold.
 rsump xint2.sp vcmi 1g
 rsumn xint2.sn vcmi 1g
-vsense sense 0 {vdd/2}
 rsense xint2.cmc sense 1g
+
+* sense tie held by a servo inside .op, as in integrator1_loop
+* The tie follows the stage's cmref by a smooth-clamped gain of 30 on the output common-mode
+* error. Behind 1 Gohm its path ends below 1 kHz, under the sweep.
+bsense sense 0 v=v(xint2.cmref)+0.3*tanh(100*((v(o2p)+v(o2n))/2-v(vcmo)))
 
 * Plates between open switches see only capacitors, so .op needs rshunt.
 .options rshunt=1e12
 
 .control
-* Each analysis starts a new plot, so the search keeps its numbers in a plot of its own.
+* Each analysis starts a new plot, so the supply is kept in a plot of its own.
 setplot new
-set search = $curplot
+set fixed = $curplot
 let supply = @vsup[dc]
-let low = 0
-let high = 0
-let trial = 0
-let best_sense = 0
-let best_error = 0
 
 foreach state 1 2
   set tag = p$state
 
   * p2 state
   if $state = 2
-    alter vdecide dc = {$search}.supply
+    alter vdecide dc = {$fixed}.supply
     alter vp1 dc = 0
-    alter vp1b dc = {$search}.supply
+    alter vp1b dc = {$fixed}.supply
     alter vp1d dc = 0
-    alter vp1db dc = {$search}.supply
-    alter vp2 dc = {$search}.supply
+    alter vp1db dc = {$fixed}.supply
+    alter vp2 dc = {$fixed}.supply
     alter vp2b dc = 0
-    alter vp2d dc = {$search}.supply
+    alter vp2d dc = {$fixed}.supply
     alter vp2db dc = 0
   end
 
-  * output common mode at vcmo, bisection on the sense tie
-  * A higher sense voltage weakens the PMOS sources and lowers the outputs.
-  let {$search}.low = 0
-  let {$search}.high = {$search}.supply
-  let {$search}.best_error = 1
-  repeat 24
-    let {$search}.trial = ({$search}.low + {$search}.high)/2
-    alter vsense dc = {$search}.trial
-    op
-    let error = (v(o2p) + v(o2n))/2 - v(vcmo)
-    let best_error = {$search}.best_error
-    if abs(error) lt best_error
-      let {$search}.best_error = abs(error)
-      let {$search}.best_sense = {$search}.trial
-    end
-    if error gt 0
-      let {$search}.low = {$search}.trial
-    else
-      let {$search}.high = {$search}.trial
-    end
-  end
-  alter vsense dc = {$search}.best_sense
   op
   let out_cm = (v(o2p) + v(o2n))/2
   let error_mv = 1000*(out_cm - v(vcmo))

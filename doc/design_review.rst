@@ -23,9 +23,9 @@ too.
      - blocks four rows
      - Summing nodes tied through 1 Gohm to vcmi. The sense node is tied through 1 Gohm to a bench
        voltage found by bisection on ``.op`` so that the output common mode sits at vcmo within
-       1 mV (integrator1_loop now holds it with a servo inside ``.op``, since the boosted OTA1
-       defeats the bisection). The bench prints that common mode and gives no margin beyond
-       20 mV.
+       1 mV. Both loop benches now hold it with a servo inside ``.op`` instead, since the
+       boosted OTA1 defeats the bisection. The bench prints that common mode and gives no margin
+       beyond 20 mV.
      - ``integrator1_loop``, ``integrator2_loop`` at every corner
    * - DR2
      - Gate-to-bulk of the boosted switch reaches Vin + 0.94 vdd (2.04 V at ff_cold) while the

@@ -22,7 +22,7 @@ SENSE = 150e-15        # each CMFB sense capacitor
 CS2 = 0.6e-12          # sampling capacitor of the integrator2 stand-in
 
 # The sense capacitors feed cmc, whose DC level comes from the bench's tie, so the bench's servo
-# or bisection sets the output common mode as it does on the real cells.
+# sets the output common mode as it does on the real cells.
 CMFB = f"""
 .subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b vdd vss
 csp cmc outp {SENSE}

@@ -30,9 +30,9 @@ the p2 state.
 
 `.op` holds the outputs to about 1 mV at default tolerance, so the bisection cannot do better. Tighter
 tolerances made gmin and source stepping fail. The benches keep default tolerances and print the
-error. integrator2_loop holds it within 0.1 mV at tt. integrator1_loop, whose sense ties now
-follow a servo (see OTA1 gain at full swing below), holds it within 5.6 mV (ss_hot, p1 state),
-inside the 20 mV bound.
+error. Both loop benches now hold their sense ties with a servo inside `.op` instead (see OTA1
+gain at full swing below), and the common mode sits within 5.6 mV of vcmo at every corner (ss_hot,
+p1 state), inside the 20 mV bound.
 
 ## Comparator stuck at d = 1 with 1 mV input
 
