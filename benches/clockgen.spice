@@ -41,8 +41,6 @@ let supply = -1
 meas tran supply find v(vdd) at=1770n
 let lo = 0.1*supply
 let hi = 0.9*supply
-let order = 1e3
-let gap = 1e3
 let found = supply gt 0
 
 * edges of the last cycle, from 1770 ns
@@ -70,15 +68,11 @@ let order1 = (p1d_fall - p1_fall)*1e9
 let order2 = (p2d_fall - p2_fall)*1e9
 let gap12 = (p2_rise - p1d_off)*1e9
 let gap21 = (p1_rise - p2d_off)*1e9
-if order1 lt order
-  let order = order1
-end
+let order = order1
 if order2 lt order
   let order = order2
 end
-if gap12 lt gap
-  let gap = gap12
-end
+let gap = gap12
 if gap21 lt gap
   let gap = gap21
 end
