@@ -104,8 +104,8 @@ too.
      - 200 CPU-min at most for all of ``.ci/run``. The sampler runs the clock generator, the
        input core and the comparator, which closes a first-order loop on o1. The modulator counts
        64 cycles from 8 us and the first-integrator bench runs 5.8 us. No row or mismatch sample
-       was cut. The last fresh-clone run printed 188.5 CPU-min, which leaves too little for the
-       next steps' additions, as ``doc/runtime.md`` says.
+       was cut. Four fresh-clone runs printed 178.9 to 217.6 CPU-min, the last 217.6, so the
+       bound is not yet held, and the next steps' additions do not fit (``doc/runtime.md``).
      - the CPU time that ``.ci/run`` prints, ``doc/runtime.md``
    * - R3-2
      - The loop benches rebuilt the first integrator from its sub-blocks, so a drawn core's

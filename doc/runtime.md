@@ -12,8 +12,12 @@ run's time is its CPU time only while the machine runs no more simulations than 
 
 A fresh-clone `bash .ci/run` at commit e303780 (2026-12-22, 8 cores, no other simulation after
 its first minutes) printed 188.5 CPU-min in all: 187.4 CPU-min of sign-off and half a minute of
-tests, in 26 minutes of wall time. The last one, at commit df28f89 with one other simulation
-beside it, printed 178.9 CPU-min, so the figure moves by about 5 % from run to run. The sign-off ended SIGNOFF OPEN, with only the rows
+tests, in 26 minutes of wall time. One at commit df28f89, with one other simulation beside it,
+printed 178.9 CPU-min. The last one, at commit 0725a49 on an otherwise idle machine, printed
+217.6 CPU-min (29.9 minutes of wall time), with every bench slower alike (the sampler's 7 runs
+took 7,138 s against 6,222 s), so the figure moves by about 10 % from run to run on this host.
+Over four fresh-clone runs it lay between 178.9 and 217.6 CPU-min: the 200 CPU-min bound is not
+held. The sign-off ended SIGNOFF OPEN, with only the rows
 of signoff/pending open. Its runs by bench:
 
 | Bench | Runs | Seconds | Longest run, s |
@@ -31,7 +35,7 @@ of signoff/pending open. Its runs by bench:
 The planted clock fault took 80 s of wall time on top. The first-cut benches took 14,765 to
 18,253 CPU-s of sign-off alone.
 
-That leaves about 11 CPU-min for what the next steps add: the input core's analog configuration,
+Even the best of these runs leaves only about 11 CPU-min for what the next steps add: the input core's analog configuration,
 the extracted input core in every bench that holds it (more nodes, so slower runs), the model, the
 decimator with its flow, and their faults, which the plan puts at about 30 CPU-min. The bound is
 therefore not yet kept with those additions. The sampler is the lever: its 7 runs are over half
