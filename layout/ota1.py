@@ -1,0 +1,560 @@
+"""Layout of ota1: the folded-cascode core with its two cascode boosters."""
+import os
+import statistics
+import sys
+
+import klayout.db as db
+
+CELL = "ota1"
+PORTS = ["inp", "inn", "outp", "outn", "cmc", "cmref", "ibias", "vdd", "vss"]
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+    "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "boundary": (189, 0),
+}
+
+UNIT_GAP = 0.7
+WELL_GAP = 2.6
+TRACK = 0.3
+TRACK_PITCH = 0.6
+COLUMN_PITCH = 0.8
+PIN_PITCH = 1.6
+BAR = (-0.62, -0.30)
+
+
+def load_kit():
+    if db.Library.library_by_name("SG13_dev") is not None:
+        return
+    root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+    sys.path[:0] = [root, os.path.join(root, "pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401
+
+
+# device lists
+
+def fet(kind, drain, gate, source, w, l, ng=1):
+    nets = [source if i % 2 == 0 else drain for i in range(ng + 1)]
+    return {"kind": kind, "w": w, "l": l, "ng": ng, "gate": gate, "nets": nets}
+
+
+def rail(kind):
+    return "vss" if kind == "nmos" else "vdd"
+
+
+def dummy(kind, w, l, ng=1):
+    return fet(kind, rail(kind), rail(kind), rail(kind), w * ng, l, ng)
+
+
+def pair(kind, a, b, w, l, pattern):
+    units = [dummy(kind, w, l)]
+    for letter in pattern:
+        units.append(fet(kind, *(a if letter == "A" else b), 2 * w, l, 2))
+    return units + [dummy(kind, w, l)]
+
+
+def tap(net):
+    return {"kind": "tap", "net": net}
+
+
+def cap(top, bottom):
+    return {"kind": "cmim", "top": top, "bottom": bottom}
+
+
+def rows():
+    sinks = (("fn", "ibias", "vss"), ("fp", "ibias", "vss"))
+    cascodes_n = (("outn", "gcn", "fn"), ("outp", "gcp", "fp"))
+    cascodes_p = (("outn", "gpn", "sn"), ("outp", "gpp", "sp"))
+    sources = (("sn", "cmc", "vdd"), ("sp", "cmc", "vdd"))
+    inputs = (("fn", "inp", "tail"), ("fp", "inn", "tail"))
+
+    capacitors = [cap("gcn", "vss"), cap("gcp", "vss"), cap("gpp", "vdd"), cap("gpn", "vdd")]
+
+    sinks_low = pair("nmos", *sinks, 1.3, 2, "ABBAABBAAB")
+    sinks_high = pair("nmos", *sinks, 1.3, 2, "BAABBAABBA")
+
+    cascode_row = pair("nmos", *cascodes_n, 3.2, 1, "ABBAABBAAB") + [
+        fet("nmos", "vcasn", "vcasn", "xn", 3.2, 1),
+        fet("nmos", "cmref", "vcasn", "rf", 3.2, 1),
+    ]
+
+    bias_n = [
+        fet("nmos", "ibias", "ibias", "vss", 5.2, 2, 4),
+        fet("nmos", "vbp", "ibias", "vss", 1.3, 2),
+        fet("nmos", "vcasp", "ibias", "vss", 1.3, 2),
+        fet("nmos", "rf", "ibias", "vss", 2.6, 2, 2),
+        fet("nmos", "xn", "vcasn", "vss", 0.5, 2.5),
+        fet("nmos", "n_tailp", "ibias", "vss", 1.3, 2),
+        fet("nmos", "gcp", "n_shiftp", "n_tailp", 4, 2),
+        fet("nmos", "n_loadp", "n_shiftr", "n_tailp", 4, 2),
+        fet("nmos", "n_loadn", "n_shiftr", "n_tailn", 4, 2),
+        fet("nmos", "gcn", "n_shiftn", "n_tailn", 4, 2),
+        fet("nmos", "n_tailn", "ibias", "vss", 1.3, 2),
+    ]
+
+    booster_p_n = [
+        fet("nmos", "vdd", "sp", "p_shiftp", 1, 1),
+        fet("nmos", "vdd", "rs", "p_shiftr", 1, 1),
+        fet("nmos", "vdd", "sn", "p_shiftn", 1, 1),
+        fet("nmos", "p_shiftp", "ibias", "vss", 0.65, 2),
+        fet("nmos", "p_shiftr", "ibias", "vss", 0.65, 2),
+        fet("nmos", "p_shiftn", "ibias", "vss", 0.65, 2),
+        fet("nmos", "gpp", "p_loadp", "vss", 0.5, 2),
+        fet("nmos", "p_loadp", "p_loadp", "vss", 0.5, 2),
+        fet("nmos", "p_loadn", "p_loadn", "vss", 0.5, 2),
+        fet("nmos", "gpn", "p_loadn", "vss", 0.5, 2),
+    ]
+
+    bias_p = [
+        tap("vdd"),
+        fet("pmos", "vbp", "vbp", "vdd", 1.6, 0.5),
+        fet("pmos", "vcasn", "vbp", "vdd", 1.6, 0.5),
+        fet("pmos", "rt", "vbp", "vdd", 1.6, 0.5),
+        fet("pmos", "vcasp", "vcasp", "xp", 2, 0.5),
+        fet("pmos", "xp", "vcasp", "vdd", 0.5, 1.5),
+        fet("pmos", "rs", "cmref", "vdd", 1, 0.5),
+        fet("pmos", "cmref", "vcasp", "rs", 2, 0.5),
+        tap("vdd"),
+        fet("pmos", "n_shiftp", "vbp", "vdd", 0.8, 0.5),
+        fet("pmos", "n_shiftr", "vbp", "vdd", 0.8, 0.5),
+        fet("pmos", "n_shiftn", "vbp", "vdd", 0.8, 0.5),
+        fet("pmos", "gcp", "n_loadp", "vdd", 1, 2),
+        fet("pmos", "n_loadp", "n_loadp", "vdd", 1, 2),
+        fet("pmos", "n_loadn", "n_loadn", "vdd", 1, 2),
+        fet("pmos", "gcn", "n_loadn", "vdd", 1, 2),
+        fet("pmos", "p_tailp", "vbp", "vdd", 1.6, 0.5),
+        fet("pmos", "gpp", "p_shiftp", "p_tailp", 4, 1),
+        fet("pmos", "p_loadp", "p_shiftr", "p_tailp", 4, 1),
+        fet("pmos", "p_loadn", "p_shiftr", "p_tailn", 4, 1),
+        fet("pmos", "gpn", "p_shiftn", "p_tailn", 4, 1),
+        fet("pmos", "p_tailn", "vbp", "vdd", 1.6, 0.5),
+        tap("vdd"),
+    ]
+
+    # The n-side followers sit in wells of their own, tied to their sources.
+    followers = [
+        [tap(net), fet("pmos", net, gate, "vss", 6, 0.5)]
+        for net, gate in (("n_shiftp", "fp"), ("n_shiftr", "rf"), ("n_shiftn", "fn"))
+    ]
+
+    output_p = (
+        [tap("vdd")]
+        + pair("pmos", *cascodes_p, 2, 0.5, "ABBAABBAAB")
+        + [tap("vdd")]
+        + pair("pmos", *sources, 1, 0.5, "ABBAABBAAB")
+        + [tap("vdd")]
+    )
+
+    tail = [
+        tap("vdd"),
+        dummy("pmos", 1.6, 0.5),
+        fet("pmos", "tail", "vbp", "vdd", 32, 0.5, 20),
+        dummy("pmos", 1.6, 0.5),
+        dummy("pmos", 2, 0.4),
+        fet("pmos", "rf", "inp", "rt", 2, 0.4),
+        fet("pmos", "rf", "inn", "rt", 2, 0.4),
+        dummy("pmos", 2, 0.4),
+        tap("vdd"),
+    ]
+
+    # A well tap splits the input pair into mirrored halves, which keeps the common centroid.
+    input_pair = (
+        [tap("vdd")]
+        + pair("pmos", *inputs, 2, 0.4, "ABBAABBAAB")
+        + [tap("vdd")]
+        + pair("pmos", *inputs, 2, 0.4, "BAABBAABBA")
+        + [tap("vdd")]
+    )
+
+    return [
+        ("cmim", [capacitors]),
+        ("nmos", [sinks_low]),
+        ("ptap", []),
+        ("nmos", [sinks_high]),
+        ("nmos", [cascode_row]),
+        ("ptap", []),
+        ("nmos", [bias_n]),
+        ("nmos", [booster_p_n]),
+        ("pmos", [bias_p] + followers),
+        ("pmos", [output_p]),
+        ("pmos", [tail]),
+        ("pmos", [input_pair]),
+    ]
+
+
+# drawing helpers
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cuts(self, layer, x, y, size, space, columns, rows):
+        pitch = size + space
+        for i in range(columns):
+            for j in range(rows):
+                self.square(layer, x + (i - (columns - 1) / 2) * pitch,
+                            y + (j - (rows - 1) / 2) * pitch, size)
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+    def stack(self, x, y, top, size=1.0):
+        """Via stack with pads from Metal1 up to the metal named by top."""
+        levels = [("m1", "via1"), ("m2", "via2"), ("m3", "via3"), ("m4", "via4"), ("m5", None)]
+        for metal, via in levels:
+            self.square(metal, x, y, size)
+            if metal == top:
+                return
+            self.cuts(via, x, y, 0.19, 0.22, 2, 2)
+
+
+def pcell(layout, name, **params):
+    values = {key: f"{value:g}u" if isinstance(value, float) else value
+              for key, value in params.items()}
+    return layout.create_cell(name, "SG13_dev", values)
+
+
+def unique_boxes(layout, cell, layer):
+    index = layout.layer(*LAYERS[layer])
+    boxes = {(round(s.dbox.left, 3), round(s.dbox.bottom, 3),
+              round(s.dbox.right, 3), round(s.dbox.top, 3))
+             for s in cell.shapes(index).each() if s.is_box() or s.is_polygon()}
+    return sorted(boxes)
+
+
+# row building
+
+def build_row(layout, kind, segments):
+    """Instantiates a row's PCells with actives on y = 0, left to right from x = 0."""
+    height = 1.0
+    for segment in segments:
+        for unit in segment:
+            if unit["kind"] in ("nmos", "pmos"):
+                height = max(height, unit["w"] / unit["ng"])
+
+    placed = []
+    wells = []
+    x = 0.0
+    for number, segment in enumerate(segments):
+        if number:
+            x = end + WELL_GAP
+        start = x
+        for unit in segment:
+            item = {"unit": unit, "x": x, "strips": [], "gate": None}
+            if unit["kind"] in ("nmos", "pmos"):
+                cell = pcell(layout, unit["kind"], w=float(unit["w"]), l=float(unit["l"]),
+                             ng=str(unit["ng"]))
+                strips = [box for box in unique_boxes(layout, cell, "m1") if box[1] >= -0.01]
+                assert len(strips) == unit["ng"] + 1, (unit, strips)
+                item["strips"] = [((b[0] + b[2]) / 2, b[3], net)
+                                  for b, net in zip(strips, unit["nets"])]
+                item["fingers"] = [(b[0], b[2]) for b in unique_boxes(layout, cell, "poly")]
+                assert len(item["fingers"]) == unit["ng"]
+            elif unit["kind"] == "tap":
+                name = "ntap1" if kind == "pmos" else "ptap1"
+                cell = pcell(layout, name, w=1.0, l=float(height))
+                item["strips"] = [(0.5, height - 0.18, unit["net"])]
+            else:
+                cell = pcell(layout, "cmim", w=10.0, l=10.0)
+                item["strips"] = [(2.82, 12.1, unit["top"]), (7.18, 12.1, unit["bottom"])]
+            active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
+            if unit["kind"] == "cmim":
+                active = db.DBox(0, 0, 10, 10)
+            item["cell"] = cell
+            item["width"] = active.width()
+            placed.append(item)
+            end = x + active.width()
+            x = end + (3.0 if unit["kind"] == "cmim" else UNIT_GAP)
+        wells.append((start, end, segment[0]["net"] if segment[0]["kind"] == "tap" else None))
+    if kind == "cmim":
+        height = 12.6
+    return {"kind": kind, "units": placed, "wells": wells, "width": end, "height": height}
+
+
+def tap_row(width):
+    return {"kind": "ptap", "units": [], "wells": [], "width": width, "height": 1.0}
+
+
+def pack(spans):
+    """Greedy interval packing; spans maps a net to its (left, right) centre line."""
+    ends = []
+    order = {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for track, end in enumerate(ends):
+            if left > end + TRACK_PITCH + 1e-6:
+                ends[track] = right
+                order[net] = track
+                break
+        else:
+            order[net] = len(ends)
+            ends.append(right)
+    return order, len(ends)
+
+
+def draw(layout):
+    load_kit()
+    top = layout.create_cell(CELL)
+    canvas = Canvas(layout, top)
+
+    built = [None if kind == "ptap" else build_row(layout, kind, segments)
+             for kind, segments in rows()]
+    width = max(row["width"] for row in built if row)
+    built = [row or tap_row(width) for row in built]
+
+    # x plan: ring, vdd rail, rows, vdd rail, ring
+    ring_left, rail_left = 1.6, 4.1
+    x_rows = 6.6
+    x_end = x_rows + width
+    rail_right, ring_right = x_end + 2.5, x_end + 5.0
+    cell_width = ring_right + 1.6
+
+    for row in built:
+        row["x"] = x_rows + round((width - row["width"]) / 2 / 0.005) * 0.005
+
+    # connection points per band: band 2r is below row r (gates), 2r + 1 above (drains and sources)
+    bands = [dict() for _ in range(2 * len(built))]
+    for number, row in enumerate(built):
+        for item in row["units"]:
+            x0 = row["x"] + item["x"]
+            for x, _, net in item["strips"]:
+                bands[2 * number + 1].setdefault(net, []).append(x0 + x)
+            if item["unit"]["kind"] in ("nmos", "pmos"):
+                fingers = item["fingers"]
+                item["bar"] = (x0 + fingers[0][0], x0 + fingers[-1][1])
+                centre = round((item["bar"][0] + item["bar"][1]) / 2 / 0.005) * 0.005
+                bands[2 * number].setdefault(item["unit"]["gate"], []).append(centre)
+
+    # columns in Metal3 join one net's tracks across bands
+    power = ("vdd", "vss")
+    reach = {}
+    for band, nets in enumerate(bands):
+        for net, xs in nets.items():
+            if net in power:
+                continue
+            low, high, points = reach.get(net, (band, band, []))
+            reach[net] = (min(low, band), max(high, band), points + xs)
+    top_band = len(bands) + 10
+    columns = {}
+    taken = []
+
+    def free(x, low, high):
+        for other, other_low, other_high in taken:
+            if abs(other - x) < COLUMN_PITCH - 1e-6 and low <= other_high + 1 and high >= other_low - 1:
+                return False
+        return True
+
+    pins = pin_plan(reach, x_rows, x_end)
+    for net, x in pins.items():
+        columns[net] = x
+        taken.append((x, reach[net][0], top_band))
+    others = [net for net, (low, high, _) in reach.items() if net not in pins and high > low]
+    for net in sorted(others, key=lambda n: (reach[n][0] - reach[n][1], n)):
+        low, high, points = reach[net]
+        preferred = x_rows + round((statistics.median(points) - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
+        for step in range(400):
+            choices = [preferred + step * COLUMN_PITCH, preferred - step * COLUMN_PITCH]
+            hits = [x for x in choices if x_rows <= x <= x_end and free(x, low, high)]
+            if hits:
+                columns[net] = round(hits[0] / 0.005) * 0.005
+                taken.append((columns[net], low, high))
+                break
+        else:
+            raise RuntimeError(f"no column for {net}")
+
+    # tracks in Metal2 along each band
+    tracks = []
+    for band, nets in enumerate(bands):
+        spans = {}
+        for net, xs in nets.items():
+            if net == "vss":
+                spans[net] = (ring_left - 0.3, ring_right + 0.3)
+            elif net == "vdd":
+                spans[net] = (rail_left - 0.7, rail_right + 0.7)
+            else:
+                xs = xs + ([columns[net]] if net in columns else [])
+                spans[net] = (min(xs), max(max(xs), min(xs) + 0.4))
+        order, count = pack(spans)
+        tracks.append((spans, order, count))
+
+    # y plan: rows stacked from the bottom with their bands
+    y = 3.1
+    previous = None
+    for number, row in enumerate(built):
+        below = tracks[2 * number][2]
+        above = tracks[2 * number + 1][2]
+        row["low"] = -1.0 - TRACK_PITCH * (below - 1) - TRACK / 2 if below else -0.62
+        row["high"] = row["height"] + 0.55 + TRACK_PITCH * (above - 1) + TRACK / 2 if above else row["height"] + 0.31
+        if row["kind"] == "ptap":
+            row["low"], row["high"] = -0.3, 1.3
+        row["device_low"] = -0.93 if row["kind"] == "pmos" else -0.62
+        row["device_high"] = row["height"] + 0.31
+        if previous is None:
+            row["y"] = y - row["low"]
+        else:
+            row["y"] = max(previous["y"] + previous["high"] - row["low"] + 0.3,
+                           previous["y"] + previous["device_high"] - row["device_low"] + 2.0)
+        row["y"] = round(row["y"] / 0.005) * 0.005
+        previous = row
+    y_top = previous["y"] + previous["high"]
+    ring_top = y_top + 1.5
+    cell_height = ring_top + 2.1
+
+    def track_y(band, net):
+        number = band // 2
+        row = built[number]
+        index = tracks[band][1][net]
+        if band % 2 == 0:
+            return row["y"] - 1.0 - TRACK_PITCH * index
+        return row["y"] + row["height"] + 0.55 + TRACK_PITCH * index
+
+    # devices, gate bars, wells
+    for number, row in enumerate(built):
+        y0 = row["y"]
+        if row["kind"] == "ptap":
+            ring = pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0)
+            canvas.place(ring, ring_left + 0.5, y0)
+            canvas.box("m1", ring_left - 0.42, y0 + 0.18, ring_right + 0.42, y0 + 0.82)
+            continue
+        for item in row["units"]:
+            x0 = row["x"] + item["x"]
+            canvas.place(item["cell"], x0, y0)
+            kind = item["unit"]["kind"]
+            if kind in ("nmos", "pmos"):
+                draw_gate(canvas, item, x0, y0, track_y(2 * number, item["unit"]["gate"]))
+            elif kind == "cmim":
+                draw_cap_stacks(canvas, x0, y0)
+            for x, top_y, net in item["strips"]:
+                ty = track_y(2 * number + 1, net)
+                canvas.box("m1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, ty + 0.15)
+                canvas.square("via1", x0 + x, ty, 0.19)
+        if row["kind"] == "pmos":
+            for start, end, _ in row["wells"]:
+                canvas.box("nwell", row["x"] + start - 0.31, y0 - 0.93,
+                           row["x"] + end + 0.31, y0 + row["height"] + 0.31)
+
+    # tracks, power ties and columns
+    for band, (spans, order, _) in enumerate(tracks):
+        for net, (left, right) in spans.items():
+            ty = track_y(band, net)
+            canvas.box("m2", left - TRACK / 2, ty - TRACK / 2, right + TRACK / 2, ty + TRACK / 2)
+            if net == "vss":
+                for x in (ring_left, ring_right):
+                    canvas.cuts("via1", x, ty, 0.19, 0.22, 2, 1)
+            elif net == "vdd":
+                for x in (rail_left, rail_right):
+                    canvas.cuts("via2", x, ty, 0.19, 0.22, 3, 1)
+            elif net in columns:
+                canvas.square("via2", columns[net], ty, 0.19)
+    for net, x in columns.items():
+        ys = [track_y(band, net) for band in range(len(bands)) if net in tracks[band][0]]
+        high = cell_height if net in pins else max(ys) + TRACK / 2
+        canvas.box("m3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, high)
+
+    # guard ring, tied to vss
+    ring_height = ring_top + 1.0 - (ring_left - 0.5)
+    for x in (ring_left - 0.5, ring_right - 0.5):
+        canvas.place(pcell(layout, "ptap1", w=1.0, l=float(ring_height)), x, ring_left - 0.5)
+    for y in (ring_left - 0.5, ring_top):
+        canvas.place(pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0),
+                     ring_left + 0.5, y)
+    for x in (ring_left, ring_right):
+        canvas.box("m1", x - 0.42, ring_left - 0.42, x + 0.42, ring_top + 0.92)
+    for y in (ring_left, ring_top + 0.5):
+        canvas.box("m1", ring_left - 0.42, y - 0.32, ring_right + 0.42, y + 0.32)
+
+    # vdd rails and pins
+    vdd_low = min(track_y(band, "vdd") for band in range(len(bands)) if "vdd" in tracks[band][0])
+    for x in (rail_left, rail_right):
+        canvas.box("m3", x - 1.0, vdd_low - 0.5, x + 1.0, cell_height)
+        add_pin(canvas, "vdd", x, cell_height, 2.0)
+    for x in (x_rows + 1.0, x_end - 1.0):
+        canvas.cuts("via1", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
+        canvas.box("m2", x - 1.0, ring_top + 0.2, x + 1.0, ring_top + 0.8)
+        canvas.cuts("via2", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
+        canvas.box("m3", x - 1.0, ring_top + 0.2, x + 1.0, cell_height)
+        add_pin(canvas, "vss", x, cell_height, 2.0)
+    for net, x in pins.items():
+        canvas.box("m3", x - 0.3, cell_height - 1.5, x + 0.3, cell_height)
+        add_pin(canvas, net, x, cell_height, 0.6)
+
+    canvas.box("boundary", 0, 0, cell_width, cell_height)
+    return top
+
+
+def pin_plan(reach, x_rows, x_end):
+    """Pins sit in order along the top edge, outputs apart from inputs."""
+    order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp"]
+    preferred = {net: statistics.median(reach[net][2]) for net in order}
+    left, right = x_rows + 3.0, x_end - 3.0
+    xs = []
+    for net in order:
+        x = min(max(preferred[net], left), right)
+        if xs:
+            x = max(x, xs[-1] + PIN_PITCH)
+        xs.append(x)
+    overflow = xs[-1] - right
+    if overflow > 0:
+        xs = [x - overflow for x in xs]
+        for i in range(len(xs) - 2, -1, -1):
+            xs[i] = min(xs[i], xs[i + 1] - PIN_PITCH)
+    snapped = [x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH for x in xs]
+    return {net: round(x / 0.005) * 0.005 for net, x in zip(order, snapped)}
+
+
+def draw_gate(canvas, item, x0, y0, track):
+    bottom, top = BAR
+    left, right = item["bar"]
+    for finger_left, finger_right in item["fingers"]:
+        canvas.box("poly", x0 + finger_left, y0 + bottom, x0 + finger_right, y0 - 0.17)
+    canvas.box("poly", left, y0 + bottom, right, y0 + top)
+    canvas.box("m1", left, y0 + bottom, right, y0 + top)
+    count = max(1, int((right - left - 0.30) / 0.36) + 1)
+    span = (count - 1) * 0.36
+    start = (left + right) / 2 - span / 2
+    for i in range(count):
+        canvas.square("cont", round((start + i * 0.36) / 0.005) * 0.005, y0 - 0.46, 0.16)
+    centre = round((left + right) / 2 / 0.005) * 0.005
+    canvas.box("m1", centre - 0.15, track - 0.15, centre + 0.15, y0 + bottom + 0.05)
+    canvas.square("via1", centre, track, 0.19)
+
+
+def draw_cap_stacks(canvas, x0, y0):
+    """Brings both plates of one MIM down to Metal1 pads above its top edge."""
+    top_x, bottom_x, pad_y = x0 + 2.82, x0 + 7.18, y0 + 11.95
+    canvas.box("tm1", top_x - 0.82, y0 + 9.9, top_x + 0.82, y0 + 12.6)
+    canvas.box("m5", top_x - 0.82, y0 + 11.3, top_x + 0.82, y0 + 12.6)
+    canvas.square("topvia1", top_x, pad_y, 0.42)
+    canvas.stack(top_x, pad_y, "m5")
+    canvas.box("m5", bottom_x - 0.82, y0 + 10.5, bottom_x + 0.82, y0 + 12.6)
+    canvas.stack(bottom_x, pad_y, "m5")
+
+
+def add_pin(canvas, net, x, y_top, width):
+    canvas.box("m3pin", x - width / 2, y_top - 1.5, x + width / 2, y_top)
+    text = db.DText(net, db.DTrans(x, y_top - 0.75))
+    canvas.cell.shapes(canvas.index["m3text"]).insert(text)
+
+
+def main(path):
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    cell = draw(layout)
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path, options)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
