@@ -59,8 +59,8 @@ def tap(net):
     return {"kind": "tap", "net": net}
 
 
-def cap(top, bottom):
-    return {"kind": "cmim", "top": top, "bottom": bottom}
+def cap(top, bottom, mirrored=False):
+    return {"kind": "cmim", "top": top, "bottom": bottom, "mirrored": mirrored}
 
 
 def rows():
@@ -70,7 +70,7 @@ def rows():
     sources = (("sn", "cmc", "vdd"), ("sp", "cmc", "vdd"))
     inputs = (("fn", "inp", "tail"), ("fp", "inn", "tail"))
 
-    capacitors = [cap("gcn", "vss"), cap("gcp", "vss"), cap("gpp", "vdd"), cap("gpn", "vdd")]
+    capacitors = [cap("gcn", "vss"), cap("gpn", "vdd"), cap("gpp", "vdd", True), cap("gcp", "vss", True)]
 
     sinks_low = pair("nmos", *sinks, 1.3, 2, "ABBAABBAAB")
     sinks_high = pair("nmos", *sinks, 1.3, 2, "BAABBAABBA")
@@ -149,38 +149,35 @@ def rows():
 
     tail = [
         tap("vdd"),
-        dummy("pmos", 1.6, 0.5),
-        fet("pmos", "tail", "vbp", "vdd", 32, 0.5, 20),
-        dummy("pmos", 1.6, 0.5),
         dummy("pmos", 2, 0.4),
         fet("pmos", "rf", "inp", "rt", 2, 0.4),
         fet("pmos", "rf", "inn", "rt", 2, 0.4),
         dummy("pmos", 2, 0.4),
+        dummy("pmos", 1.6, 0.5),
+        fet("pmos", "tail", "vbp", "vdd", 32, 0.5, 20),
+        dummy("pmos", 1.6, 0.5),
         tap("vdd"),
     ]
 
-    # A well tap splits the input pair into mirrored halves, which keeps the common centroid.
-    input_pair = (
-        [tap("vdd")]
-        + pair("pmos", *inputs, 2, 0.4, "ABBAABBAAB")
-        + [tap("vdd")]
-        + pair("pmos", *inputs, 2, 0.4, "BAABBAABBA")
-        + [tap("vdd")]
-    )
+    # The input pair takes two rows in a cross-coupled order, kept on the left so that the
+    # output columns rise beside it rather than across its gate tracks.
+    input_low = [tap("vdd")] + pair("pmos", *inputs, 2, 0.4, "ABBAABBAAB") + [tap("vdd")]
+    input_high = [tap("vdd")] + pair("pmos", *inputs, 2, 0.4, "BAABBAABBA") + [tap("vdd")]
 
     return [
-        ("cmim", [capacitors]),
-        ("nmos", [sinks_low]),
-        ("ptap", []),
-        ("nmos", [sinks_high]),
-        ("nmos", [cascode_row]),
-        ("ptap", []),
-        ("nmos", [bias_n]),
-        ("nmos", [booster_p_n]),
-        ("pmos", [bias_p] + followers),
-        ("pmos", [output_p]),
-        ("pmos", [tail]),
-        ("pmos", [input_pair]),
+        ("nmos", [sinks_low], "centre"),
+        ("ptap", [], "centre"),
+        ("nmos", [sinks_high], "centre"),
+        ("nmos", [cascode_row], "centre"),
+        ("ptap", [], "centre"),
+        ("nmos", [bias_n], "centre"),
+        ("nmos", [booster_p_n], "centre"),
+        ("cmim", [capacitors], "centre"),
+        ("pmos", [bias_p] + followers, "centre"),
+        ("pmos", [output_p], "centre"),
+        ("pmos", [tail], "left"),
+        ("pmos", [input_low], "left"),
+        ("pmos", [input_high], "left"),
     ]
 
 
@@ -267,7 +264,8 @@ def build_row(layout, kind, segments):
                 item["strips"] = [(0.5, height - 0.18, unit["net"])]
             else:
                 cell = pcell(layout, "cmim", w=10.0, l=10.0)
-                item["strips"] = [(2.82, 12.1, unit["top"]), (7.18, 12.1, unit["bottom"])]
+                top_x, bottom_x = (7.18, 2.82) if unit["mirrored"] else (2.82, 7.18)
+                item["strips"] = [(top_x, 12.1, unit["top"]), (bottom_x, 12.1, unit["bottom"])]
             active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
             if unit["kind"] == "cmim":
                 active = db.DBox(0, 0, 10, 10)
@@ -307,8 +305,9 @@ def draw(layout):
     top = layout.create_cell(CELL)
     canvas = Canvas(layout, top)
 
+    specs = rows()
     built = [None if kind == "ptap" else build_row(layout, kind, segments)
-             for kind, segments in rows()]
+             for kind, segments, _ in specs]
     width = max(row["width"] for row in built if row)
     built = [row or tap_row(width) for row in built]
 
@@ -319,8 +318,10 @@ def draw(layout):
     rail_right, ring_right = x_end + 2.5, x_end + 5.0
     cell_width = ring_right + 1.6
 
-    for row in built:
-        row["x"] = x_rows + round((width - row["width"]) / 2 / 0.005) * 0.005
+    for row, (_, _, align) in zip(built, specs):
+        shift = (width - row["width"]) / 2 if align == "centre" else 0.0
+        row["x"] = x_rows + round(shift / 0.005) * 0.005
+    input_right = max(row["x"] + row["width"] for row, spec in zip(built, specs) if spec[2] == "left")
 
     # connection points per band: band 2r is below row r (gates), 2r + 1 above (drains and sources)
     bands = [dict() for _ in range(2 * len(built))]
@@ -349,15 +350,24 @@ def draw(layout):
     taken = []
 
     def free(x, low, high):
-        for other, other_low, other_high in taken:
-            if abs(other - x) < COLUMN_PITCH - 1e-6 and low <= other_high + 1 and high >= other_low - 1:
+        for left, right, other_low, other_high in taken:
+            apart = x + TRACK / 2 + 0.5 <= left + 1e-6 or x - TRACK / 2 - 0.5 >= right - 1e-6
+            if not apart and low <= other_high + 1 and high >= other_low - 1:
                 return False
         return True
 
-    pins = pin_plan(reach, x_rows, x_end)
+    # the via stacks of the capacitors block Metal3 across their row
+    for number, row in enumerate(built):
+        for item in row["units"]:
+            if item["unit"]["kind"] == "cmim":
+                for x, _, _ in item["strips"]:
+                    x = row["x"] + item["x"] + x
+                    taken.append((x - 0.5, x + 0.5, 2 * number, 2 * number + 1))
+
+    pins = pin_plan(reach, x_rows, x_end, input_right)
     for net, x in pins.items():
         columns[net] = x
-        taken.append((x, reach[net][0], top_band))
+        taken.append((x - TRACK / 2, x + TRACK / 2, reach[net][0], top_band))
     others = [net for net, (low, high, _) in reach.items() if net not in pins and high > low]
     for net in sorted(others, key=lambda n: (reach[n][0] - reach[n][1], n)):
         low, high, points = reach[net]
@@ -367,7 +377,7 @@ def draw(layout):
             hits = [x for x in choices if x_rows <= x <= x_end and free(x, low, high)]
             if hits:
                 columns[net] = round(hits[0] / 0.005) * 0.005
-                taken.append((columns[net], low, high))
+                taken.append((columns[net] - TRACK / 2, columns[net] + TRACK / 2, low, high))
                 break
         else:
             raise RuntimeError(f"no column for {net}")
@@ -433,7 +443,7 @@ def draw(layout):
             if kind in ("nmos", "pmos"):
                 draw_gate(canvas, item, x0, y0, track_y(2 * number, item["unit"]["gate"]))
             elif kind == "cmim":
-                draw_cap_stacks(canvas, x0, y0)
+                draw_cap_stacks(canvas, item, x0, y0)
             for x, top_y, net in item["strips"]:
                 ty = track_y(2 * number + 1, net)
                 canvas.box("m1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, ty + 0.15)
@@ -492,10 +502,12 @@ def draw(layout):
     return top
 
 
-def pin_plan(reach, x_rows, x_end):
-    """Pins sit in order along the top edge, outputs apart from inputs."""
+def pin_plan(reach, x_rows, x_end, input_right):
+    """Pins sit in order along the top edge, the outputs clear of the input rows."""
     order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp"]
     preferred = {net: statistics.median(reach[net][2]) for net in order}
+    for net in ("outn", "outp"):
+        preferred[net] = max(preferred[net], input_right + 4.0)
     left, right = x_rows + 3.0, x_end - 3.0
     xs = []
     for net in order:
@@ -529,9 +541,10 @@ def draw_gate(canvas, item, x0, y0, track):
     canvas.square("via1", centre, track, 0.19)
 
 
-def draw_cap_stacks(canvas, x0, y0):
+def draw_cap_stacks(canvas, item, x0, y0):
     """Brings both plates of one MIM down to Metal1 pads above its top edge."""
-    top_x, bottom_x, pad_y = x0 + 2.82, x0 + 7.18, y0 + 11.95
+    (top_x, _, _), (bottom_x, _, _) = item["strips"]
+    top_x, bottom_x, pad_y = x0 + top_x, x0 + bottom_x, y0 + 11.95
     canvas.box("tm1", top_x - 0.82, y0 + 9.9, top_x + 0.82, y0 + 12.6)
     canvas.box("m5", top_x - 0.82, y0 + 11.3, top_x + 0.82, y0 + 12.6)
     canvas.square("topvia1", top_x, pad_y, 0.42)
