@@ -6,7 +6,6 @@ import sys
 import klayout.db as db
 
 CELL = "ota1"
-PORTS = ["inp", "inn", "outp", "outn", "cmc", "cmref", "ibias", "vdd", "vss"]
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -248,7 +247,7 @@ def build_row(layout, kind, segments):
             x = end + WELL_GAP
         start = x
         for unit in segment:
-            item = {"unit": unit, "x": x, "strips": [], "gate": None}
+            item = {"unit": unit, "x": x, "strips": []}
             if unit["kind"] in ("nmos", "pmos"):
                 cell = pcell(layout, unit["kind"], w=float(unit["w"]), l=float(unit["l"]),
                              ng=str(unit["ng"]))
@@ -274,7 +273,7 @@ def build_row(layout, kind, segments):
             placed.append(item)
             end = x + active.width()
             x = end + (3.0 if unit["kind"] == "cmim" else UNIT_GAP)
-        wells.append((start, end, segment[0]["net"] if segment[0]["kind"] == "tap" else None))
+        wells.append((start, end))
     if kind == "cmim":
         height = 12.6
     return {"kind": kind, "units": placed, "wells": wells, "width": end, "height": height}
@@ -312,7 +311,7 @@ def draw(layout):
     built = [row or tap_row(width) for row in built]
 
     # x plan: ring, vdd rail, rows, vdd rail, ring
-    ring_left, rail_left = 1.6, 4.1
+    ring_left, ring_bottom, rail_left = 1.6, 1.6, 4.1
     x_rows = 6.6
     x_end = x_rows + width
     rail_right, ring_right = x_end + 2.5, x_end + 5.0
@@ -398,7 +397,6 @@ def draw(layout):
         tracks.append((spans, order, count))
 
     # y plan: rows stacked from the bottom with their bands
-    y = 3.1
     previous = None
     for number, row in enumerate(built):
         below = tracks[2 * number][2]
@@ -410,7 +408,7 @@ def draw(layout):
         row["device_low"] = -0.93 if row["kind"] == "pmos" else -0.62
         row["device_high"] = row["height"] + 0.31
         if previous is None:
-            row["y"] = y - row["low"]
+            row["y"] = ring_bottom + 1.5 - row["low"]
         else:
             row["y"] = max(previous["y"] + previous["high"] - row["low"] + 0.3,
                            previous["y"] + previous["device_high"] - row["device_low"] + 2.0)
@@ -432,8 +430,8 @@ def draw(layout):
     for number, row in enumerate(built):
         y0 = row["y"]
         if row["kind"] == "ptap":
-            ring = pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0)
-            canvas.place(ring, ring_left + 0.5, y0)
+            strip = pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0)
+            canvas.place(strip, ring_left + 0.5, y0)
             canvas.box("m1", ring_left - 0.42, y0 + 0.18, ring_right + 0.42, y0 + 0.82)
             continue
         for item in row["units"]:
@@ -445,42 +443,42 @@ def draw(layout):
             elif kind == "cmim":
                 draw_cap_stacks(canvas, item, x0, y0)
             for x, top_y, net in item["strips"]:
-                ty = track_y(2 * number + 1, net)
-                canvas.box("m1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, ty + 0.15)
-                canvas.square("via1", x0 + x, ty, 0.19)
+                level = track_y(2 * number + 1, net)
+                canvas.box("m1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, level + 0.15)
+                canvas.square("via1", x0 + x, level, 0.19)
         if row["kind"] == "pmos":
-            for start, end, _ in row["wells"]:
+            for start, end in row["wells"]:
                 canvas.box("nwell", row["x"] + start - 0.31, y0 - 0.93,
                            row["x"] + end + 0.31, y0 + row["height"] + 0.31)
 
     # tracks, power ties and columns
     for band, (spans, order, _) in enumerate(tracks):
         for net, (left, right) in spans.items():
-            ty = track_y(band, net)
-            canvas.box("m2", left - TRACK / 2, ty - TRACK / 2, right + TRACK / 2, ty + TRACK / 2)
+            level = track_y(band, net)
+            canvas.box("m2", left - TRACK / 2, level - TRACK / 2, right + TRACK / 2, level + TRACK / 2)
             if net == "vss":
                 for x in (ring_left, ring_right):
-                    canvas.cuts("via1", x, ty, 0.19, 0.22, 2, 1)
+                    canvas.cuts("via1", x, level, 0.19, 0.22, 2, 1)
             elif net == "vdd":
                 for x in (rail_left, rail_right):
-                    canvas.cuts("via2", x, ty, 0.19, 0.22, 3, 1)
+                    canvas.cuts("via2", x, level, 0.19, 0.22, 3, 1)
             elif net in columns:
-                canvas.square("via2", columns[net], ty, 0.19)
+                canvas.square("via2", columns[net], level, 0.19)
     for net, x in columns.items():
         ys = [track_y(band, net) for band in range(len(bands)) if net in tracks[band][0]]
         high = cell_height if net in pins else max(ys) + TRACK / 2
         canvas.box("m3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, high)
 
     # guard ring, tied to vss
-    ring_height = ring_top + 1.0 - (ring_left - 0.5)
+    ring_height = ring_top + 1.0 - (ring_bottom - 0.5)
     for x in (ring_left - 0.5, ring_right - 0.5):
-        canvas.place(pcell(layout, "ptap1", w=1.0, l=float(ring_height)), x, ring_left - 0.5)
-    for y in (ring_left - 0.5, ring_top):
+        canvas.place(pcell(layout, "ptap1", w=1.0, l=float(ring_height)), x, ring_bottom - 0.5)
+    for y in (ring_bottom - 0.5, ring_top):
         canvas.place(pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0),
                      ring_left + 0.5, y)
     for x in (ring_left, ring_right):
-        canvas.box("m1", x - 0.42, ring_left - 0.42, x + 0.42, ring_top + 0.92)
-    for y in (ring_left, ring_top + 0.5):
+        canvas.box("m1", x - 0.42, ring_bottom - 0.42, x + 0.42, ring_top + 0.92)
+    for y in (ring_bottom, ring_top + 0.5):
         canvas.box("m1", ring_left - 0.42, y - 0.32, ring_right + 0.42, y + 0.32)
 
     # vdd rails and pins
