@@ -17,6 +17,7 @@ NARROW = 0.6
 CHANNEL = 9.0
 BASE = 10.0
 MARGIN = 1.0
+# Dummy straps and vss taps sit 7 um into a plate, the grid point nearest its middle
 MIDDLE = 7.0
 
 # Rows from the bottom, active columns 0 to 7. A is Cs1p, B Cs1n, C Ci1p, D Ci1n.
@@ -104,13 +105,12 @@ def draw(layout):
                 else:
                     box("Metal5", plate_edge - side * 0.3, y - 0.25, track + side * 0.25, y + 0.25)
                 stack(track, y)
-                low, high = reach.get((left, net), (y, y))
-                reach[(left, net)] = (min(low, y), max(high, y))
+                reach[(left, net)] = max(reach.get((left, net), y), y)
 
     # tracks down to the buses
     bus_y = {net: 1.5 + index for index, net in enumerate(BUSES)}
     span = {}
-    for (left, net), (low, high) in reach.items():
+    for (left, net), high in reach.items():
         track = track_x(left, net)
         box("Metal3", track - 0.25, bus_y[net] - 0.25, track + 0.25, high + 0.25)
         via("Via2", track, bus_y[net], 0.19)

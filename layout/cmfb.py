@@ -62,7 +62,7 @@ def draw(layout):
         cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
 
     def pcell(name, **params):
-        return layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+        return layout.create_cell(name, "SG13_dev", params)
 
     nmos = pcell("nmos", w="1u", l="0.13u", ng="1")
     pmos = pcell("pmos", w="2u", l="0.13u", ng="1")
@@ -104,8 +104,8 @@ def draw(layout):
             nodes.setdefault(net, []).append(x + dx)
 
     # gate buses
-    for y, low, high in ((PH1, -13.85, 13.85), (PH2, -13.85, 13.85), (PH1B, -10.85, 10.85), (PH2B, -10.85, 10.85)):
-        box("Metal2", CENTRE + low, y - 0.2, CENTRE + high, y + 0.2)
+    for y, reach in ((PH1, 13.85), (PH2, 13.85), (PH1B, 10.85), (PH2B, 10.85)):
+        box("Metal2", CENTRE - reach, y - 0.2, CENTRE + reach, y + 0.2)
 
     # switch nodes joined between the rows
     for net, xs in nodes.items():
@@ -124,23 +124,26 @@ def draw(layout):
     # capacitors, sense below and refresh above
     sense = pcell("cmim", w="10u", l="10u")
     refresh = pcell("cmim", w="5.8u", l="5.8u")
-    for side in (-1, 1):
-        place(sense, CENTRE - 11.35 if side < 0 else CENTRE + 1.35, 1.6)
-        place(refresh, CENTRE - 9.25 if side < 0 else CENTRE + 3.45, 13.4)
+    for x in (CENTRE - 11.35, CENTRE + 1.35):
+        place(sense, x, 1.6)
+    for x in (CENTRE - 9.25, CENTRE + 3.45):
+        place(refresh, x, 13.4)
 
     def stack(x, y):
         via("Via4", x, y, 0.19)
         box("Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         via("Via3", x, y, 0.19)
 
-    # bottom plates: outp, outn under the sense top edge, rbp, rbn over the refresh top edge
-    for net, top in (("outp", 12.2), ("outn", 12.2), ("rbp", 19.8), ("rbn", 19.8)):
+    # bottom plates through Metal5 tabs on the top edge of each plate
+    plates = [("outp", 12.2, HEIGHT), ("outn", 12.2, HEIGHT),
+              ("rbp", 19.8, LINK + 0.2), ("rbn", 19.8, LINK + 0.2)]
+    for net, top, end in plates:
         x = risers[net]
         box("Metal5", x - 0.25, top - 0.3, x + 0.25, top + 0.8)
         stack(x, top + 0.55)
-        box("Metal3", x - 0.25, top + 0.3, x + 0.25, LINK + 0.2 if net[0] == "r" else HEIGHT)
+        box("Metal3", x - 0.25, top + 0.3, x + 0.25, end)
 
-    # top plates: rtp, rtn off the refresh caps, cmc bridging both sense caps
+    # top plates, with cmc bridging both sense capacitors
     for net in ("rtp", "rtn"):
         x = risers[net]
         box("TopMetal1", x - 0.82, 17.0, x + 0.82, 21.04)
