@@ -87,6 +87,7 @@ class Sheet:
         taps = [(gate, gx, bar)]
 
         # drain and source strips, alternating
+        # Pads 0.36 um tall keep the short strips of narrow devices above the Metal1 minimum area.
         if nets:
             for i, strip in enumerate(strips):
                 self.box("Metal1", strip - 0.145, edge - side * 0.36, strip + 0.145, edge)
@@ -142,6 +143,7 @@ class Sheet:
         self.via(x, y, 3, 5, net)
 
     def check(self):
+        """Stop on wires of different nets closer than their spacing, before LVS has to find the short."""
         clashes = []
         for i, (layer, net, shape) in enumerate(self.wires):
             for other_layer, other, other_shape in self.wires[i + 1:]:
@@ -165,7 +167,7 @@ def draw(layout):
     load_kit()
     sheet = Sheet(layout, "bootstrap")
 
-    # riser columns on the left, under their pins
+    # risers and tracks
     zone = {"vss": 1.5, "hold": 3.3, "vdd": 3.9, "onb": 5.7, "on": 6.9, "in": 8.1}
     left = 9.3
     low = ["cb", "nd", "in", "hold", "on", "onb", "vss", "vdd", "np", "g8", "gate"]
@@ -174,7 +176,7 @@ def draw(layout):
     high = ["gate", "ct", "vdd", "hold", "np", "g8", "on", "onb"]
     high = {net: edge + 0.9 + 0.5 * i for i, net in enumerate(high)}
 
-    # PMOS row, one well on ct and one on vdd
+    # PMOS row, wells on ct and vdd
     boosted = [
         ("ntap1", "ct"),
         ("pmos", "2u", "0.13u", 2, "gate", ["ct", "vdd"]),
@@ -195,8 +197,7 @@ def draw(layout):
             well += active
         sheet.box("NWell", well.left - 0.31, well.bottom - 0.31, well.right + 0.31, edge + 0.6)
 
-
-    # NMOS row, the devices on gate below the boosted well
+    # NMOS row
     nmos = [
         ("ptap1", "vss"),
         ("nmos", "0.3u", "0.5u", 1, "gate", ["in", "cb"]),
@@ -212,22 +213,25 @@ def draw(layout):
     ]
     nactives, ntaps = sheet.row(nmos, left, 0.0)
 
-    # np, g8 and gate rise between the wells, np straight on from the strip of XMdis below
+    # np, g8 and gate rise between the wells, np straight on from the strip of XMdis below it
     np_x = max(x for net, x, y in ntaps if net == "np")
     zone.update({"np": np_x, "g8": np_x - 0.5, "gate": np_x - 1.0})
     sheet.channel(ntaps, low, zone)
 
-    # switch above the channels: in below it, out above it, gate from the right
+    sheet.channel(btaps + staps, high, zone)
+
+    # main switch, then its bulk tap and the gate riser to the right
     top = max(high.values())
     strap = top + 0.6
     ys = top + 1.9
     gate_x = zone["gate"]
-    switch, gate_tap, strips = sheet.mos("nmos", "16u", "0.13u", 8, gate_x - 6.61, ys, None, "gate",
+    switch_x = gate_x - 0.45 - 0.5 - 0.78 - 0.5 - 4.38
+    switch, gate_tap, strips = sheet.mos("nmos", "16u", "0.13u", 8, switch_x, ys, None, "gate",
                                          side=-1, gate_x=gate_x)
     bulk, bulk_tap = sheet.tap("ptap1", switch.right + 0.5, ys + 1.4, "vss")
-    sheet.channel(btaps + staps, high, zone)
     sheet.channel(bulk_tap, {"vss": strap}, {"vss": zone["vss"]})
 
+    # in below the switch, out above it
     inside = ys - 1.0
     outside = ys + 2.6
     for i, x in enumerate(strips):
@@ -240,15 +244,15 @@ def draw(layout):
     sheet.hwire("Metal2", inside, zone["in"] - 0.1, strips[-1] + 0.1, "in", 0.3)
     sheet.hwire("Metal2", outside, strips[1] - 0.1, strips[-2] + 0.1, "out", 0.3)
 
-    # boost capacitor over the logic, top plate (ct) taken out on the left
-    bottom = sheet.mim(zone["in"] + 2.2, strap - 0.2 - 20.6, 20)
+    # boost capacitor over the logic, ct taken out on the left
+    bottom = sheet.mim(zone["in"] + 2.2, strap - 0.8 - 20, 20)
     sheet.top_plate(zone["in"] + 0.6, high["ct"], bottom.left + 1.5, "ct")
     sheet.hwire("Metal3", high["ct"], zone["in"] + 0.455, min(x for net, x, y in btaps if net == "ct"), "ct")
     cb_x = max(x for net, x, y in ntaps if net == "cb") + 0.8
     sheet.hwire("Metal3", low["cb"], cb_x - 0.8, cb_x, "cb")
     sheet.via(cb_x, low["cb"], 3, 5, "cb")
 
-    # hold capacitor in the riser columns, below the channels
+    # hold capacitor below the risers
     hold = sheet.mim(1.6, -5.4, 4)
     island = hold.right + 1.0
     sheet.top_plate(island, -4.0, hold.right - 1.0, "hold")
@@ -275,14 +279,14 @@ def draw(layout):
     frame = sheet.cell.dbbox()
     sheet.box("prBoundary", frame.left - 1.0, frame.bottom - 1.0, frame.right + 1.0, height)
     sheet.cell.transform(db.DTrans(-(frame.left - 1.0), -(frame.bottom - 1.0)))
-    return sheet.cell, sheet
+    sheet.check()
+    return sheet.cell
 
 
 if __name__ == "__main__":
     layout = db.Layout()
     layout.technology_name = "sg13g2"
-    cell, sheet = draw(layout)
-    sheet.check()
+    cell = draw(layout)
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
     layout.write(sys.argv[1], options)
