@@ -69,6 +69,4 @@ XMdis2 nd onb vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 XMnp np onb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMnp2 np hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* wire load, estimated: 60 um of metal from the boost to XMs, XM9 and XMch
-Cwgate gate vss 5f
 .ends bootstrap

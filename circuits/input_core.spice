@@ -65,13 +65,4 @@ XCi1n_16 sp o1n cap_cmim w=12.855u l=12.855u
 xota sp sn oa1p oa1n cmc1 cmref1 ibias1 vdd vss ota1
 xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
 
-* wire loads, estimated
-Cwlp lp vss 40f
-Cwln ln vss 40f
-Cwrp rp vss 15f
-Cwrn rn vss 15f
-Cwsp sp vss 20f
-Cwsn sn vss 20f
-Cwo1p o1p vss 30f
-Cwo1n o1n vss 30f
 .ends input_core
