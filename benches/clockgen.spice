@@ -35,7 +35,8 @@ cdout dout 0 20f
 .save v(vdd) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d)
 
 .control
-tran 0.1n 2050n
+* Without a step limit ngspice takes the 0.1 ns print step as one, four times the cost of 2 ns.
+tran 0.1n 2050n 0 2n
 
 let supply = -1
 meas tran supply find v(vdd) at=1770n

@@ -49,7 +49,9 @@ cdout dout 0 20f
 .control
 set numdgt=12
 * 2 us power-up, then one input period (1/9.8 kHz)
-tran 0.5n 104.04u 0 2n
+* The error control sets the step through the clock edges. The 8 ns limit lets it grow between
+* them, where a 2 ns limit held about a third of the time points and moved no sample.
+tran 0.5n 104.04u 0 8n
 
 * samples: differential charge on Cs1 (1 pF a side) as p1d starts to fall (90 % of the
 * supply), each cycle after 2 us, written as ts/qs line pairs for benches/thd.py
