@@ -4,7 +4,11 @@ CONFIG := signoff/skodel.toml
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: sim bench test check signoff crossings clean
+PYTHON_EXE ?= python3
+INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.spice \
+	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice
+
+.PHONY: sim bench test check signoff crossings gds layout clean
 
 # whole modulator at the typical corner
 sim:
@@ -17,8 +21,22 @@ bench:
 test:
 	python3 -m pytest -q tests
 
-signoff:
-	@bash -c 'TIMEFORMAT="sign-off CPU time: %U s user, %S s system, %R s wall"; time signoff run -j $(JOBS) $(CONFIG)'
+# the drawn input core, and its extracted netlist with the fingers folded
+gds: build/gds/input_core.gds
+layout: build/extracted/input_core.folded.spice
+
+build/gds/input_core.gds: $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/input_core.py $@
+
+build/extracted/input_core.folded.spice: build/gds/input_core.gds layout/fold.py $(INPUT_CORE)
+	signoff extract -D folded= signoff/input_core.toml input_core
+	python3 layout/fold.py build/extracted/input_core.spice $@
+
+signoff: layout
+	@bash -c 'TIMEFORMAT="sign-off CPU time: %U s user, %S s system, %R s wall"; status=0; \
+	time signoff run -j $(JOBS) signoff/input_core.toml || status=1; \
+	time signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status'
 
 check: test signoff
 
@@ -26,7 +44,7 @@ check: test signoff
 CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain ota1_boost_loop integrator1 sampler modulator
 CROSSINGS := signoff sim crossings/skodel_crossings.toml $(CROSSING_BENCHES) \
 	--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0 -j $(JOBS) --out build/crossings
-crossings:
+crossings: layout
 	-$(CROSSINGS)
 	python3 crossings/report.py build/crossings "$(subst -j $(JOBS) ,,$(CROSSINGS))" > build/crossings.md
 	mv build/crossings.md doc/crossings.md

@@ -41,10 +41,10 @@ cdout dout 0 20f
 * the Cs1 plates and p1d for the samples; every bootstrap node for the stress
 .save v(vdd) v(vss) v(inp) v(inn) v(p1d) v(p1db)
 .save v(xin.lp) v(xin.ln) v(xin.rp) v(xin.rn)
-.save v(xin.xswp.gate) v(xin.xswp.ct) v(xin.xswp.cb) v(xin.xswp.g8)
-.save v(xin.xswp.np) v(xin.xswp.hold) v(xin.xswp.nd)
-.save v(xin.xswn.gate) v(xin.xswn.ct) v(xin.xswn.cb) v(xin.xswn.g8)
-.save v(xin.xswn.np) v(xin.xswn.hold) v(xin.xswn.nd)
+.save v(xin.xswp_gate) v(xin.xswp_ct) v(xin.xswp_cb) v(xin.xswp_g8)
+.save v(xin.xswp_np) v(xin.xswp_hold) v(xin.xswp_nd)
+.save v(xin.xswn_gate) v(xin.xswn_ct) v(xin.xswn_cb) v(xin.xswn_g8)
+.save v(xin.xswn_np) v(xin.xswn_hold) v(xin.xswn_nd)
 
 .control
 set numdgt=12
@@ -84,7 +84,7 @@ define vmn(x, y) ((x + y - abs(x - y))/2)
 define nst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((g - vmn(d, s)) lt 0.3)*abs(g - b))))
 define pst(w, d, g, s, b) vecmax(w*vmx(vmx(abs(g - s), abs(g - d)), vmx(abs(d - s), ((vmx(d, s) - g) lt 0.3)*abs(g - b))))
 
-* bootstrap nodes of both switches
+* bootstrap nodes of both switches, by the flat names of the extracted core (xswp_gate)
 * A node missing from the netlist leaves its vector at the scalar start value, and the length
 * check below then withholds the figure, so a renamed node never reads as zero stress.
 let gate_p = 0
@@ -101,20 +101,20 @@ let g8_n = 0
 let np_n = 0
 let hold_n = 0
 let nd_n = 0
-let gate_p = v(xin.xswp.gate)
-let ct_p = v(xin.xswp.ct)
-let cb_p = v(xin.xswp.cb)
-let g8_p = v(xin.xswp.g8)
-let np_p = v(xin.xswp.np)
-let hold_p = v(xin.xswp.hold)
-let nd_p = v(xin.xswp.nd)
-let gate_n = v(xin.xswn.gate)
-let ct_n = v(xin.xswn.ct)
-let cb_n = v(xin.xswn.cb)
-let g8_n = v(xin.xswn.g8)
-let np_n = v(xin.xswn.np)
-let hold_n = v(xin.xswn.hold)
-let nd_n = v(xin.xswn.nd)
+let gate_p = v(xin.xswp_gate)
+let ct_p = v(xin.xswp_ct)
+let cb_p = v(xin.xswp_cb)
+let g8_p = v(xin.xswp_g8)
+let np_p = v(xin.xswp_np)
+let hold_p = v(xin.xswp_hold)
+let nd_p = v(xin.xswp_nd)
+let gate_n = v(xin.xswn_gate)
+let ct_n = v(xin.xswn_ct)
+let cb_n = v(xin.xswn_cb)
+let g8_n = v(xin.xswn_g8)
+let np_n = v(xin.xswn_np)
+let hold_n = v(xin.xswn_hold)
+let nd_n = v(xin.xswn_nd)
 let found = 1
 foreach node gate_p ct_p cb_p g8_p np_p hold_p nd_p gate_n ct_n cb_n g8_n np_n hold_n nd_n
   if length($node) ne length(time)

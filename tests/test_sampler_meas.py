@@ -1,7 +1,8 @@
 """Tests of the sampler bench's stress figure (benches/sampler.spice, its .control block).
 
-The cells are replaced by stand-ins. The bootstrap stand-in holds every inner node at 0.6 V,
-so that with in from the bench's 0.4 to 0.8 V sine the worst device sees the supply
+The cells are replaced by stand-ins, the input core flat as extracted. The bootstrap stand-in
+holds every inner node at 0.6 V, so that with in from the bench's 0.4 to 0.8 V sine the worst
+device sees the supply
 (1.2 V, the gate of XMhp against vdd while p1d is low). A pulse on one node, inside every
 p1d high from 3.1 us, then sets a known worst figure. The switch stand-in is 1 kohm from in to
 out, and inp, inn and the Cs1 plates are loaded by 1 Mohm only, so in and out follow the
@@ -24,18 +25,19 @@ VDD = 1.2
 NODES = ["gate", "ct", "cb", "g8", "np", "hold", "nd"]
 
 
-def bootstrap(name, pulses, missing=()):
-    """Stand-in bootstrap: inner nodes at 0.6 V, or pulses to a given level while p1d is high."""
-    lines = [f".subckt {name} in out on onb vdd vss", "rin in out 1k"]
+def bootstrap(prefix, inp, out, pulses, missing=()):
+    """Stand-in bootstrap, flat as in the extracted core: inner nodes at 0.6 V, or pulses to a
+    given level while p1d is high."""
+    lines = [f"r{prefix} {inp} {out} 1k"]
     for node in NODES:
         if node in missing:
             continue
         level = pulses.get(node)
+        name = f"{prefix}_{node}"
         if level is None:
-            lines.append(f"v{node} {node} vss 0.6")
+            lines.append(f"v{name} {name} vss 0.6")
         else:
-            lines.append(f"v{node} {node} vss pulse(0.6 {level} 3.103u 1n 1n 20n 390.625n)")
-    lines.append(f".ends {name}")
+            lines.append(f"v{name} {name} vss pulse(0.6 {level} 3.103u 1n 1n 20n 390.625n)")
     return lines
 
 
@@ -46,12 +48,10 @@ def run_bench(tmp_path, pulses_p=None, pulses_n=None, missing=()):
         "bp1d p1d vss v=v(clk)", "bp1db p1db vss v=v(vdd)-v(clk)",
         *[f"rq{i} {n} vss 1meg" for i, n in enumerate(["p1", "p1b", "p2", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
-        *bootstrap("boot_p", pulses_p or {}, missing),
-        *bootstrap("boot_n", pulses_n or {}),
         ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n oa1p oa1n vdd vss",
-        "xswp inp lp p1d p1db vdd vss boot_p",
-        "xswn inn ln p1d p1db vdd vss boot_n",
+        *bootstrap("xswp", "inp", "lp", pulses_p or {}, missing),
+        *bootstrap("xswn", "inn", "ln", pulses_n or {}),
         "rlp lp vss 1meg", "rln ln vss 1meg", "rrp rp vss 1meg", "rrn rn vss 1meg",
         "rinp inp vss 1meg", "rinn inn vss 1meg",
         "rl1 refp refn 1k", "rl2 ibias1 vss 1k", "rl3 o1p o1n 1k", "rl4 o1p vss 1meg",

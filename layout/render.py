@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Render the drawn input core to a PNG for the datasheet (generates doc/input_core_layout.png).
+
+    $PYTHON_EXE layout/render.py build/gds/input_core.gds doc/input_core_layout.png
+"""
+import os
+import sys
+
+import klayout.lay as lay
+
+WIDTH = 900
+HEIGHT = 900
+
+
+def main(gds, png):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.save_image(png, WIDTH, HEIGHT)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: render.py LAYOUT.gds IMAGE.png")
+    main(*sys.argv[1:])
