@@ -104,8 +104,11 @@ too.
      - 200 CPU-min at most for all of ``.ci/run``. The sampler runs the clock generator, the
        input core and the comparator, which closes a first-order loop on o1. The modulator counts
        64 cycles from 8 us and the first-integrator bench runs 5.8 us. No row or mismatch sample
-       was cut. Four fresh-clone runs printed 178.9 to 217.6 CPU-min, the last 217.6, so the
-       bound is not yet held, and the next steps' additions do not fit (``doc/runtime.md``).
+       was cut. The sampler's step limit between clock edges went from 2 ns to 8 ns and the
+       clock bench got a 2 ns limit where it had none. The fresh-clone run at c0804a2 printed
+       158.0 CPU-min. Earlier runs on this host moved by up to 29 % for an unchanged bench, so
+       the margin is 42 CPU-min on a fast day and near zero on the slowest one seen
+       (``doc/runtime.md``).
      - the CPU time that ``.ci/run`` prints, ``doc/runtime.md``
    * - R3-2
      - The loop benches rebuilt the first integrator from its sub-blocks, so a drawn core's

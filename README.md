@@ -35,9 +35,9 @@ of the cmref replica, and OTA1 keeps 65.8 dB or more at 0.16 V a side.
 
 Every figure below comes from the schematic; no block is drawn yet. The figures over the corners
 are from `bash .ci/run` in a fresh clone (that is `signoff run signoff/skodel.toml`) on
-2026-12-22, at commit e303780, which printed 188.5 CPU-min for the whole of CI. The last such
-run (0725a49) gave the same figures but printed 217.6 CPU-min, so CI is not yet held under its
-200 CPU-min bound (doc/runtime.md).
+2026-12-22, at commit e303780. The fresh-clone run at c0804a2 (2026-12-23) gave the same
+figures and printed 158.0 CPU-min for the whole of CI, under its 200 CPU-min bound
+(doc/runtime.md).
 
 | Row | Limit | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|

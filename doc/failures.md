@@ -186,3 +186,19 @@ at the crossing itself (`find qd when`). At ff_cold, with the present switch, th
 read -97.8 dBc. The floor near -98 dBc of the earlier whole-circuit figures was therefore this
 measurement and not the switch. The old switch was not run again with the corrected bench. A test
 compares every sample of a stand-in with the input at its own time (tests/test_sampler_meas.py).
+
+## Looser step control moved the sampler's THD
+
+To cut the sampler's CPU time we first loosened ngspice's step control. A charge tolerance of
+1e-13 C (chgtol) stopped the tt run at 19 us with "timestep too small" on refp. A truncation
+factor of 20 (trtol, 7 by default) saved a quarter of the Newton iterations but moved the THD at
+ss_cold from -111.40 to -113.10 dBc, which fails the check of DR8 against the reltol 1e-5 run
+(-110.7 dBc). Both were dropped. What did work is the step limit: between clock edges the error
+control would take 8 ns, and a 2 ns limit held about a third of the time points. With 8 ns the
+THD at ss_cold reads -111.40 dBc against -111.42 dBc and the stress 1.1574 V against 1.1572 V,
+for about 15 % less CPU. The clock bench had no limit at all, so ngspice took its 0.1 ns print
+step as one; 2 ns gave the same order and nonoverlap at every corner to 1 ps, in a fifth of the
+time. The modulator with an 8 ns limit stopped with "timestep too small" on refp during the supply
+ramp at tt. The first-integrator bench at ss_cold read 83.4, 79.4 and 73.7 ns of settling at 1, 4
+and 8 ns limits, and 83.6 ns at 0.5 ns, so its 1 ns limit is what resolves the settling. Both keep
+their limits (2 ns and 1 ns).

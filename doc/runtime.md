@@ -1,8 +1,9 @@
 # Run times
 
-Every bench runs at reltol = 1e-4 with the gear method and a 2 ns step limit, one single-thread
-ngspice a run. CI may run on a machine of 2 cores and stops at 120 minutes, so all of `.ci/run`
-must stay under 200 CPU-min.
+Every bench runs at reltol = 1e-4 with the gear method, one single-thread ngspice a run. The step
+limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench, and 1 ns in the
+first-integrator bench; the error control sets the step through the clock edges. CI may run on a
+machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under 200 CPU-min.
 
 ## CI
 
@@ -10,37 +11,35 @@ must stay under 200 CPU-min.
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
 
-A fresh-clone `bash .ci/run` at commit e303780 (2026-12-22, 8 cores, no other simulation after
-its first minutes) printed 188.5 CPU-min in all: 187.4 CPU-min of sign-off and half a minute of
-tests, in 26 minutes of wall time. One at commit df28f89, with one other simulation beside it,
-printed 178.9 CPU-min. The last one, at commit 0725a49 on an otherwise idle machine, printed
-217.6 CPU-min (29.9 minutes of wall time), with every bench slower alike (the sampler's 7 runs
-took 7,138 s against 6,222 s), so the figure moves by about 10 % from run to run on this host.
-Over four fresh-clone runs it lay between 178.9 and 217.6 CPU-min: the 200 CPU-min bound is not
-held. The sign-off ended SIGNOFF OPEN, with only the rows
-of signoff/pending open. Its runs by bench:
+A fresh-clone `bash .ci/run` at commit c0804a2 (2026-12-23, 8 cores, idle machine) printed
+158.0 CPU-min in all, 157.2 CPU-min of it sign-off, in 20.8 minutes of wall time. The sign-off
+ended SIGNOFF OPEN, with only the rows of signoff/pending open. Its runs by bench:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| sampler | 7 | 6,222 | 919 |
-| modulator | 8 | 3,519 | 452 |
-| integrator1 | 12 | 764 | 74 |
-| clockgen | 9 | 716 | 86 |
-| integrator1_loop | 4 | 126 | 50 |
-| ota1_boost_loop | 4 | 74 | 26 |
-| integrator2_loop | 4 | 72 | 27 |
-| ota1_gain | 4 | 9 | 3 |
-| all benches | 52 | 11,502 | |
+| sampler | 7 | 5,351 | 824 |
+| modulator | 8 | 3,040 | 392 |
+| integrator1 | 12 | 786 | 88 |
+| clockgen | 9 | 204 | 25 |
+| integrator1_loop | 4 | 119 | 48 |
+| ota1_boost_loop | 4 | 88 | 31 |
+| integrator2_loop | 4 | 26 | 7 |
+| ota1_gain | 4 | 12 | 3 |
+| all benches | 52 | 9,627 | |
 
-The planted clock fault took 80 s of wall time on top. The first-cut benches took 14,765 to
-18,253 CPU-s of sign-off alone.
+The planted clock fault took 20 s of wall time on top.
 
-Even the best of these runs leaves only about 11 CPU-min for what the next steps add: the input core's analog configuration,
-the extracted input core in every bench that holds it (more nodes, so slower runs), the model, the
-decimator with its flow, and their faults, which the plan puts at about 30 CPU-min. The bound is
-therefore not yet kept with those additions. The sampler is the lever: its 7 runs are over half
-of the sign-off, each one input period of the clock generator, the input core and the comparator,
-and about 700 time points a clock cycle follow the chains of clock edges.
+The host's speed varies. The modulator bench did not change between the runs at e303780 (188.5
+CPU-min in all), 0725a49 (217.6) and c0804a2 (158.0), and its 8 runs took 3,519 s, 3,924 s and
+3,040 s. On the slowest day seen, the run at c0804a2 would therefore be near 204 CPU-min. The
+step limits are the cut that this run measures: the clock bench fell from 716 s to 204 s, and the
+sampler from 6,222 s to 5,351 s, about what the host alone would give, although a 12 us sampler
+run at tt needed 10 % fewer Newton iterations with the 8 ns limit (71,120 against 78,823). The
+first-cut benches took 14,765 to 18,253 CPU-s of sign-off alone.
+
+What the next steps add must come with cuts of its own: the input core's analog configuration,
+the extracted input core in every bench that holds it, the model, the decimator with its flow,
+and their faults, which the plan puts at about 30 CPU-min.
 
 ## Benches
 
