@@ -51,3 +51,7 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+# the layout picture of the datasheet, from the built GDS
+doc/input_core_layout.png: build/gds/input_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@

@@ -58,19 +58,22 @@ rhold dbcmp vss 1k
 
 * DC ties for the operating point
 * With the phases held, the summing nodes and the sense nodes see only capacitors (Design review
-* of the plan, DR1). Leakage through 1 Gohm lifts the summing nodes by up to 60 mV at ff_cold.
-rsump xin.sp vcmi 1g
-rsumn xin.sn vcmi 1g
-rsense xin.cmc1 sense 1g
-rloadsump xint2.sp vcmi 1g
-rloadsumn xint2.sn vcmi 1g
-rloadsense xint2.cmc loadsense 1g
+* of the plan, DR1). On the extracted core, ties of 1 Gohm left the p2 state to leakage: the
+* summing nodes sat 0.16 V over vcmi and the servo ran out of range at tt and ff_cold. At 100 Mohm
+* the ties end their paths below 5 kHz, four decades under the crossover, and the margins move by
+* less than 0.1 deg.
+rsump xin.sp vcmi 100meg
+rsumn xin.sn vcmi 100meg
+rsense xin.cmc1 sense 100meg
+rloadsump xint2.sp vcmi 100meg
+rloadsumn xint2.sn vcmi 100meg
+rloadsense xint2.cmc loadsense 100meg
 
 * sense ties held by servos inside .op
 * The boosted OTA1 has about 80 dB of common-mode gain from cmc, so a bisection on a fixed tie
 * voltage cannot hold o1 within 1 mV of vcmo: .op's own tolerance on the tie moves o1 by tens of
 * millivolts. Each tie instead follows its stage's cmref by a smooth-clamped gain of 30 on the
-* output common-mode error. Behind 1 Gohm its path ends below 1 kHz, under the sweep.
+* output common-mode error.
 bsense sense 0 v=v(xin.cmref1)+0.3*tanh(100*((v(o1p)+v(o1n))/2-v(vcmo)))
 bloadsense loadsense 0 v=v(xint2.cmref)+0.3*tanh(100*((v(o2p)+v(o2n))/2-v(vcmo)))
 

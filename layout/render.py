@@ -8,8 +8,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
-HEIGHT = 900
+WIDTH = 720
+HEIGHT = 720
 
 
 def main(gds, png):
