@@ -202,3 +202,42 @@ time. The modulator with an 8 ns limit stopped with "timestep too small" on refp
 ramp at tt. The first-integrator bench at ss_cold read 83.4, 79.4 and 73.7 ns of settling at 1, 4
 and 8 ns limits, and 83.6 ns at 0.5 ns, so its 1 ns limit is what resolves the settling. Both keep
 their limits (2 ns and 1 ns).
+
+## Vias of the input core's channel off the grid
+
+The first DRC of the whole input core found one rule broken, via3_drw_Offgrid. The channel
+script spread each power via array evenly over the pin's width, and the division put via edges
+between the 5 nm grid points. Every via centre is now rounded to the grid, and the kit's deck
+passes with no violation.
+
+## Extracted core twice as slow to simulate
+
+Magic writes every gate finger as a transistor of its own, so the extracted input core held 346
+transistors against the schematic's 141. A 12 us sampler run at ss_cold took 190 s on it against
+97 s on the schematic, which would have put CI far over its CPU bound. layout/fold.py joins the
+fingers that share model, length and nets into one device with their widths, finger counts,
+junction areas and perimeters summed, and drops dummies with every terminal on one net. The
+folded netlist runs the same 12 us in 99 s and passes the sign-off's match against the
+schematic.
+
+## Loop bench lost the p2 state on the extracted core
+
+integrator1_loop on the extracted core printed no margin at tt and ff_cold. In the p2 state the
+output common mode sat 101 mV (tt) and 207 mV (ff_cold) above vcmo, and ss_cold reached its
+operating point only through ngspice's fallback. The summing nodes, held by 1 Gohm ties, sat
+0.16 V above vcmi, and the common-mode servo behind its own 1 Gohm tie ran out of range. The
+same netlist at tt without its junction areas, or with its fingers not folded, landed at vcmo,
+so the state rested on leakage of a fraction of a nanoampere. Ties of 100 Mohm hold every corner
+(error under 0.2 mV, no fallback) and move the margins by less than 0.1 deg.
+
+## Drawn core halves the first integrator's bandwidth
+
+On the extracted core at tt the differential loop crosses over at 66 MHz in p1, where the
+schematic crosses at 137 MHz, and the loop gain at 1 kHz falls from 79.5 to 71.4 dB. Removing
+parasitic capacitors by group placed the causes. The capacitor array interleaves Ci1p and Ci1n
+unit by unit, which puts 62 fF between o1p and o1n and 46 fF between the summing nodes; o1p-o1n
+alone brings the crossover to 113 MHz, and all the capacitance on o1 to 93 MHz. The 8 dB at low
+frequency comes from OTA1's outputs coupling into its own cascode sources and the booster
+reference (up to 9.5 fF, one-sided on xota_rf). The rows still hold on the drawn core (phase
+margin 71.7 deg and settling 86.7 ns at ss_cold), so this first layout keeps it; a second pass
+would interleave the array in pairs of like units and shield the booster reference.
