@@ -11,11 +11,11 @@ INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.
 .PHONY: sim bench test check signoff crossings gds layout clean
 
 # whole modulator at the typical corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) modulator --corner $(CORNER)
 
 # one bench, e.g. make bench BENCH=sampler CORNER=ss_hot
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:

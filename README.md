@@ -7,6 +7,7 @@ industrial drive. Its input switches are bootstrapped NMOS devices with delayed 
 sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale.
 
 ```
+ ┌──────────── input_core, drawn and extracted ─────────────┐
  inp ──┤bootstrap├─ Cs1 ─┐                         ┌─ Cs2 ─┐
        │  (p1d)  │       ├─ OTA1 + Ci1 ── o1p/o1n ─┤       ├─ OTA2 + Ci2 ── o2p/o2n ── StrongARM ── SR latch ── dout
  inn ──┤bootstrap├─ Cs1 ─┘   (SC CMFB)             └─ Cd2 ─┘   (SC CMFB)                  (p1)          │
@@ -30,6 +31,28 @@ OTA1's NMOS and PMOS cascodes are gain-boosted. At 1.08 V the first integrator's
 0.38 V from either rail, which leaves no room to keep a plain cascode saturated under a sink held
 near 0.2 V of saturation voltage for noise. The boosters hold the sinks and sources at the levels
 of the cmref replica, and OTA1 keeps 65.8 dB or more at 0.16 V a side.
+
+## Layout
+
+The input core is drawn by layout/input_core.py with klayout.db and IHP's PCells. Its sub-cells
+sit in one row under the capacitor array: the two bootstrap switches (mirrored), the two DAC
+switches, the right-plate switches, OTA1 with its boosters and guard ring, and the CMFB. Each
+sub-cell has its own script in layout/ and brings its pins to one edge on Metal3. The top script
+joins them net by net across one channel, a Metal4 track a net, with no general router.
+
+![input core layout](doc/input_core_layout.png)
+
+Cs1 and Ci1 of both sides are one common-centroid array of 250 fF cmim units (40 active, 30
+dummies in a ring), so the schematic holds them as units too. OTA1's input pair is split over
+two rows in a cross-coupled order with dummies, and its sinks and cascodes are interdigitated in
+pairs. The core is 282 um by 265 um (74,604 um2, the sign-off's area figure).
+
+`make layout` writes build/gds/input_core.gds, extracts it with `signoff extract` (capacitance
+only) and folds Magic's gate fingers back into multi-finger devices (layout/fold.py), which keeps
+the extracted core as fast to simulate as the schematic. signoff/input_core.toml signs the drawn
+core alone: DRC, LVS, extraction, the first integrator's phase margin on the extracted netlist,
+and a planted layout fault (the n-side DAC switch joined to lp) that LVS must catch. The layout
+picture is made by `make doc/input_core_layout.png`.
 
 ## Results
 
@@ -98,8 +121,9 @@ bash .ci/run      # installs the Python packages, runs the tests and the sign-of
 make sim          # the whole modulator at the typical corner, with its figures
 ```
 
-`make check` runs the tests and `signoff run signoff/skodel.toml`. `make bench BENCH=sampler
-CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each block's shortest bench at
+`make check` runs the tests, builds the layout (`make layout`, with $PYTHON_EXE holding KLayout's
+Python module) and runs `signoff run` on signoff/input_core.toml and signoff/skodel.toml.
+`make bench BENCH=sampler CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each block's shortest bench at
 the three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md.
 
 .ci/run prints the CPU time of all it ran and the time of the sign-off's simulations by bench.
@@ -114,3 +138,5 @@ It must stay under 200 CPU-min, because a CI machine may have only 2 cores and a
 | signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
 | Python 3 with numpy and pytest | the THD fit and the tests of every bench measurement |
 | GNU make, patch | targets and the planted faults |
+| KLayout's Python module (in $PYTHON_EXE) with IHP's PCells | the input core's layout and its picture |
+| Magic and netgen, through `signoff extract` | extraction and LVS of the drawn core |
