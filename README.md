@@ -86,8 +86,26 @@ at the crossings on its own (`signoff sim crossings/skodel_crossings.toml ota1_b
 --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`) with 73.0 deg at worst (ff with wcs
 passives); the target now includes it.
 
-The model, the decimator and the drawn input core are not built yet, and signoff/pending lists
-each of them with its reason.
+The model, the decimator's flow and the drawn input core are not built yet, and signoff/pending
+lists each of them with its reason.
+
+## Decimator
+
+rtl/sinc3.sv is a third-order CIC filter that turns dout into 22-bit words at 20 kS/s. Its
+registers change on the falling edge of clk, half a period after dout has moved. The words are
+unsigned, 0 for all zeros, 2^20 at a ones density of 0.5 and 2^21 for all ones, so a positive
+overload never wraps. After reset word reads 0, and the first strobe of word_valid comes with
+the last bit of the third frame of 128 bits. model/sinc3.py holds the same filter written as
+three moving sums of 128 bits, for the bench's stored words and for the model of the modulator.
+
+The decimator bench (benches/decimator.py with benches/decimator_tb.sv) runs the RTL in Icarus
+Verilog on each stream in tests/cases/decimator/, which generate.py there writes from a fixed
+seed. It prints failures, which counts the frames whose word is wrong, missing or out of
+place, and unknown_outputs, which counts the clock edges after reset where word or word_valid
+holds x or z. Each
+stream is checked after a second reset asserted in the middle of a phase, and bit_in stays
+unknown until the first bit is due. Both figures are 0 (`signoff sim signoff/skodel.toml
+decimator`).
 
 ## Running
 
@@ -113,4 +131,5 @@ It must stay under 200 CPU-min, because a CI machine may have only 2 cores and a
 | ngspice 45 with the IHP SG13G2 models | every bench |
 | signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
 | Python 3 with numpy and pytest | the THD fit and the tests of every bench measurement |
+| Icarus Verilog 13 | the decimator bench |
 | GNU make, patch | targets and the planted faults |
