@@ -1,0 +1,32 @@
+# sinc3 decimator on the stock ihp-sg13g2 platform
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export DESIGN_NAME = sinc3
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES ?= $(FLOW_DIR)/../rtl/sinc3.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
+
+# Slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+
+# Clock tree under the Liberty fanout limit of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Routing on the cells' grid
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Decap cells next to some cells break Metal1 spacing, so we fill with plain fillers
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -1,0 +1,26 @@
+# Decimator timing in the 1.2 V system
+current_design sinc3
+
+set clk_period 390.625
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+set data_inputs [get_ports {bit_in rst_n}]
+
+# Ports of a small block
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# The comparator's dout changes within 20 ns of the p1 rise, which trails clk by the clock
+# generator's delay, so we allow 40 ns after the clk rise; the reset comes from a synchroniser
+# on the same clock and gets the same window.
+set_input_delay -clock clk -max 40.0 $data_inputs
+set_input_delay -clock clk -min 2.0 $data_inputs
+
+# The word goes to a register on clk elsewhere on the chip
+set_output_delay -clock clk -max 100.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# On-chip variation
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
