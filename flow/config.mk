@@ -7,6 +7,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES ?= $(FLOW_DIR)/../rtl/sinc3.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# Area mapping, since the 390 ns period leaves nothing for speed to win
 export ABC_AREA = 1
 
 # Slow and fast corners
@@ -15,8 +17,10 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.6
+# Core on the site grid, about 60% filled by the synthesised cells
+export DIE_AREA = 0 0 216.00 219.24
+export CORE_AREA = 17.76 18.90 198.24 200.34
+export PLACE_DENSITY = 0.70
 
 # Clock tree under the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
@@ -26,7 +30,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells next to some cells break Metal1 spacing, so we fill with plain fillers
+# We fill with plain fillers, because decap cells break Metal1 spacing beside some cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

@@ -121,7 +121,7 @@ def run_flow(rtl, run):
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
 
-    # Yosys's abc hangs under a long TMPDIR when TERM is unset, as it is under signoff
+    # Yosys's abc hangs where TERM is unset and TMPDIR is long, so we pin TMPDIR to /tmp
     env = dict(os.environ, VERILOG_FILES=str(rtl), TMPDIR="/tmp")
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"NUM_CORES={NUM_CORES}", "finish"]
