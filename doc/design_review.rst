@@ -79,7 +79,10 @@ too.
        such run (-98.70 to -98.58 dBc at ff_cold) read a floor of the sample timing, since
        mended. On the mended bench ss_cold, the worst corner, moved by 0.7 dB (-111.4 to
        -110.7 dBc). ff_cold moved by 1.8 dB (-131.9 to -133.7 dBc), at the resolution of the
-       simulation, so the check is missed there, 50 dB inside the limit.
+       simulation, so the check is missed there, 50 dB inside the limit. Repeated on the
+       extracted core at ss_cold: -110.50 dBc at reltol = 1e-4 against -110.15 dBc at 1e-5,
+       0.35 dB apart (``signoff sim signoff/skodel.toml sampler --corner ss_cold`` and a copy
+       of its deck at 1e-5).
      - the recorded run in ``doc/runtime.md``
    * - R2-1
      - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the
@@ -115,15 +118,20 @@ too.
        extracted netlist would never be measured.
      - misses a row once drawn
      - The cells bring the OTA outputs out on oa1p/oa1n and oa2p/oa2n, joined at the top. Both
-       loop benches instance the cells and put the probe between the pins.
-     - ``integrator1_loop``, ``integrator2_loop``, ``tests/test_loop_meas.py``
+       loop benches instance the cells and put the probe between the pins. The drawn core is
+       measured on its extracted netlist, in signoff/skodel.toml and, as its one row, in
+       signoff/input_core.toml; its summing-node and sense ties are 100 Mohm, since 1 Gohm
+       left the p2 state to leakage on the extracted core.
+     - ``integrator1_loop``, ``int1_phase_margin_drawn``, ``integrator2_loop``,
+       ``tests/test_loop_meas.py``
    * - R3-3
      - The sampler read xdut.xin.xswp.gate, which a flat extracted netlist calls xswp_gate, and a
        missing node counted as zero stress.
      - misses a row once drawn
      - A node of the stress list that the netlist lacks withholds the figure. The list was also
-       found to read XMdis on the wrong gate and to miss XMg2, and was corrected. The move to the
-       extracted names comes with the drawn core.
+       found to read XMdis on the wrong gate and to miss XMg2, and was corrected. The bench
+       reads the flat names of the extracted core (xswp_gate and the like), and its tests use a
+       flat stand-in.
      - ``sampler_stress``, ``tests/test_sampler_meas.py``
    * - R3-4
      - np overshot vdd by 0.11 V at ff_cold, leaving 19 mV of stress margin.
