@@ -170,10 +170,10 @@ def draw(layout):
     # risers and tracks
     zone = {"vss": 1.5, "hold": 3.3, "vdd": 3.9, "onb": 5.7, "on": 6.9, "in": 8.1}
     left = 9.3
-    low = ["cb", "nd", "in", "hold", "on", "onb", "vss", "vdd", "np", "g8", "gate"]
+    low = ["cb", "nd", "in", "on", "onb", "vss", "hold", "vdd", "np", "g8", "gate"]
     low = {net: 0.9 + 0.5 * i for i, net in enumerate(low)}
     edge = max(low.values()) + 2.5
-    high = ["gate", "ct", "vdd", "hold", "np", "g8", "on", "onb"]
+    high = ["gate", "ct", "np", "g8", "on", "onb", "vdd", "hold"]
     high = {net: edge + 0.9 + 0.5 * i for i, net in enumerate(high)}
 
     # PMOS row, wells on ct and vdd

@@ -241,3 +241,14 @@ frequency comes from OTA1's outputs coupling into its own cascode sources and th
 reference (up to 9.5 fF, one-sided on xota_rf). The rows still hold on the drawn core (phase
 margin 71.7 deg and settling 86.7 ns at ss_cold), so this first layout keeps it; a second pass
 would interleave the array in pairs of like units and shield the booster reference.
+
+## Bootstrap stress on the drawn core
+
+The first CI run with the drawn core read 1.4252 V of stress at ff_cold, 25 mV inside the 1.45 V
+limit where the schematic read 1.377 V. A waveform of the first 8 us placed it on hold, the
+inverter output that drives XMcb and XMdis: it rose 0.105 V over vdd at each p1d rise and fell
+0.093 V under ground at each fall (XMhn's Vds and XMcb's Vgs). In the bootstrap's layout the hold
+and on tracks ran side by side in the channel under the NMOS row, 5.6 fF from p1d onto hold,
+whose pull-down (XMhn, 0.15u/1u) is weak by design. The tracks were reordered so that hold runs
+between vss and vdd in both channels. The coupling fell to 0.6 fF, and the same 8 us run reads
+1.380 V (XMg and XMg2, Vds).
