@@ -56,37 +56,47 @@ picture is made by `make doc/input_core_layout.png`.
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. The figures over the corners
-are from `bash .ci/run` in a fresh clone (that is `signoff run signoff/skodel.toml`) on
-2026-12-22, at commit e303780. The fresh-clone run at c0804a2 (2026-12-23) gave the same
-figures and printed 158.0 CPU-min for the whole of CI, under its 200 CPU-min bound
-(doc/runtime.md).
+The input core is simulated from its extracted layout in every bench that holds it (marked
+"extracted" below); the clock generator, the second integrator and the comparator are
+schematics. The figures over the corners are from `bash .ci/run` in a fresh clone at commit
+2872a3e (2026-12-23), which printed SIGNOFF PASS for signoff/input_core.toml and SIGNOFF OPEN,
+with only the rows of signoff/pending open, for signoff/skodel.toml. The stress row was then
+mended in the bootstrap's layout, see below.
 
-| Row | Limit | tt | Worst over the corners | Worst corner |
-|---|---|---|---|---|
-| density error at +-0.5 FS | 0.03 max | 0 | 0 | every corner |
-| first integrator headroom | 0.25 V min | 0.442 V | 0.405 V | ss_hot |
-| second integrator headroom | 0.25 V min | 0.500 V | 0.445 V | ss_hot |
-| start-up from t = 0 | 20 us max | 3.06 us | 4.23 us | ff_cold |
-| supply power (tt only) | 0.7 mW max | 0.246 mW | | |
-| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | -120.2 dBc | -111.4 dBc | ss_cold |
-| sampler THD, 3 mismatch samples | -78 dBc max | | -119.6 dBc | tt |
-| first integrator settling to 0.1% | 150 ns max | 53.4 ns | 80.6 ns | ss_cold |
-| integrator1 loop phase margin | 60 deg min (CM 45) | 87.4 deg (CM 105.6) | 65.9 deg (CM 76.0) | ss_cold |
-| integrator2 loop phase margin | 60 deg min (CM 45) | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
-| clock order | 0 ns min | 0.632 ns | 0.427 ns | ff_cold |
-| clock order, 5 mismatch samples | 0 ns min | | 0.631 ns | tt |
-| clock nonoverlap | 0.5 ns min | 1.570 ns | 1.028 ns | ff_cold |
-| offset, mean and 3 sigma of 8 samples | reported | | -5.83 to 6.08 mV | tt |
+| Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
+|---|---|---|---|---|---|
+| density error at +-0.5 FS | 0.03 max | extracted | 0 | 0.016 | ss_hot, +0.5 FS |
+| first integrator headroom | 0.25 V min | extracted | 0.463 V | 0.413 V | ss_hot |
+| second integrator headroom | 0.25 V min | extracted | 0.498 V | 0.445 V | ss_hot |
+| start-up from t = 0 | 20 us max | extracted | 3.06 us | 4.23 us | ff_cold |
+| supply power (tt only) | 0.7 mW max | extracted | 0.248 mW | | |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.5 dBc | -108.9 dBc | ff_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -108.4 dBc | tt |
+| first integrator settling to 0.1% | 150 ns max | extracted | 50.3 ns | 86.7 ns | ss_cold |
+| integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 82.8 deg (CM 100.6) | 71.7 deg (CM 85.0) | ss_cold |
+| integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
+| clock order | 0 ns min | extracted load | 0.607 ns | 0.409 ns | ff_cold |
+| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.605 ns | tt |
+| clock nonoverlap | 0.5 ns min | extracted load | 1.561 ns | 1.022 ns | ff_cold |
+| offset, mean and 3 sigma of 8 samples | reported | extracted | | -5.51 to 4.48 mV | tt |
 
 Rows of the project's own, in the same run:
 
-| Row | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| bootstrap device stress | 1.45 V max | 1.246 V | 1.377 V | ff_cold |
-| OTA1 gain, outputs at vcmo | 50 dB min | 80.3 dB | 75.3 dB | ss_hot |
-| OTA1 gain, worse of +-0.16 V a side | 46 dB min | 79.9 dB | 65.8 dB | ss_hot |
-| OTA1 booster loops, worst phase margin | 60 deg min | | 70.6 deg | ff_cold |
+| Row | Limit | Netlist | tt | Worst | Worst corner |
+|---|---|---|---|---|---|
+| bootstrap device stress | 1.45 V max | extracted | 1.297 V | 1.425 V | ff_cold |
+| OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.3 dB | ss_hot |
+| OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.8 dB | ss_hot |
+| OTA1 booster loops, worst phase margin | 60 deg min | schematic | | 70.6 deg | ff_cold |
+| integrator1 phase margin, input core alone | 60 deg min | extracted | 82.8 deg | 71.7 deg | ss_cold |
+
+The stress of 1.425 V at ff_cold left 25 mV of the 50 mV margin that the design review asks
+for. The hold node of the drawn bootstrap was kicked 0.1 V past the rails by its track beside
+p1d; with the tracks reordered an 8 us run at ff_cold reads 1.380 V (doc/failures.md). The OTA1
+gain and booster benches instance OTA1 on its own, so they read the schematic. On the extracted
+core the first integrator's loop crosses over at about half the schematic's frequency, from the
+capacitor array's coupling between the two sides and OTA1's output coupling, which the margins
+and the settling absorb (doc/failures.md).
 
 The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench),
 52 mV at tt and up to 67 mV at ff_cold. The start-up figure reads the common modes at the end of
