@@ -105,10 +105,12 @@ each half period, where the switched-capacitor outputs are defined.
 The sampler bench runs the clock generator, the input core and the comparator, which closes a
 first-order loop on o1. A copy of it on the whole circuit, run side by side at ff_cold, read
 -133.4 dBc against -131.9 dBc, and its samples differ from the bench's by 0.11 uV rms on a 0.4 V
-signal. Both THD figures sit at the resolution of the simulation there. A copy of the bench at
-reltol = 1e-5 moved the THD by 0.7 dB at ss_cold, the worst corner (-111.4 to -110.7 dBc), inside
-the 1 dB that the design review allows, but by 1.8 dB at ff_cold (-131.9 to -133.7 dBc), where the
-check is missed 50 dB inside the limit; doc/runtime.md has these runs.
+signal. Both THD figures sit at the resolution of the simulation there; that comparison was made
+on the schematic. On the schematic a copy of the bench at reltol = 1e-5 moved the THD by 0.7 dB at
+ss_cold, then the worst corner (-111.4 to -110.7 dBc), but by 1.8 dB at ff_cold (-131.9 to
+-133.7 dBc), 50 dB inside the limit. On the extracted core at ss_cold the same check moved it by
+0.35 dB (-110.50 to -110.15 dBc); it was not repeated at ff_cold, the extracted core's worst
+corner, before the bootstrap's tracks changed.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
@@ -117,10 +119,10 @@ is met there; the stress is at most 1.379 V (ff with wcs passives) and OTA1 keep
 0.16 V a side (ff at 105 C and 1.08 V). That run left out the booster loop bench, which was run
 at the crossings on its own (`signoff sim crossings/skodel_crossings.toml ota1_boost_loop
 --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`) with 73.0 deg at worst (ff with wcs
-passives); the target now includes it.
+passives); the target now includes it. The crossings were run on the schematic and have not
+been repeated on the extracted core.
 
-The model, the decimator's flow and the drawn input core are not built yet, and signoff/pending
-lists each of them with its reason.
+The model is not built yet, and signoff/pending lists it with its reason.
 
 ## Decimator
 
