@@ -51,3 +51,40 @@ changed the rest, for these reasons:
 - The offset is untrimmed and reported (mean and 3 sigma of 8 mismatch samples).
 - OTA1's cascodes are gain-boosted, because the first integrator's error y1/A(y1) turns the
   droop of a plain folded cascode over its swing into harmonics (design review finding R3-5).
+
+## Results
+
+Each figure names the netlist it was read on. "Extracted" is the drawn input core's extracted
+netlist, with the clock generator, the second integrator and the comparator as schematics;
+"schematic" is the circuit as drawn in SPICE. Unless noted, the figures come from the fresh-clone
+`bash .ci/run` at commit 2872a3e (2026-12-23). The limits are the specification's.
+
+| Figure | Limit | Typical (tt) | Worst | Worst corner | Netlist |
+|---|---|---|---|---|---|
+| Ones density error at +-0.5 FS | 0.03 max | 0 | 0.016 | ss_hot | extracted |
+| First integrator headroom | 0.25 V min | 0.463 V | 0.413 V | ss_hot | extracted |
+| Second integrator headroom | 0.25 V min | 0.498 V | 0.445 V | ss_hot | extracted |
+| Start-up from power-up | 20 us max | 3.06 us | 4.23 us | ff_cold | extracted |
+| Supply power | 0.7 mW max | 0.248 mW | | tt only | extracted |
+| Sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max | -110.5 dBc | -108.9 dBc | ff_cold | extracted |
+| Sampler THD, 3 mismatch samples | -78 dBc max | | -108.4 dBc | tt | extracted |
+| First integrator settling to 0.1 % | 150 ns max | 50.3 ns | 86.7 ns | ss_cold | extracted |
+| First integrator phase margin (CM) | 60 deg min (45) | 82.8 deg (100.6) | 71.7 deg (85.0) | ss_cold | extracted |
+| Second integrator phase margin (CM) | 60 deg min (45) | 78.2 deg (77.3) | 75.3 deg (77.3) | ff_cold (tt) | schematic |
+| Clock phase order | 0 ns min | 0.607 ns | 0.409 ns | ff_cold | extracted load |
+| Clock nonoverlap | 0.5 ns min | 1.561 ns | 1.022 ns | ff_cold | extracted load |
+| Offset, untrimmed, mean +- 3 sigma | reported | | -5.51 to 4.48 mV | tt, 8 samples | extracted |
+| Bootstrap device stress | 1.45 V max | 1.297 V | 1.380 V | ff_cold | extracted, see below |
+| OTA1 DC gain at vcmo / at 0.16 V a side | 50 / 46 dB min | 80.3 / 79.9 dB | 75.3 / 65.8 dB | ss_hot | schematic |
+| Decimator words against the reference | 0 mismatches | 0 | | no corner | RTL in Icarus |
+| Decimator setup / hold slack, 5 % derate | 0 ns min | | 19.6 / 0.11 ns | slow / fast | routed, OpenROAD |
+| Decimator routing violations | 0 | 0 | | | routed, OpenROAD |
+
+The stress figure is from `signoff sim signoff/skodel.toml sampler --corner ff_cold` after the
+bootstrap's hold track was moved away from p1d; the CI run at 2872a3e read 1.425 V before that
+change. The decimator figures are from `signoff sim signoff/skodel.toml decimator` and
+`decimator_flow` on the merged RTL. The die of the routed decimator is 216 um by 219 um.
+
+The input core is 282 um by 265 um.
+
+![input core layout](input_core_layout.png)
