@@ -80,9 +80,9 @@ too.
        mended. On the mended bench ss_cold, the worst corner, moved by 0.7 dB (-111.4 to
        -110.7 dBc). ff_cold moved by 1.8 dB (-131.9 to -133.7 dBc), at the resolution of the
        simulation, so the check is missed there, 50 dB inside the limit. Repeated on the
-       extracted core at ss_cold: -110.50 dBc at reltol = 1e-4 against -110.15 dBc at 1e-5,
-       0.35 dB apart (``signoff sim signoff/skodel.toml sampler --corner ss_cold`` and a copy
-       of its deck at 1e-5).
+       extracted core at ff_cold, its worst corner: -108.87 dBc at both tolerances. At ss_cold
+       it read -110.50 against -110.15 dBc, 0.35 dB apart (``signoff sim
+       signoff/skodel.toml sampler`` at each corner and a copy of its deck at 1e-5).
      - the recorded run in ``doc/runtime.md``
    * - R2-1
      - The SNDR tone is not specified. At 9.8 kHz the 2nd and 3rd harmonics fall outside the

@@ -108,9 +108,11 @@ first-order loop on o1. A copy of it on the whole circuit, run side by side at f
 signal. Both THD figures sit at the resolution of the simulation there; that comparison was made
 on the schematic. On the schematic a copy of the bench at reltol = 1e-5 moved the THD by 0.7 dB at
 ss_cold, then the worst corner (-111.4 to -110.7 dBc), but by 1.8 dB at ff_cold (-131.9 to
--133.7 dBc), 50 dB inside the limit. On the extracted core at ss_cold the same check moved it by
-0.35 dB (-110.50 to -110.15 dBc); it was not repeated at ff_cold, the extracted core's worst
-corner, before the bootstrap's tracks changed.
+-133.7 dBc), 50 dB inside the limit. On the extracted core the check was repeated at ff_cold,
+its worst corner, after the bootstrap's tracks changed: -108.87 dBc at reltol = 1e-4 and at
+1e-5, with harmonics that agree within 0.2 dB (`signoff sim signoff/skodel.toml sampler --corner
+ff_cold` and a copy of its deck at 1e-5). At ss_cold it moved the THD by 0.35 dB (-110.50 to
+-110.15 dBc).
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
