@@ -1,0 +1,139 @@
+"""The model bench: the peak SNDR at one corner, and where its dB go."""
+import math
+import resource
+import sys
+
+import numpy as np
+
+from . import blocks, loop, spectrum
+from .blocks import VREF
+
+LENGTH = 2 ** 16
+TONE = 1e3
+LEVELS_DBFS = (-5, -4, -3, -2, -1)
+
+
+def tone(level_dbfs, length=LENGTH):
+    """Coherent tone near 1 kHz, in volts, with one sample more for the feedthrough."""
+    k = spectrum.tone_bin(TONE, length)
+    amplitude = VREF * 10 ** (level_dbfs / 20)
+    return k, amplitude * np.sin(2 * np.pi * k * np.arange(length + 1) / length)
+
+
+def read_run(params, level_dbfs, effects):
+    k, u = tone(level_dbfs)
+    run = loop.simulate(params, u, effects)
+    return run, spectrum.read(run.bits * VREF, k)
+
+
+def dbc(power, signal):
+    return 10 * math.log10(max(power / signal, 1e-30))
+
+
+def terms(params, level_dbfs):
+    """In-band power of each error, in dB under the tone at this level.
+
+    Quantisation is the ideal loop's noise with the measured coefficients. Noise terms are the
+    power of the injected samples in the band, referred to the input. Distortion terms are the
+    power in harmonics 2 to 5 of a run with that error alone; the ideal loop's own power there
+    is returned with them as their floor."""
+    _, ideal = read_run(params, level_dbfs, loop.Effects.none())
+    signal = ideal.signal
+    found = {"quantisation": dbc(ideal.noise + ideal.distortion, signal)}
+
+    effects = loop.Effects.none(ktc=True, thermal=True, flicker=True)
+    noise1 = loop.input_noise(params, LENGTH, effects)
+    noise2 = loop.stage2_referred(params, loop.stage2_noise(params, LENGTH, effects))
+    found["ktc"] = dbc(spectrum.band_power(noise1["ktc1"]) + spectrum.band_power(noise2),
+                       signal)
+    found["ota1_thermal"] = dbc(spectrum.band_power(noise1["thermal"]), signal)
+    found["ota1_flicker"] = dbc(spectrum.band_power(noise1["flicker"]), signal)
+
+    for name, only in (("ota1_droop", "gain1"), ("ota2_droop", "gain2"),
+                       ("settling", "settling"), ("sampler", "sampler")):
+        _, reading = read_run(params, level_dbfs, loop.Effects.none(**{only: True}))
+        found[name] = dbc(reading.distortion, signal)
+    return found, dbc(ideal.distortion, signal)
+
+
+def report(params):
+    lines = []
+
+    def put(name, value, digits=4):
+        lines.append(f"{name} = {value:.{digits}g}")
+
+    put("a1", params.a1)
+    put("sampler_gain", params.sampler[1])
+    put("a2", params.a2)
+    put("b2", params.b2)
+    put("feedthrough1", params.feedthrough1)
+    for stage, table in (("ota1", params.error1), ("ota2", params.error2)):
+        output, error = table
+        gain = blocks.gain_db(output, error)
+        middle = len(output) // 2
+        put(f"{stage}_gain_center_db", gain[middle])
+        swing = np.abs(output) <= 0.32 + 1e-9
+        put(f"{stage}_gain_swing_db", float(np.min(gain[swing])))
+        put(f"{stage}_gain_edge_db", float(min(gain[0], gain[-1])))
+    put("ota1_gbw_mhz", params.gbw1 / 1e6)
+    put("ota1_input_cap_ff", params.input_cap1 * 1e15)
+    put("ota1_slew_v_us", params.slew1 / 1e6)
+    put("int1_step_v", params.step1)
+    put("int1_kick", params.kick1)
+    put("int1_settle_ns", params.settle1 * 1e9)
+    tau_step = loop.tau_from_step(params.slew1, params.kick1, params.step1, params.settle1)
+    put("int1_tau_gbw_ns", loop.tau_from_gbw(params) * 1e9)
+    put("int1_tau_step_ns", tau_step * 1e9)
+    put("ota1_white_nv", math.sqrt(params.white1) * 1e9)
+    put("ota1_flicker_nv_at_1khz", math.sqrt(params.flicker1 / 1e3) * 1e9)
+    put("comparator_offset_mv", params.threshold * 1e3)
+    put("comparator_hysteresis_mv", params.hysteresis * 1e3)
+    put("cs1_pf", params.cs1 * 1e12)
+    put("cs2_pf", params.cs2 * 1e12)
+    put("cd2_pf", params.cd2 * 1e12)
+    for name, value in params.notes.items():
+        put(name, value)
+    return lines
+
+
+def main():
+    try:
+        corner = blocks.Corner.from_environment()
+        params = blocks.measure(corner)
+    except blocks.BlockError as e:
+        print(f"model: {e}", file=sys.stderr)
+        print("model: a block run failed, no figure", file=sys.stderr)
+        return 1
+
+    for line in report(params):
+        print(line)
+
+    best = None
+    for level in LEVELS_DBFS:
+        run, reading = read_run(params, level, loop.Effects())
+        print(f"sndr_m{-level}_db = {reading.sndr_db:.2f}")
+        if run.clipped:
+            print(f"# {run.clipped} cycles clipped at {level} dBFS")
+        if best is None or reading.sndr_db > best[1].sndr_db:
+            best = (level, reading, run)
+    level, reading, run = best
+
+    print(f"peak_level_dbfs = {level}")
+    print(f"peak_y1_of_vref = {run.y1_peak / VREF:.3f}")
+    print(f"peak_y2_of_vref = {run.y2_peak / VREF:.3f}")
+    print(f"peak_noise_dbc = {reading.noise_dbc:.2f}")
+    print(f"peak_distortion_dbc = {reading.distortion_dbc:.2f}")
+    found, floor = terms(params, level)
+    for name, value in found.items():
+        print(f"term_{name}_dbc = {value:.2f}")
+    print(f"harmonics_floor_dbc = {floor:.2f}")
+
+    cpu = sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                               resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"model_cpu_s = {cpu:.1f}")
+    print(f"peak_sndr_db = {reading.sndr_db:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

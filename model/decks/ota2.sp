@@ -1,0 +1,25 @@
+* OTA2 alone: summing-node error against output
+.include @header@
+.include @netlist@
+.options reltol=1e-5 vntol=1e-9
+
+vsup vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 5u
+
+* inputs at vcmi, held by a servo on the differential output
+vtarget target 0 dc 0
+bservo vid 0 v=0.05*tanh(2e3*(v(target)-v(outp,outn)))
+binp inp 0 v=0.25+v(vid)/2
+binn inn 0 v=0.25-v(vid)/2
+
+* output common mode held at vcmo through cmc
+bcm cmc 0 v=v(cmref)+0.3*tanh(333*((v(outp)+v(outn))/2-{vdd/2}))
+
+xota inp inn outp outn cmc cmref ibias vdd vss ota2
+
+.control
+dc vtarget @sweep@
+wrdata sweep.txt v(outp,outn) v(vid) (v(outp)+v(outn))/2
+.endc
+.end
