@@ -69,6 +69,18 @@ let density_error = abs(density - ideal)
 echo "ones_density = $&density"
 echo "density_error = $&density_error"
 
+* ones density held by the loop's charge balance
+* The count moves in steps of 1/64. The first integrator moves a1 (u - v Vref) a cycle, so
+* (1 + u/Vref)/2 = ones/N + (y1(end) - y1(start))/(2 a1 Vref N), with y1 read at the end of the
+* p2 before the window and of its last p2. That sum is the loop's density without the step.
+let o1d = v(xdut.o1p) - v(xdut.o1n)
+let t_before = t0 - 3e-9
+let t_last = t1 - 3e-9
+meas tran o1_before find o1d at=$&t_before
+meas tran o1_last find o1d at=$&t_last
+let density_fine = density + (o1_last - o1_before)/(2*0.25*0.4*ncount)
+echo "ones_density_fine = $&density_fine"
+
 * headroom of both integrators over the counted cycles
 meas tran o1p_max max v(xdut.o1p) from=$&t0 to=$&t1
 meas tran o1p_min min v(xdut.o1p) from=$&t0 to=$&t1

@@ -1,11 +1,11 @@
 """Post script of the modulator bench: the model's ones density at the bench's corner and input.
 
-The bench's run folder holds its deck (run.sp, whose lines up to the cells' include are the
-corner's header and the bench's parameters), cells.spice and the log. The model takes both OTAs'
-error curves from short DC sweeps made here, at the same corner, and the loop's coefficients
-from the architecture, since a DC input's density depends only on the balance of charge at the
-first integrator. Prints model_ones_density and model_density_gap.
+The model takes both OTAs' error curves from DC sweeps made here, from the header of the bench's
+own deck, and the loop's coefficients from the architecture, since a DC input's density rests
+only on the balance of charge at the first integrator. It is compared with the bench's density
+held by that balance (ones_density_fine); the count alone moves in steps of 1/64.
 """
+import math
 import os
 import re
 import sys
@@ -35,15 +35,21 @@ def header_of(deck):
     return "\n".join(lines) + "\n", values
 
 
-def measured_density(log):
+def measured(log, name):
     try:
         text = log.read_text()
     except OSError as e:
         raise blocks.BlockError(f"cannot read {log}: {e.strerror}")
-    m = re.findall(r"^ones_density = (\S+)$", text, re.M)
+    m = re.findall(rf"^{name} = (\S+)$", text, re.M)
     if len(m) != 1:
-        raise blocks.BlockError(f"{log}: {len(m)} ones_density lines, one expected")
-    return float(m[0])
+        raise blocks.BlockError(f"{log}: {len(m)} {name} lines, one expected")
+    try:
+        value = float(m[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise blocks.BlockError(f"{log}: {name} is not a number: {m[0]!r}")
+    return value
 
 
 def main():
@@ -65,7 +71,8 @@ def main():
         corner = blocks.Corner(name=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd,
                                temp=temp, header=header, netlist=folder / "cells.spice",
                                folder=work)
-        measured = measured_density(folder / "run.log")
+        count = measured(folder / "run.log", "ones_density")
+        balance = measured(folder / "run.log", "ones_density_fine")
 
         params = loop.ideal_parameters(vdd, temp)
         params.error1 = blocks.run_ota1_sweep(corner)["error1"]
@@ -77,7 +84,8 @@ def main():
 
     model = loop.ones_density(params, input_fs)
     print(f"model_ones_density = {model:.5f}")
-    print(f"model_density_gap = {abs(measured - model):.5f}")
+    print(f"model_count_gap = {abs(count - model):.5f}")
+    print(f"model_density_gap = {abs(balance - model):.5f}")
     return 0
 
 

@@ -275,7 +275,8 @@ def test_bench_needs_its_corner(monkeypatch, capsys):
 
 # modulator post script
 
-def modulator_folder(tmp_path, log="ones_density = 0.75\n", include=True):
+def modulator_folder(tmp_path, log="ones_density = 0.75\nones_density_fine = 0.7501\n",
+                     include=True):
     lines = ["* run at tt", ".temp 27", ".param vdd=1.2", ".param input_fs=0.5"]
     if include:
         lines.append(".include cells.spice")
@@ -300,8 +301,10 @@ def test_deck_without_cells_fails(tmp_path):
         density.header_of(folder / "run.sp")
 
 
-@pytest.mark.parametrize("log", [None, "density_error = 0\n",
-                                 "ones_density = 0.75\nones_density = 0.7\n"])
+@pytest.mark.parametrize("log", [None, "density_error = 0\n", "ones_density = 0.75\n",
+                                 "ones_density = 0.75\nones_density_fine = 0.75\n"
+                                 "ones_density_fine = 0.7\n",
+                                 "ones_density = 0.75\nones_density_fine = nan\n"])
 def test_density_gap_without_a_measured_density_fails(tmp_path, monkeypatch, capsys, log):
     folder = modulator_folder(tmp_path, log=log)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))

@@ -4,6 +4,7 @@ The bench's top is replaced by a stand-in `skodel` whose outputs have known answ
 - dout is a pulse train aligned to the clock cycles, high for `ones` cycles out of `period`;
 - each integrator output pair is a common mode c(t) with a differential square wave of
   amplitude A on top (o_p = c + s, o_n = c - s), so its headroom is min(c - A, vdd - c - A);
+  o1p may carry a ramp r(t) as well, which the charge balance of the density reads;
 - c(t) sits `dev0` away from vcmo until `t_settle`, then at vcmo + `cm_off`;
 - a resistor from vdd to vss sets the supply current, on top of the two bias currents.
 """
@@ -20,20 +21,23 @@ TCLK = 390.625e-9
 TDELAY = 1.5e-6   # the bench's clock start
 
 
-def pair(name, amp, cm_off, dev0, t_settle):
-    """Sources for one integrator's output pair o{name}p, o{name}n."""
+def pair(name, amp, cm_off, dev0, t_settle, ramp=0.0):
+    """Sources for one integrator's output pair o{name}p, o{name}n; o{name}p rises by `ramp`
+    volts a second on top."""
     c = f"c{name}"
     return [
         f"vc{name} {c} 0 pwl(0 {VDD / 2 + dev0} {t_settle} {VDD / 2 + dev0} "
         f"{t_settle + 1e-9} {VDD / 2 + cm_off})",
+        f"vr{name} r{name} {c} pwl(0 0 100u {ramp * 100e-6})",
         # square wave of +-amp, four clock cycles a period, from the clock start
-        f"vs{name}p o{name}p {c} pulse({-amp} {amp} {TDELAY} 1n 1n {2 * TCLK - 1e-9} {4 * TCLK})",
+        f"vs{name}p o{name}p r{name} pulse({-amp} {amp} {TDELAY} 1n 1n {2 * TCLK - 1e-9} "
+        f"{4 * TCLK})",
         f"vs{name}n {c} o{name}n pulse({-amp} {amp} {TDELAY} 1n 1n {2 * TCLK - 1e-9} {4 * TCLK})",
     ]
 
 
 def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0.0,
-              dev0=0.1, t_settle=5e-6, r_supply=2400.0):
+              dev0=0.1, t_settle=5e-6, r_supply=2400.0, ramp=0.0):
     text = BENCH.read_text()
     inc = ".include ../circuits/skodel.spice"
     assert inc in text, "the modulator bench no longer includes the top as expected"
@@ -45,7 +49,7 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
         f".param input_fs={input_fs}",
         ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss",
         dout,
-        *pair("1", a1, cm_off, dev0, t_settle),
+        *pair("1", a1, cm_off, dev0, t_settle, ramp),
         *pair("2", a2, cm_off, dev0, t_settle),
         f"rsup vdd vss {r_supply}",
         "rl1 inp inn 1k", "rl2 refp refn 1k", "rl3 vcmi vss 1meg", "rl4 ibias1 vss 1k",
@@ -58,6 +62,7 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
 def test_known_figures(tmp_path):
     log = run_bench(tmp_path)
     assert figure(log, "ones_density") == pytest.approx(0.75, abs=1e-9)
+    assert figure(log, "ones_density_fine") == pytest.approx(0.75, abs=1e-6)
     assert figure(log, "density_error") == pytest.approx(0.0, abs=1e-6)
     assert figure(log, "int1_headroom_v") == pytest.approx(0.3, abs=2e-3)
     assert figure(log, "int2_headroom_v") == pytest.approx(0.4, abs=2e-3)
@@ -65,6 +70,15 @@ def test_known_figures(tmp_path):
     assert 5.0 <= figure(log, "startup_us") <= 5.0 + 0.2
     # 1.2 V across 2.4 kohm, and the 10 uA and 5 uA bias currents from the same supply
     assert figure(log, "power_mw") == pytest.approx(0.6 + 1.2 * 15e-3, rel=0.01)
+
+
+def test_density_held_by_the_charge_balance(tmp_path):
+    # o1 rises by ramp T a cycle, which the balance reads as ramp T / (2 a1 Vref) more ones
+    ramp = 2048.0
+    log = run_bench(tmp_path, ramp=ramp)
+    assert figure(log, "ones_density") == pytest.approx(0.75, abs=1e-9)
+    assert figure(log, "ones_density_fine") == pytest.approx(
+        0.75 + ramp * TCLK / (2 * 0.25 * 0.4), abs=2e-5)
 
 
 def test_density_error_sign(tmp_path):
