@@ -3,8 +3,10 @@
 Usage: python3 .ci/runtimes.py build/signoff/skodel
 
 Each run folder (spec/BENCH/RUN) holds the deck run.sp, written as the run starts, and its
-log run.log, written to its end, so the time between them is the run's time. The sign-off
-runs one single-thread ngspice a core, so on an otherwise idle machine this is its CPU time.
+log run.log, written to its end, so the time between them is the run's time. A command bench
+leaves command.log.cmd and command.log instead, and a post script's post.log ends the run. The
+sign-off runs one single-thread ngspice a core, so on an otherwise idle machine this is its CPU
+time.
 """
 import sys
 from pathlib import Path
@@ -23,8 +25,12 @@ def bench_times(folder):
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
             deck, log = run / "run.sp", run / "run.log"
+            if not deck.is_file():
+                deck, log = run / "command.log.cmd", run / "command.log"
             if not deck.is_file() or not log.is_file():
-                raise RunError(f"{run} has no run.sp or run.log")
+                raise RunError(f"{run} has no run.sp or run.log, nor a command's log")
+            if (run / "post.log").is_file():
+                log = run / "post.log"
             seconds = log.stat().st_mtime - deck.stat().st_mtime
             if seconds < 0:
                 raise RunError(f"{run}: run.log is older than run.sp")

@@ -8,13 +8,17 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / ".ci" / "runtimes.py"
 
 
-def make_run(folder, bench, run, seconds, start=1_000_000.0):
+def make_run(folder, bench, run, seconds, start=1_000_000.0, command=False, post=None):
     path = folder / "spec" / bench / run
     path.mkdir(parents=True)
-    (path / "run.sp").write_text("* deck\n")
-    (path / "run.log").write_text("log\n")
-    os.utime(path / "run.sp", (start, start))
-    os.utime(path / "run.log", (start + seconds, start + seconds))
+    deck, log = ("command.log.cmd", "command.log") if command else ("run.sp", "run.log")
+    (path / deck).write_text("* deck\n")
+    (path / log).write_text("log\n")
+    os.utime(path / deck, (start, start))
+    os.utime(path / log, (start + seconds, start + seconds))
+    if post is not None:
+        (path / "post.log").write_text("post\n")
+        os.utime(path / "post.log", (start + post, start + post))
 
 
 def run(folder):
@@ -31,6 +35,15 @@ def test_sums_by_bench(tmp_path):
     assert "| sampler | 2 | 1500 | 900 |" in out.stdout
     assert "| clockgen | 1 | 80 | 80 |" in out.stdout
     assert "| all benches | 3 | 1580 | |" in out.stdout
+
+
+def test_command_bench_and_post_step(tmp_path):
+    make_run(tmp_path, "model", "tt", 33, command=True)
+    make_run(tmp_path, "modulator", "tt", 390, post=394)
+    out = run(tmp_path)
+    assert out.returncode == 0, out.stderr
+    assert "| model | 1 | 33 | 33 |" in out.stdout
+    assert "| modulator | 1 | 394 | 394 |" in out.stdout
 
 
 def test_log_older_than_deck_fails(tmp_path):
