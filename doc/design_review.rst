@@ -55,7 +55,7 @@ too.
      - costs margin
      - Sinks and sources near 0.2 V saturation voltage, input pair near weak inversion, noise
        factor 3 or less, noise of the whole OTA from ``.noise`` at ss_hot.
-     - ``model_sndr`` (pending, the model is not built)
+     - ``model_sndr`` at every corner, with the model bench's noise terms (``doc/model.md``)
    * - DR6
      - At +0.5 FS the loop locks into 6 ones in 8, so a one-count slip gives a signed error of
        -0.003 that a lone maximum misreads. Start-up timed from the end of the ramp eases the row,
@@ -88,7 +88,7 @@ too.
      - false pass
      - The model's SNDR tone is a coherent tone near 1 kHz, so that the first five harmonics lie in
        the band, and they are counted as distortion in peak_sndr_db.
-     - ``model_sndr`` (pending, the model is not built)
+     - ``model_sndr`` at every corner, ``tests/test_model_loop.py``
    * - R2-2
      - A sinc3 decimating by 128 has a gain of 2^21. Bits coded as +1 and -1 into a signed 22-bit
        word wrap from +2^21 to -2^21 at positive full scale.
@@ -151,12 +151,14 @@ too.
      - blocks CI
      - The model fault goes into integrator2, which stays schematic, and the model measures its
        loop coefficients from block runs.
-     - the model fault (pending, the model is not built)
+     - the planted Cs2 units fault, which pulls ``model_sndr`` to 8.2 to 8.5 dB
    * - R3-8
      - The 1 Gohm ties would dominate OTA1's .noise and the model would read about 63 dB.
      - blocks a row
-     - noisy=0 on every tie of the noise deck, checked once against 1 Tohm ties.
-     - ``model_sndr`` (pending, the model is not built)
+     - The noise deck holds OTA1's inputs with a behavioural servo, which makes no noise, behind
+       1 kohm into 1 F, and the resistor has noisy=0. Turning its noise on moves no point of the
+       spectrum.
+     - ``model_sndr``, the model bench's noise terms
    * - R3-9
      - The sampler and clock benches reached their operating point only through ngspice's
        transient fallback.

@@ -86,8 +86,27 @@ at the crossings on its own (`signoff sim crossings/skodel_crossings.toml ota1_b
 --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`) with 73.0 deg at worst (ff with wcs
 passives); the target now includes it.
 
-The model, the decimator and the drawn input core are not built yet, and signoff/pending lists
-each of them with its reason.
+## Model
+
+The model (model/, doc/model.md) runs the loop's difference equations with what short block runs
+measure at the same corner. These are the charge each integrator moves per cycle, both OTAs'
+error against their output from DC sweeps, OTA1's gain-bandwidth, slew and noise, the static
+transfer of the drawn core's sampler over nine input levels, and the comparator's offset. Noise
+is added as seeded samples and is an estimate. The `model` bench prints the peak SNDR of a
+coherent tone near 1 kHz over -5 to -1 dBFS, with harmonics 2 to 5 as distortion, and a line for
+each term, in 30 to 46 CPU-s a corner.
+
+| Row | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|
+| model peak SNDR | 74 dB min (80 stretch) | 76.67 dB | 75.33 dB | ss_hot |
+| model against transistors, density at +-0.5 FS | 0.01 max | 0.00014 | 0.00014 | tt |
+
+OTA1's flicker noise sets the figure. It is -78.3 dBc at tt and -76.4 dBc at ss_hot, where
+quantisation, kT/C and OTA1's thermal noise are each near -85 dBc and every distortion term lies
+under -92 dBc. The 80 dB stretch is missed at every corner for that reason. The modulator bench's
+post step runs the model at its own corner and input and compares densities (doc/model.md).
+
+The decimator is not built yet, and signoff/pending lists it with its reason.
 
 ## Running
 
@@ -112,5 +131,5 @@ It must stay under 200 CPU-min, because a CI machine may have only 2 cores and a
 |---|---|
 | ngspice 45 with the IHP SG13G2 models | every bench |
 | signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
-| Python 3 with numpy and pytest | the THD fit and the tests of every bench measurement |
+| Python 3 with numpy, scipy and pytest | the THD fit, the model and the tests of every bench measurement |
 | GNU make, patch | targets and the planted faults |

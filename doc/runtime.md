@@ -41,6 +41,17 @@ What the next steps add must come with cuts of its own: the input core's analog 
 the extracted input core in every bench that holds it, the model, the decimator with its flow,
 and their faults, which the plan puts at about 30 CPU-min.
 
+## Model
+
+The model bench runs five short decks and the loop's equations at each corner, and prints its own
+CPU time as model_cpu_s. A corner took 33.5 CPU-s alone at tt, and 30 to 46 CPU-s with the four
+corners two at a time. The first integrator's 4.1 us transient on the drawn core is about 19 s
+of it, the second integrator and the comparator about 4 s each, both OTA decks 2 s, and the
+loop's runs in Python about 5 s. The planted Cs2 fault runs the bench again at the four corners,
+about 2.5 CPU-min. The modulator's post step sweeps both OTAs and runs 16,384 cycles of the loop,
+3.4 to 3.7 CPU-s for each of its 8 runs. `.ci/runtimes.py` times a command bench from its
+command log and counts a post step in its run.
+
 ## Benches
 
 The sampler bench runs the clock generator, the input core and the comparator, which closes a
