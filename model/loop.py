@@ -152,7 +152,7 @@ def input_noise(params, length, effects):
     kt = BOLTZMANN * params.kelvin
     terms = {}
     if effects.ktc:
-        # Cs1 samples in p1 and in p2, on both sides: 4 kT / Cs1 differential each cycle.
+        # Cs1 samples in p1 and in p2 on both sides, 4 kT / Cs1 differential a cycle.
         terms["ktc1"] = white_noise(SEEDS["ktc1"], 4 * kt / params.cs1, length)
     if effects.thermal:
         # OTA1's white noise is sampled at the end of p2 from its whole loop bandwidth.
