@@ -1,0 +1,93 @@
+"""Post script of the modulator bench: the model's ones density at the bench's corner and input.
+
+The model takes both OTAs' error curves from DC sweeps made here, from the header of the bench's
+own deck, and the loop's coefficients from the architecture, since a DC input's density rests
+only on the balance of charge at the first integrator. It is compared with the bench's density
+held by that balance (ones_density_fine); the count alone moves in steps of 1/64.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import blocks, loop
+
+
+def header_of(deck):
+    """Lines of run.sp ahead of the cells' include, and the parameters and temperature set
+    there."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        if line.strip().lower().startswith(".include") and "cells.spice" in line:
+            break
+        lines.append(line)
+    else:
+        raise blocks.BlockError(f"{deck}: no include of cells.spice after the header")
+    values = {}
+    for line in lines:
+        m = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)", line, re.I)
+        if m:
+            values[m.group(1).lower()] = m.group(2)
+        m = re.match(r"\s*\.temp\s+(\S+)", line, re.I)
+        if m:
+            values["temp"] = m.group(1)
+    return "\n".join(lines) + "\n", values
+
+
+def measured(log, name):
+    try:
+        text = log.read_text()
+    except OSError as e:
+        raise blocks.BlockError(f"cannot read {log}: {e.strerror}")
+    m = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if len(m) != 1:
+        raise blocks.BlockError(f"{log}: {len(m)} {name} lines, one expected")
+    try:
+        value = float(m[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise blocks.BlockError(f"{log}: {name} is not a number: {m[0]!r}")
+    return value
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        print("density: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        text, values = header_of(folder / "run.sp")
+        try:
+            vdd, temp, input_fs = (float(values[key]) for key in ("vdd", "temp", "input_fs"))
+        except (KeyError, ValueError) as e:
+            raise blocks.BlockError(f"run.sp: the header does not set {e}")
+        work = folder / "model"
+        work.mkdir(exist_ok=True)
+        header = work / "header.spice"
+        header.write_text(text)
+        corner = blocks.Corner(name=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd,
+                               temp=temp, header=header, netlist=folder / "cells.spice",
+                               folder=work)
+        count = measured(folder / "run.log", "ones_density")
+        balance = measured(folder / "run.log", "ones_density_fine")
+
+        params = loop.ideal_parameters(vdd, temp)
+        params.error1 = blocks.run_ota1_sweep(corner)["error1"]
+        params.error2 = blocks.run_ota2(corner)["error2"]
+    except blocks.BlockError as e:
+        print(f"density: {e}", file=sys.stderr)
+        print("density: a block run failed, no figure", file=sys.stderr)
+        return 1
+
+    model = loop.ones_density(params, input_fs)
+    print(f"model_ones_density = {model:.5f}")
+    print(f"model_count_gap = {abs(count - model):.5f}")
+    print(f"model_density_gap = {abs(balance - model):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
