@@ -162,6 +162,12 @@ stream is checked after a second reset asserted in the middle of a phase, and bi
 unknown until the first bit is due. Both figures are 0 (`signoff sim signoff/skodel.toml
 decimator`).
 
+flow/run.py takes rtl/sinc3.sv through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk,
+flow/constraint.sdc) to detailed routing, with the slow and fast corners and a 5 % derate, and
+prints the worst slacks and the routing violations. On a 216 um by 219 um die it read 19.6 ns of
+setup slack (set by the 20 ns bound on the reset input), 0.11 ns of hold slack and no violation,
+in 3.6 CPU-min (`signoff sim signoff/skodel.toml decimator_flow`, 2 cores).
+
 ## Running
 
 On a fresh machine of this project's kind:
