@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.spice \
 	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice
 
-.PHONY: sim bench test check signoff crossings gds layout clean
+.PHONY: sim bench test check signoff crossings gds layout plots clean
 
 # whole modulator at the typical corner
 sim: layout
@@ -55,3 +55,7 @@ clean:
 # the layout picture of the datasheet, from the built GDS
 doc/input_core_layout.png: build/gds/input_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# the datasheet's model plots, from the model runs of a sign-off at tt and at the worst corner
+plots:
+	python3 doc/plots.py build/signoff/skodel/spec/model/tt build/signoff/skodel/spec/model/ss_hot

@@ -1,7 +1,11 @@
 """The model bench: the peak SNDR at one corner, and where its dB go."""
+import json
 import math
+import os
 import resource
 import sys
+from dataclasses import fields
+from pathlib import Path
 
 import numpy as np
 
@@ -96,6 +100,27 @@ def report(params):
     return lines
 
 
+def save(params, path):
+    """The measured parameters as JSON, for the datasheet's plots (doc/plots.py)."""
+    values = {}
+    for item in fields(params):
+        value = getattr(params, item.name)
+        if isinstance(value, np.ndarray):
+            value = value.tolist()
+        elif isinstance(value, tuple):
+            value = [np.asarray(part).tolist() for part in value]
+        values[item.name] = value
+    path.write_text(json.dumps(values, indent=1) + "\n")
+
+
+def load(path):
+    values = json.loads(Path(path).read_text())
+    values["sampler"] = np.array(values["sampler"])
+    for key in ("error1", "error2"):
+        values[key] = tuple(np.array(part) for part in values[key])
+    return blocks.Parameters(**values)
+
+
 def main():
     try:
         corner = blocks.Corner.from_environment()
@@ -107,6 +132,7 @@ def main():
 
     for line in report(params):
         print(line)
+    save(params, Path(os.environ["SIGNOFF_DIR"]) / "parameters.json")
 
     best = None
     for level in LEVELS_DBFS:
