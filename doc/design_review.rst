@@ -3,9 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn. Each finding below was
 shown with a concrete failing case, and the plan was changed where it failed. No limit was eased.
-The last column names the row or run that now covers the case. Rows marked pending in
-``signoff/pending`` are written but not met yet, and the parts that are not built are listed there
-too.
+The last column names the row or run that now covers the case. ``signoff/pending`` lists any row
+that is written but not met; it is empty now.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +97,7 @@ too.
      - wrong output
      - Bits are coded 0 and 1, the output is unsigned from 0 to 2^21, and zero input reads 2^20.
        The bench adds all-ones and all-zeros streams longer than three frames with fixed words.
-     - ``decimator_bench`` (pending, the decimator is not built)
+     - ``decimator_bench`` and ``decimator_reset``, ``tests/test_decimator_bench.py``
    * - R3-1
      - ``.ci/run`` took 14,765 to 18,253 CPU-s of sign-off, over CI's 120-minute limit on a
        2-core machine, before the drawn core, the model and the flow add their runs. The sampler,
