@@ -4,7 +4,8 @@ Skodel is a second-order, single-bit, switched-capacitor delta-sigma modulator f
 1.2 V (1.08 to 1.32 V, -40 to 105 C). It samples a differential input at 2.56 MHz and resolves a
 10 kHz band at an oversampling ratio of 128, for the current- and bridge-sensor channel of an
 industrial drive. Its input switches are bootstrapped NMOS devices with delayed bottom-plate
-sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale.
+sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale. The
+datasheet is doc/datasheet.md.
 
 ```
  ┌──────────── input_core, drawn and extracted ─────────────┐
@@ -59,9 +60,8 @@ picture is made by `make doc/input_core_layout.png`.
 The input core is simulated from its extracted layout in every bench that holds it (marked
 "extracted" below); the clock generator, the second integrator and the comparator are
 schematics. The figures over the corners are from `bash .ci/run` in a fresh clone at commit
-2872a3e (2026-12-23), which printed SIGNOFF PASS for signoff/input_core.toml and SIGNOFF OPEN,
-with only the rows of signoff/pending open, for signoff/skodel.toml. The stress row was then
-mended in the bootstrap's layout, see below.
+c9ecbdc (2026-12-23), which printed SIGNOFF PASS for both signoff/input_core.toml and
+signoff/skodel.toml, and 194.5 CPU-min for the whole of CI.
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|
@@ -77,22 +77,22 @@ mended in the bootstrap's layout, see below.
 | integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
 | clock order | 0 ns min | extracted load | 0.607 ns | 0.409 ns | ff_cold |
 | clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.605 ns | tt |
-| clock nonoverlap | 0.5 ns min | extracted load | 1.561 ns | 1.022 ns | ff_cold |
+| clock nonoverlap | 0.5 ns min | extracted load | 1.560 ns | 1.023 ns | ff_cold |
 | offset, mean and 3 sigma of 8 samples | reported | extracted | | -5.51 to 4.48 mV | tt |
 
 Rows of the project's own, in the same run:
 
 | Row | Limit | Netlist | tt | Worst | Worst corner |
 |---|---|---|---|---|---|
-| bootstrap device stress | 1.45 V max | extracted | 1.297 V | 1.425 V | ff_cold |
+| bootstrap device stress | 1.45 V max | extracted | 1.258 V | 1.380 V | ff_cold |
 | OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.3 dB | ss_hot |
 | OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.8 dB | ss_hot |
 | OTA1 booster loops, worst phase margin | 60 deg min | schematic | | 70.6 deg | ff_cold |
 | integrator1 phase margin, input core alone | 60 deg min | extracted | 82.8 deg | 71.7 deg | ss_cold |
 
-The stress of 1.425 V at ff_cold left 25 mV of the 50 mV margin that the design review asks
-for. The hold node of the drawn bootstrap was kicked 0.1 V past the rails by its track beside
-p1d; with the tracks reordered an 8 us run at ff_cold reads 1.380 V (doc/failures.md). The OTA1
+The first drawn bootstrap read 1.425 V of stress at ff_cold, 25 mV of the 50 mV margin that the
+design review asks for. Its hold node was kicked 0.1 V past the rails by its track beside p1d;
+with the tracks reordered it reads 1.380 V (doc/failures.md). The OTA1
 gain and booster benches instance OTA1 on its own, so they read the schematic. On the extracted
 core the first integrator's loop crosses over at about half the schematic's frequency, from the
 capacitor array's coupling between the two sides and OTA1's output coupling, which the margins
@@ -136,7 +136,7 @@ each term, in 30 to 46 CPU-s a corner.
 
 | Row | Limit | tt | Worst | Worst corner |
 |---|---|---|---|---|
-| model peak SNDR | 74 dB min (80 stretch) | 76.67 dB | 75.33 dB | ss_hot |
+| model peak SNDR | 74 dB min (80 stretch) | 76.83 dB | 75.15 dB | ss_hot |
 | model against transistors, density at +-0.5 FS | 0.01 max | 0.00014 | 0.00014 | tt |
 
 OTA1's flicker noise sets the figure. It is -78.3 dBc at tt and -76.4 dBc at ss_hot, where

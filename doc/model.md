@@ -71,7 +71,10 @@ distortion. A longer record would reach lower frequencies and count more flicker
 ## Results
 
 Peak SNDR over -5 to -1 dBFS, and each term in dB under the tone at that level, from `signoff sim
-signoff/skodel.toml model --corner tt,ss_hot,ss_cold,ff_cold`.
+signoff/skodel.toml model --corner tt,ss_hot,ss_cold,ff_cold` at commit 555193f, before the
+bootstrap's hold track moved. The fresh-clone CI at c9ecbdc read 76.83, 75.15, 76.96 and
+78.03 dB at tt, ss_hot, ss_cold and ff_cold, with OTA1's flicker term at -78.3 and -76.4 dBc at
+tt and ss_hot as here.
 
 | Term | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

@@ -11,35 +11,43 @@ machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
 
-A fresh-clone `bash .ci/run` at commit c0804a2 (2026-12-23, 8 cores, idle machine) printed
-158.0 CPU-min in all, 157.2 CPU-min of it sign-off, in 20.8 minutes of wall time. The sign-off
-ended SIGNOFF OPEN, with only the rows of signoff/pending open. Its runs by bench:
+A fresh-clone `bash .ci/run` at commit c9ecbdc (2026-12-23, 8 cores, idle machine), with the
+drawn input core, the model, the decimator and its flow, printed 194.5 CPU-min in all, in 27.3
+minutes of wall time, under the 200 CPU-min bound by 5.5 CPU-min. Both sign-offs ended SIGNOFF
+PASS. The input core's configuration took 2.5 CPU-min. The runs of signoff/skodel.toml by bench:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| sampler | 7 | 5,351 | 824 |
-| modulator | 8 | 3,040 | 392 |
-| integrator1 | 12 | 786 | 88 |
-| clockgen | 9 | 204 | 25 |
-| integrator1_loop | 4 | 119 | 48 |
-| ota1_boost_loop | 4 | 88 | 31 |
-| integrator2_loop | 4 | 26 | 7 |
-| ota1_gain | 4 | 12 | 3 |
-| all benches | 52 | 9,627 | |
+| sampler | 7 | 6,034 | 878 |
+| modulator | 8 | 3,673 | 469 |
+| integrator1 | 12 | 863 | 88 |
+| clockgen | 9 | 181 | 24 |
+| decimator_flow | 1 | 130 | 130 |
+| model | 4 | 126 | 32 |
+| integrator1_loop | 4 | 100 | 30 |
+| ota1_boost_loop | 4 | 63 | 22 |
+| integrator2_loop | 4 | 27 | 7 |
+| ota1_gain | 4 | 10 | 3 |
+| decimator | 1 | 0 | 0 |
+| all benches | 58 | 11,207 | |
 
-The planted clock fault took 20 s of wall time on top.
+The three planted faults took 71 s of wall time on top. The run at 2872a3e, with the drawn core
+but without the model and the decimator, printed 179.5 CPU-min while three other workers ran
+simulations beside it. Before the core was drawn, the run at c0804a2 printed 158.0 CPU-min
+(sampler 5,351 s, modulator 3,040 s, clockgen 204 s).
 
 The host's speed varies. The modulator bench did not change between the runs at e303780 (188.5
 CPU-min in all), 0725a49 (217.6) and c0804a2 (158.0), and its 8 runs took 3,519 s, 3,924 s and
-3,040 s. On the slowest day seen, the run at c0804a2 would therefore be near 204 CPU-min. The
-step limits are the cut that this run measures: the clock bench fell from 716 s to 204 s, and the
+3,040 s. On the slowest day seen, the run at c0804a2 would therefore be near 204 CPU-min, and the
+run at c9ecbdc near 250. The bound is therefore met by the last run but not held with margin on
+this host.
+The step limits were the cut measured at c0804a2: the clock bench fell from 716 s to 204 s, and the
 sampler from 6,222 s to 5,351 s, about what the host alone would give, although a 12 us sampler
 run at tt needed 10 % fewer Newton iterations with the 8 ns limit (71,120 against 78,823). The
 first-cut benches took 14,765 to 18,253 CPU-s of sign-off alone.
 
-What the next steps add must come with cuts of its own: the input core's analog configuration,
-the extracted input core in every bench that holds it, the model, the decimator with its flow,
-and their faults, which the plan puts at about 30 CPU-min.
+The sampler and the modulator are still 85 % of the sign-off, and they are where margin must be
+found before anything more is added to CI.
 
 ## Model
 
