@@ -61,7 +61,9 @@ The input core is simulated from its extracted layout in every bench that holds 
 "extracted" below); the clock generator, the second integrator and the comparator are
 schematics. The figures over the corners are from `bash .ci/run` in a fresh clone at commit
 c9ecbdc (2026-12-23), which printed SIGNOFF PASS for both signoff/input_core.toml and
-signoff/skodel.toml, and 194.5 CPU-min for the whole of CI.
+signoff/skodel.toml, and 194.5 CPU-min for the whole of CI. The next run, at 3f5b99f with only
+documents changed, also passed but printed 206.6 CPU-min, over the 200 CPU-min bound, so CI is
+not held under it (doc/runtime.md).
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|

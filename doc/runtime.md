@@ -31,7 +31,9 @@ PASS. The input core's configuration took 2.5 CPU-min. The runs of signoff/skode
 | decimator | 1 | 0 | 0 |
 | all benches | 58 | 11,207 | |
 
-The three planted faults took 71 s of wall time on top. The run at 2872a3e, with the drawn core
+The three planted faults took 71 s of wall time on top. The next fresh-clone run, at 3f5b99f
+(which changes only documents and plots), printed 206.6 CPU-min in 29.0 minutes, over the bound,
+with both sign-offs SIGNOFF PASS; its sampler took 6,611 s and its modulator 3,652 s. The run at 2872a3e, with the drawn core
 but without the model and the decimator, printed 179.5 CPU-min while three other workers ran
 simulations beside it. Before the core was drawn, the run at c0804a2 printed 158.0 CPU-min
 (sampler 5,351 s, modulator 3,040 s, clockgen 204 s).
@@ -39,8 +41,8 @@ simulations beside it. Before the core was drawn, the run at c0804a2 printed 158
 The host's speed varies. The modulator bench did not change between the runs at e303780 (188.5
 CPU-min in all), 0725a49 (217.6) and c0804a2 (158.0), and its 8 runs took 3,519 s, 3,924 s and
 3,040 s. On the slowest day seen, the run at c0804a2 would therefore be near 204 CPU-min, and the
-run at c9ecbdc near 250. The bound is therefore met by the last run but not held with margin on
-this host.
+run at c9ecbdc near 250. The bound is not held: two runs of the same circuit printed 194.5 and
+206.6 CPU-min.
 The step limits were the cut measured at c0804a2: the clock bench fell from 716 s to 204 s, and the
 sampler from 6,222 s to 5,351 s, about what the host alone would give, although a 12 us sampler
 run at tt needed 10 % fewer Newton iterations with the 8 ns limit (71,120 against 78,823). The
