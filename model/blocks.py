@@ -437,6 +437,17 @@ def step_response(wave, cycle):
     return step, slew, kick, settle
 
 
+def run_cycles(corner, name, sources, cycles):
+    """Run an integrator's deck for its cycles; its wave and the readings at the ends of p1."""
+    stop = cycles * PERIOD + READ_AT + 2e-9
+    template = (DECKS / f"{name}.sp").read_text()
+    text = fill(template, header=corner.header, netlist=corner.netlist, stop=f"{stop:.4e}",
+                **sources)
+    folder = run_deck(corner, name, text)
+    wave = read_columns(folder / "output.txt", 2)
+    return wave, read_at_ends_of_p1(wave, cycles)
+
+
 def run_integrator1(corner, error1, parasitic):
     cycles = len(INTEGRATOR1_CYCLES)
     levels = [u for u, _ in INTEGRATOR1_CYCLES] + [INTEGRATOR1_CLOSING]
@@ -446,13 +457,7 @@ def run_integrator1(corner, error1, parasitic):
     inn = [f"{VCM_IN - u * VREF / 2:.6f}" for u in levels]
     sources["inp"] = pwl(steps(inp, PERIOD + CHANGE_AT))
     sources["inn"] = pwl(steps(inn, PERIOD + CHANGE_AT))
-    stop = cycles * PERIOD + READ_AT + 2e-9
-    template = (DECKS / "integrator1.sp").read_text()
-    text = fill(template, header=corner.header, netlist=corner.netlist, stop=f"{stop:.4e}",
-                **sources)
-    folder = run_deck(corner, "integrator1", text)
-    wave = read_columns(folder / "output.txt", 2)
-    readings = read_at_ends_of_p1(wave, cycles)
+    wave, readings = run_cycles(corner, "integrator1", sources, cycles)
 
     sampler, dac1, feedthrough, residual = fit_integrator1(readings, error1, parasitic)
     if not 0.05 < dac1 < 0.5:
@@ -472,13 +477,7 @@ def run_integrator2(corner, error2, ci2):
     half = corner.vdd / 2
     sources["o1p"] = pwl(steps([f"{half + x / 2:.6f}" for x in levels], PERIOD + CHANGE_AT))
     sources["o1n"] = pwl(steps([f"{half - x / 2:.6f}" for x in levels], PERIOD + CHANGE_AT))
-    stop = cycles * PERIOD + READ_AT + 2e-9
-    template = (DECKS / "integrator2.sp").read_text()
-    text = fill(template, header=corner.header, netlist=corner.netlist, stop=f"{stop:.4e}",
-                **sources)
-    folder = run_deck(corner, "integrator2", text)
-    wave = read_columns(folder / "output.txt", 2)
-    readings = read_at_ends_of_p1(wave, cycles)
+    _, readings = run_cycles(corner, "integrator2", sources, cycles)
     offset, a2, dac2, residual = fit_integrator2(readings, error2, INPUT_CAP2 / ci2)
     return dict(offset2=offset, a2=a2, dac2=dac2,
                 notes={"integrator2_fit_residual_uv": residual * 1e6})
