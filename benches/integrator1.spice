@@ -43,7 +43,9 @@ xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2
 xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
 cdout dout 0 20f
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration: against gear at ss_cold the settling read 86.82 against 86.67 ns and
+* the offset the same to 0.1 uV, in 18 % less time.
+.options method=trap reltol=1e-4
 .save v(vdd) v(p1) v(p2) v(o1p) v(o1n)
 
 .control

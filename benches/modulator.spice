@@ -34,7 +34,9 @@ rclk clk_s clk 50
 xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
 cdout dout 0 20f
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration: against gear it read the same density, headroom within 0.2 mV and
+* power within 0.1 %, at about a third less time.
+.options method=trap reltol=1e-4
 .save v(vdd) v(clk) v(dout) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo) v(inp_s) v(inn_s)
 
 .control

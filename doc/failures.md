@@ -252,3 +252,31 @@ and on tracks ran side by side in the channel under the NMOS row, 5.6 fF from p1
 whose pull-down (XMhn, 0.15u/1u) is weak by design. The tracks were reordered so that hold runs
 between vss and vdd in both channels. The coupling fell to 0.6 fF, and the same 8 us run reads
 1.380 V (XMg and XMg2, Vds).
+
+## CI over its CPU bound once the core was drawn
+
+With the extracted input core, the model and the decimator's flow, two fresh-clone CI runs of the
+same circuit printed 194.5 and 206.6 CPU-min against the 200 CPU-min bound; the sampler and the
+modulator were 85 % of the sign-off. Cause: the gear method rejected 28 % of its time points, and
+each clock edge costs about 160 time points (a histogram by clock phase of the time points of a 6 us
+trapezoidal copy: about 130 in the 4 ns after each edge, 50 over the rest of the cycle), so the Newton iterations,
+88 % of them spent evaluating the 242 PSP transistors, follow the edges. Tried, on a 12 us copy of
+the sampler at tt run side by side (`ngspice -b` with `rusage all`):
+
+| Change | Newton iterations | Time points (rejected) | Seconds |
+|---|---|---|---|
+| gear, as before | 71,561 | 19,334 (5,449) | 87 |
+| gear with KLU | 71,441 | 19,314 (5,441) | 79 |
+| gear with maxord = 3 | 71,561 | 19,334 (5,449) | 76 |
+| trapezoidal | 54,281 | 13,848 (3,637) | 59 |
+| trapezoidal, 16 ns step limit | 52,635 | 13,256 (3,647) | 61 |
+| clock from a tanh of a sine, with no breakpoints | stopped at 3.05 us, "timestep too small" on refp | | |
+
+KLU and maxord changed the count by nothing (the seconds differ by the machine's load), and a
+longer step limit saves 3 %. Fix: the sampler, modulator, first-integrator and clock benches use
+the trapezoidal method at the same reltol = 1e-4 and step limits. Against gear, the sampler's THD
+read -108.73 against -108.87 dBc at ff_cold and -110.33 against -110.25 dBc at ss_cold, the stress
+1.3806 against 1.3801 V; at reltol = 1e-5 the trapezoidal run at ff_cold read -108.84 dBc, 0.11 dB
+from its 1e-4 run, inside DR8's 1 dB. The modulator at tt read the same density and start-up, the
+headroom within 0.2 mV and the power within 0.1 %; the first integrator at ss_cold 86.82 against
+86.67 ns of settling; the clock bench the same edges to 1 ps (`signoff sim` at one corner each).

@@ -1,7 +1,7 @@
 # Run times
 
-Every bench runs at reltol = 1e-4 with the gear method, one single-thread ngspice a run. The step
-limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench, and 1 ns in the
+Every transient bench runs at reltol = 1e-4 with the trapezoidal method, one single-thread
+ngspice a run. The step limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench, and 1 ns in the
 first-integrator bench; the error control sets the step through the clock edges. CI may run on a
 machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under 200 CPU-min.
 
