@@ -60,10 +60,10 @@ picture is made by `make doc/input_core_layout.png`.
 The input core is simulated from its extracted layout in every bench that holds it (marked
 "extracted" below); the clock generator, the second integrator and the comparator are
 schematics. The figures over the corners are from `bash .ci/run` in a fresh clone at commit
-c9ecbdc (2026-12-23), which printed SIGNOFF PASS for both signoff/input_core.toml and
-signoff/skodel.toml, and 194.5 CPU-min for the whole of CI. The next run, at 3f5b99f with only
-documents changed, also passed but printed 206.6 CPU-min, over the 200 CPU-min bound, so CI is
-not held under it (doc/runtime.md).
+d5b338c (2026-12-23), which printed SIGNOFF PASS for both signoff/input_core.toml and
+signoff/skodel.toml, and 128.3 CPU-min for the whole of CI, under the 200 CPU-min bound. That
+commit moved the transient benches from the gear to the trapezoidal method; the runs before it,
+at c9ecbdc and 3f5b99f, printed 194.5 and 206.6 CPU-min (doc/runtime.md).
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|
@@ -72,21 +72,21 @@ not held under it (doc/runtime.md).
 | second integrator headroom | 0.25 V min | extracted | 0.498 V | 0.445 V | ss_hot |
 | start-up from t = 0 | 20 us max | extracted | 3.06 us | 4.23 us | ff_cold |
 | supply power (tt only) | 0.7 mW max | extracted | 0.248 mW | | |
-| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.5 dBc | -108.9 dBc | ff_cold |
-| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -108.4 dBc | tt |
-| first integrator settling to 0.1% | 150 ns max | extracted | 50.3 ns | 86.7 ns | ss_cold |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.6 dBc | -108.7 dBc | ff_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -108.5 dBc | tt |
+| first integrator settling to 0.1% | 150 ns max | extracted | 50.1 ns | 86.8 ns | ss_cold |
 | integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 82.8 deg (CM 100.6) | 71.7 deg (CM 85.0) | ss_cold |
 | integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
-| clock order | 0 ns min | extracted load | 0.607 ns | 0.409 ns | ff_cold |
-| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.605 ns | tt |
-| clock nonoverlap | 0.5 ns min | extracted load | 1.560 ns | 1.023 ns | ff_cold |
+| clock order | 0 ns min | extracted load | 0.609 ns | 0.410 ns | ff_cold |
+| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.607 ns | tt |
+| clock nonoverlap | 0.5 ns min | extracted load | 1.564 ns | 1.025 ns | ff_cold |
 | offset, mean and 3 sigma of 8 samples | reported | extracted | | -5.51 to 4.48 mV | tt |
 
 Rows of the project's own, in the same run:
 
 | Row | Limit | Netlist | tt | Worst | Worst corner |
 |---|---|---|---|---|---|
-| bootstrap device stress | 1.45 V max | extracted | 1.258 V | 1.380 V | ff_cold |
+| bootstrap device stress | 1.45 V max | extracted | 1.259 V | 1.381 V | ff_cold |
 | OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.3 dB | ss_hot |
 | OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.8 dB | ss_hot |
 | OTA1 booster loops, worst phase margin | 60 deg min | schematic | | 70.6 deg | ff_cold |
@@ -94,14 +94,16 @@ Rows of the project's own, in the same run:
 
 The first drawn bootstrap read 1.425 V of stress at ff_cold, 25 mV of the 50 mV margin that the
 design review asks for. Its hold node was kicked 0.1 V past the rails by its track beside p1d;
-with the tracks reordered it reads 1.380 V (doc/failures.md). The OTA1
+with the tracks reordered it reads 1.381 V (doc/failures.md). The OTA1
 gain and booster benches instance OTA1 on its own, so they read the schematic. On the extracted
 core the first integrator's loop crosses over at about half the schematic's frequency, from the
 capacitor array's coupling between the two sides and OTA1's output coupling, which the margins
 and the settling absorb (doc/failures.md).
 
 The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench),
-52 mV at tt and up to 67 mV at ff_cold. The start-up figure reads the common modes at the end of
+39 mV at tt and up to 50 mV at ff_cold. The gear method had read 52 and 67 mV for the same peaks,
+while every figure with a limit agreed between the methods; the glitch is printed and has no
+limit. The start-up figure reads the common modes at the end of
 each half period, where the switched-capacitor outputs are defined.
 
 The sampler bench runs the clock generator, the input core and the comparator, which closes a
@@ -111,10 +113,12 @@ signal. Both THD figures sit at the resolution of the simulation there; that com
 on the schematic. On the schematic a copy of the bench at reltol = 1e-5 moved the THD by 0.7 dB at
 ss_cold, then the worst corner (-111.4 to -110.7 dBc), but by 1.8 dB at ff_cold (-131.9 to
 -133.7 dBc), 50 dB inside the limit. On the extracted core the check was repeated at ff_cold,
-its worst corner, after the bootstrap's tracks changed: -108.87 dBc at reltol = 1e-4 and at
-1e-5, with harmonics that agree within 0.2 dB (`signoff sim signoff/skodel.toml sampler --corner
-ff_cold` and a copy of its deck at 1e-5). At ss_cold it moved the THD by 0.35 dB (-110.50 to
--110.15 dBc).
+its worst corner, after the bootstrap's tracks changed, and again after the benches moved to the
+trapezoidal method (`signoff sim signoff/skodel.toml sampler --corner C` and a copy of its deck
+at 1e-5). With gear it read -108.87 dBc at both tolerances at ff_cold, and moved by 0.35 dB at
+ss_cold (-110.50 to -110.15 dBc). With the trapezoidal method it moves by 0.11 dB at ff_cold
+(-108.73 to -108.84 dBc) and by 0.61 dB at ss_cold (-110.33 to -109.72 dBc), inside the 1 dB
+of the design review.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the

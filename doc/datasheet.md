@@ -57,7 +57,7 @@ changed the rest, for these reasons:
 Each figure names the netlist it was read on. "Extracted" is the drawn input core's extracted
 netlist, with the clock generator, the second integrator and the comparator as schematics;
 "schematic" is the circuit as drawn in SPICE. Unless noted, the figures come from the fresh-clone
-`bash .ci/run` at commit c9ecbdc (2026-12-23), which printed SIGNOFF PASS for the input core
+`bash .ci/run` at commit d5b338c (2026-12-23), which printed SIGNOFF PASS for the input core
 and for the whole modulator. The limits are the specification's.
 
 | Figure | Limit | Typical (tt) | Worst | Worst corner | Netlist |
@@ -67,15 +67,15 @@ and for the whole modulator. The limits are the specification's.
 | Second integrator headroom | 0.25 V min | 0.498 V | 0.445 V | ss_hot | extracted |
 | Start-up from power-up | 20 us max | 3.06 us | 4.23 us | ff_cold | extracted |
 | Supply power | 0.7 mW max | 0.248 mW | | tt only | extracted |
-| Sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max | -110.5 dBc | -108.9 dBc | ff_cold | extracted |
-| Sampler THD, 3 mismatch samples | -78 dBc max | | -108.4 dBc | tt | extracted |
-| First integrator settling to 0.1 % | 150 ns max | 50.3 ns | 86.7 ns | ss_cold | extracted |
+| Sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max | -110.6 dBc | -108.7 dBc | ff_cold | extracted |
+| Sampler THD, 3 mismatch samples | -78 dBc max | | -108.5 dBc | tt | extracted |
+| First integrator settling to 0.1 % | 150 ns max | 50.1 ns | 86.8 ns | ss_cold | extracted |
 | First integrator phase margin (CM) | 60 deg min (45) | 82.8 deg (100.6) | 71.7 deg (85.0) | ss_cold | extracted |
 | Second integrator phase margin (CM) | 60 deg min (45) | 78.2 deg (77.3) | 75.3 deg (77.3) | ff_cold (tt) | schematic |
-| Clock phase order | 0 ns min | 0.607 ns | 0.409 ns | ff_cold | extracted load |
-| Clock nonoverlap | 0.5 ns min | 1.560 ns | 1.023 ns | ff_cold | extracted load |
+| Clock phase order | 0 ns min | 0.609 ns | 0.410 ns | ff_cold | extracted load |
+| Clock nonoverlap | 0.5 ns min | 1.564 ns | 1.025 ns | ff_cold | extracted load |
 | Offset, untrimmed, mean +- 3 sigma | reported | | -5.51 to 4.48 mV | tt, 8 samples | extracted |
-| Bootstrap device stress | 1.45 V max | 1.258 V | 1.380 V | ff_cold | extracted |
+| Bootstrap device stress | 1.45 V max | 1.259 V | 1.381 V | ff_cold | extracted |
 | Model peak SNDR, -5 to -1 dBFS, tone near 1 kHz | 74 dB min (80 stretch) | 76.83 dB | 75.15 dB | ss_hot | model |
 | Model against transistors, density at +-0.5 FS | 0.01 max | 0.00014 | 0.00014 | tt | model and extracted |
 | OTA1 DC gain at vcmo / at 0.16 V a side | 50 / 46 dB min | 80.3 / 79.9 dB | 75.3 / 65.8 dB | ss_hot | schematic |

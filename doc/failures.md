@@ -54,8 +54,9 @@ the p1 chain (`n1`) gives -0.13 ns on the real top, so the fault now does that. 
 The first integrator bench (17.5 us) took 7.5 CPU-min at reltol = 1e-4, about 12.6 ms per time
 point with 325 PSP transistors. At reltol = 1e-3 a shortened copy ran in 81 s instead of 168 s with
 the same settling (52.4 ns) and offset (-0.055 mV), but the whole-circuit run at 1e-3 stopped with
-"timestep too small" at the refp node, so every bench keeps reltol = 1e-4 with the gear method and
-a 2 ns step limit. Removing the step limit made the run slower (39,600 points against 12,400).
+"timestep too small" at the refp node, so every bench kept reltol = 1e-4 with the gear method and
+a 2 ns step limit (the transient benches later moved to the trapezoidal method, as the last note
+here records). Removing the step limit made the run slower (39,600 points against 12,400).
 The counted window of the modulator bench was shortened from 320 to 64 cycles after the 20 us
 power-up, which still resolves the ones density to 0.016 against the 0.03 limit. A 6 us copy of the
 whole circuit at tt (`ngspice -b` with `rusage all`) spent 40,700 Newton iterations on 11,700 time
@@ -276,7 +277,9 @@ KLU and maxord changed the count by nothing (the seconds differ by the machine's
 longer step limit saves 3 %. Fix: the sampler, modulator, first-integrator and clock benches use
 the trapezoidal method at the same reltol = 1e-4 and step limits. Against gear, the sampler's THD
 read -108.73 against -108.87 dBc at ff_cold and -110.33 against -110.25 dBc at ss_cold, the stress
-1.3806 against 1.3801 V; at reltol = 1e-5 the trapezoidal run at ff_cold read -108.84 dBc, 0.11 dB
-from its 1e-4 run, inside DR8's 1 dB. The modulator at tt read the same density and start-up, the
+1.3806 against 1.3801 V; at reltol = 1e-5 the trapezoidal runs read -108.84 dBc at ff_cold and
+-109.72 dBc at ss_cold, 0.11 and 0.61 dB from their 1e-4 runs, inside DR8's 1 dB. The modulator at tt read the same density and start-up, the
 headroom within 0.2 mV and the power within 0.1 %; the first integrator at ss_cold 86.82 against
 86.67 ns of settling; the clock bench the same edges to 1 ps (`signoff sim` at one corner each).
+The fresh-clone CI at d5b338c, the first with the trapezoidal method, printed 128.3 CPU-min with
+both sign-offs SIGNOFF PASS.

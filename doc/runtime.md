@@ -1,9 +1,10 @@
 # Run times
 
 Every transient bench runs at reltol = 1e-4 with the trapezoidal method, one single-thread
-ngspice a run. The step limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench, and 1 ns in the
-first-integrator bench; the error control sets the step through the clock edges. CI may run on a
-machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under 200 CPU-min.
+ngspice a run. The step limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench,
+and 1 ns in the first-integrator bench; the error control sets the step through the clock edges.
+CI may run on a machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under
+200 CPU-min.
 
 ## CI
 
@@ -11,27 +12,32 @@ machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
 
-A fresh-clone `bash .ci/run` at commit c9ecbdc (2026-12-23, 8 cores, idle machine), with the
-drawn input core, the model, the decimator and its flow, printed 194.5 CPU-min in all, in 27.3
-minutes of wall time, under the 200 CPU-min bound by 5.5 CPU-min. Both sign-offs ended SIGNOFF
-PASS. The input core's configuration took 2.5 CPU-min. The runs of signoff/skodel.toml by bench:
+A fresh-clone `bash .ci/run` at commit d5b338c (2026-12-23, 8 cores), the first with the
+trapezoidal method, printed 128.3 CPU-min in all (7,656 s user, 43 s system), in 20.1 minutes of
+wall time, 71.7 CPU-min under the bound. Both sign-offs ended SIGNOFF PASS. For its first 14
+minutes one more simulation (the 1e-5 tolerance check below) ran beside it, nine on eight cores,
+so the per-bench seconds below are up to an eighth above their CPU time. The input core's
+configuration took 81 s of simulation and the three planted faults 63 s of wall time. The runs of
+signoff/skodel.toml by bench:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| sampler | 7 | 6,034 | 878 |
-| modulator | 8 | 3,673 | 469 |
-| integrator1 | 12 | 863 | 88 |
-| clockgen | 9 | 181 | 24 |
-| decimator_flow | 1 | 130 | 130 |
-| model | 4 | 126 | 32 |
-| integrator1_loop | 4 | 100 | 30 |
-| ota1_boost_loop | 4 | 63 | 22 |
-| integrator2_loop | 4 | 27 | 7 |
-| ota1_gain | 4 | 10 | 3 |
+| sampler | 7 | 4,391 | 651 |
+| modulator | 8 | 2,474 | 317 |
+| integrator1 | 12 | 632 | 62 |
+| decimator_flow | 1 | 117 | 117 |
+| clockgen | 9 | 114 | 13 |
+| model | 4 | 113 | 29 |
+| integrator1_loop | 4 | 106 | 28 |
+| ota1_boost_loop | 4 | 60 | 21 |
+| integrator2_loop | 4 | 29 | 8 |
+| ota1_gain | 4 | 9 | 2 |
 | decimator | 1 | 0 | 0 |
-| all benches | 58 | 11,207 | |
+| all benches | 58 | 8,047 | |
 
-The three planted faults took 71 s of wall time on top. The next fresh-clone run, at 3f5b99f
+With the gear method, the fresh-clone run at c9ecbdc (idle machine) printed 194.5 CPU-min in
+27.3 minutes: sampler 6,034 s, modulator 3,673 s, integrator1 863 s, clockgen 181 s, all benches
+11,207 s. Its three planted faults took 71 s of wall time. The next fresh-clone run, at 3f5b99f
 (which changes only documents and plots), printed 206.6 CPU-min in 29.0 minutes, over the bound,
 with both sign-offs SIGNOFF PASS; its sampler took 6,611 s and its modulator 3,652 s. The run at 2872a3e, with the drawn core
 but without the model and the decimator, printed 179.5 CPU-min while three other workers ran
@@ -40,16 +46,19 @@ simulations beside it. Before the core was drawn, the run at c0804a2 printed 158
 
 The host's speed varies. The modulator bench did not change between the runs at e303780 (188.5
 CPU-min in all), 0725a49 (217.6) and c0804a2 (158.0), and its 8 runs took 3,519 s, 3,924 s and
-3,040 s. On the slowest day seen, the run at c0804a2 would therefore be near 204 CPU-min, and the
-run at c9ecbdc near 250. The bound is not held: two runs of the same circuit printed 194.5 and
-206.6 CPU-min.
+3,040 s, 29 % apart. With gear the bound was not held: two runs of the same circuit, at c9ecbdc
+and 3f5b99f, printed 194.5 and 206.6 CPU-min. The run at d5b338c, 29 % slower, would be near
+166 CPU-min.
+
 The step limits were the cut measured at c0804a2: the clock bench fell from 716 s to 204 s, and the
 sampler from 6,222 s to 5,351 s, about what the host alone would give, although a 12 us sampler
 run at tt needed 10 % fewer Newton iterations with the 8 ns limit (71,120 against 78,823). The
 first-cut benches took 14,765 to 18,253 CPU-s of sign-off alone.
 
-The sampler and the modulator are still 85 % of the sign-off, and they are where margin must be
-found before anything more is added to CI.
+The trapezoidal method is the cut measured at d5b338c: on a 12 us copy of the sampler at tt, run
+side by side with gear (`ngspice -b` with `rusage all`), it took 54,281 Newton iterations on
+13,848 time points against 71,561 on 19,334, and 59 s against 87 s. The figures it gives against
+gear are in doc/failures.md. The sampler and the modulator are still 85 % of the sign-off.
 
 ## Model
 
@@ -83,8 +92,17 @@ No row and no mismatch sample was cut.
 
 ## Simulator tolerance of the THD
 
-The sampler THD is read far below -80 dBc, so it was run once at reltol = 1e-5 (a copy of the
-deck, `signoff sim` at one corner):
+The sampler THD is read far below -80 dBc, so it was run at reltol = 1e-5 (a copy of the deck,
+`signoff sim` at one corner). On the extracted core, with the trapezoidal method:
+
+| Corner | reltol = 1e-4 | reltol = 1e-5 | Change | Stress at 1e-4 / 1e-5 |
+|---|---|---|---|---|
+| ff_cold (worst corner) | -108.73 dBc | -108.84 dBc | 0.11 dB | 1.3806 / 1.3809 V |
+| ss_cold | -110.33 dBc | -109.72 dBc | 0.61 dB | 1.1347 / 1.1349 V |
+
+Both move by less than the 1 dB that the design review allows. The 1e-5 runs took 1,080 s at
+ff_cold, nearly twice a 1e-4 run. With gear on the extracted core the ff_cold THD read -108.87 dBc
+at both tolerances and ss_cold moved by 0.35 dB. The first check, on the schematic with gear:
 
 | Corner | reltol = 1e-4 | reltol = 1e-5 | Change | Stress at 1e-4 / 1e-5 |
 |---|---|---|---|---|
