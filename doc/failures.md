@@ -280,6 +280,7 @@ read -108.73 against -108.87 dBc at ff_cold and -110.33 against -110.25 dBc at s
 1.3806 against 1.3801 V; at reltol = 1e-5 the trapezoidal runs read -108.84 dBc at ff_cold and
 -109.72 dBc at ss_cold, 0.11 and 0.61 dB from their 1e-4 runs, inside DR8's 1 dB.
 The modulator at tt read the same density and start-up, the headroom within 0.2 mV and the power
-within 0.1 %; the first integrator at ss_cold 86.82 against 86.67 ns of settling; the clock bench the same edges to 1 ps (`signoff sim` at one corner each).
+within 0.1 %; the first integrator at ss_cold 86.82 against 86.67 ns of settling;
+the clock bench the same edges to 1 ps (`signoff sim` at one corner each).
 The fresh-clone CI at d5b338c, the first with the trapezoidal method, printed 128.3 CPU-min with
 both sign-offs SIGNOFF PASS.
