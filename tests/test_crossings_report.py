@@ -42,3 +42,11 @@ def test_corner_that_is_no_crossing_fails(tmp_path):
     write(tmp_path, "row,where,value,unit,netlist\nclock_order,tt,0.6,ns,schematic\n")
     out = run(tmp_path)
     assert out.returncode != 0 and "not a crossing" in out.stderr
+
+
+def test_names_the_extracted_cells(tmp_path):
+    write(tmp_path, "row,where,value,unit,netlist\nclock_order,ff_hot_low,0.74,ns,schematic\n")
+    out = run(tmp_path)
+    assert out.returncode == 0, out.stderr
+    assert "holds input_core simulates its extracted layout" in out.stdout
+    assert "Every figure is from the schematic" not in out.stdout
