@@ -164,7 +164,8 @@ that is written but not met; it is empty now.
      - blocks a row
      - The noise deck holds OTA1's inputs with a behavioural servo, which makes no noise, behind
        1 kohm into 1 F, and the resistor has noisy=0. Turning its noise on moves no point of the
-       spectrum.
+       spectrum. Against ties of 1 Tohm to the inputs, held only by their capacitance, the
+       output noise moved by 0.010 dB at most above 1 kHz, and by 5 dB with 1 Gohm ties.
      - ``model_sndr``, the model bench's noise terms
    * - R3-9
      - The sampler and clock benches reached their operating point only through ngspice's

@@ -50,6 +50,23 @@ behavioural servo behind 1 kohm and 1 F, so .dc sees the hold and .ac and .noise
 open. The servo makes no noise and the resistor has noisy=0, and turning its noise on moves
 nothing.
 
+The design review asks for one check of noisy=0 against ties of 1 Tohm above 1 kHz (R3-8). A
+1 Tohm tie cannot set the inputs' DC point alone: as the OTA's only feedback it left them at
+0.797 V at tt, 0.55 V above vcmi, held there by the inputs' leakage. The check therefore ran on
+copies of the model's OTA1 deck at tt in which the servo's inputs reach the OTA through noiseless
+1 Gohm, so that above about 100 Hz each input is held only by its capacitance, as a summing node
+is, and a tie from each input to vcmi adds its noise current there (`ngspice -b`, output noise
+density between 10 Hz and 1 MHz):
+
+| Ties to vcmi | Output noise change against the same ties with noisy=0 |
+|---|---|
+| 1 Tohm | 0.010 dB at most from 1 kHz to 1 MHz |
+| 1 Gohm | 5.1 dB at 1 and 10 kHz, 3.5 dB at 100 kHz |
+
+So a 1 Tohm tie's noise is more than 25 dB under OTA1's own above 1 kHz, while a 1 Gohm tie's
+would dominate, as R3-8 found. The model's deck drives the inputs from the servo directly, so no
+tie's noise reaches them at all.
+
 ## Noise
 
 Noise is not simulated in transient. The model adds it as seeded random samples, and every noise
