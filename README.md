@@ -122,13 +122,12 @@ of the design review.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
-largest), outside CI, with `make crossings`. The figures are in doc/crossings.md, and every row
-is met there; the stress is at most 1.379 V (ff with wcs passives) and OTA1 keeps 65.0 dB at
-0.16 V a side (ff at 105 C and 1.08 V). That run left out the booster loop bench, which was run
-at the crossings on its own (`signoff sim crossings/skodel_crossings.toml ota1_boost_loop
---corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0`) with 73.0 deg at worst (ff with wcs
-passives); the target now includes it. The crossings were run on the schematic and have not
-been repeated on the extracted core.
+largest), outside CI, with `make crossings` at commit 023bed0, on the extracted input core with
+the trapezoidal method. The figures are in doc/crossings.md, and every row is met there: the
+sampler THD is at most -110.57 dBc (ff at 105 C and 1.08 V), the stress at most 1.381 V and the
+booster loops keep 73.0 deg (both ff with wcs passives), the settling is at most 58.4 ns and OTA1
+keeps 65.0 dB at 0.16 V a side. An earlier run of the crossings on the schematic met every row
+as well.
 
 ## Model
 
