@@ -83,6 +83,12 @@ and for the whole modulator. The limits are the specification's.
 | Decimator setup / hold slack, 5 % derate | 0 ns min | | 19.6 / 0.11 ns | slow / fast | routed, OpenROAD |
 | Decimator routing violations | 0 | 0 | | | routed, OpenROAD |
 
+Each block's shortest bench was also run, outside CI, at three crossings of the operating
+ranges: fast transistors at 105 C and 1.08 V, slow transistors with the smallest passives, and
+fast transistors with the largest passives (`make crossings` at commit 023bed0, extracted input
+core). Every row is met there; the sampler THD is at most -110.6 dBc and the stress at most
+1.381 V.
+
 The decimator's flow ran on a 216 um by 219 um die; its setup slack is set by the 20 ns bound on
 the reset input. The 80 dB stretch of the model's SNDR is missed at every corner.
 

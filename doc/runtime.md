@@ -60,6 +60,12 @@ side by side with gear (`ngspice -b` with `rusage all`), it took 54,281 Newton i
 13,848 time points against 71,561 on 19,334, and 59 s against 87 s. The figures it gives against
 gear are in doc/failures.md. The sampler and the modulator are still 85 % of the sign-off.
 
+## Crossings
+
+`make crossings` (outside CI) runs each block's shortest bench at the three crossing corners. At
+commit 023bed0, with eight runs at a time, its 27 runs took 3,566 s, 1,640 s of them the sampler's
+three.
+
 ## Model
 
 The model bench runs five short decks and the loop's equations at each corner, and prints its own
