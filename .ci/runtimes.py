@@ -33,7 +33,7 @@ def bench_times(folder):
                 log = run / "post.log"
             seconds = log.stat().st_mtime - deck.stat().st_mtime
             if seconds < 0:
-                raise RunError(f"{run}: run.log is older than run.sp")
+                raise RunError(f"{run}: {log.name} is older than {deck.name}")
             times.setdefault(bench.name, []).append(seconds)
     if not times:
         raise RunError(f"{spec} holds no runs")

@@ -18,31 +18,36 @@ class ReportError(Exception):
     pass
 
 
+def entries(key):
+    """Every [[key]] table of the configuration files, in their order."""
+    tables = []
+    for name in CONFIGS:
+        with open(ROOT / name, "rb") as f:
+            tables += tomllib.load(f).get(key, [])
+    return tables
+
+
 def limits():
     """Row name to (about, limit text, unit) from the configuration files."""
     rows = {}
-    for name in CONFIGS:
-        with open(ROOT / name, "rb") as f:
-            for spec in tomllib.load(f).get("spec", []):
-                bounds = []
-                if "min" in spec:
-                    bounds.append(f"min {spec['min']}")
-                if "max" in spec:
-                    bounds.append(f"max {spec['max']}")
-                if spec.get("stretch"):
-                    bounds.append("stretch")
-                rows[spec["name"]] = (spec.get("about", spec["name"]), ", ".join(bounds),
-                                      spec.get("unit", ""))
+    for spec in entries("spec"):
+        bounds = []
+        if "min" in spec:
+            bounds.append(f"min {spec['min']}")
+        if "max" in spec:
+            bounds.append(f"max {spec['max']}")
+        if spec.get("stretch"):
+            bounds.append("stretch")
+        rows[spec["name"]] = (spec.get("about", spec["name"]), ", ".join(bounds),
+                              spec.get("unit", ""))
     return rows
 
 
 def netlists():
     """Sentence naming the cells that the benches simulate from their extracted layout."""
     drawn, schematic = [], []
-    for name in CONFIGS:
-        with open(ROOT / name, "rb") as f:
-            for cell in tomllib.load(f).get("cell", []):
-                (drawn if "extracted" in cell else schematic).append(cell["name"])
+    for cell in entries("cell"):
+        (drawn if "extracted" in cell else schematic).append(cell["name"])
     if not drawn:
         return "Every figure is from the schematic."
     return (f"Every bench that holds {', '.join(drawn)} simulates its extracted layout; "
