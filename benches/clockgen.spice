@@ -3,7 +3,7 @@
 * Trapezoidal integration: against gear the same edges to 1 ps, in a fifth less time.
 .options method=trap reltol=1e-4
 
-xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss skodel
 
 * supply ramp and bias currents
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -26,6 +26,10 @@ vcmi vcmis 0 pwl(0 0 1u 0.25)
 vcmo vcmos 0 pwl(0 0 1u {vdd/2})
 rcmi vcmis vcmi 20
 rcmo vcmos vcmo 20
+
+* chop mode, on
+vchop chops 0 pwl(0 0 1u {vdd})
+rchop chops chop 50
 
 * clock from the end of the ramp; the cycle from 1770 ns is measured
 vclk clks 0 pulse(0 {vdd} 1u 0.2n 0.2n 195.1n 390.6n)

@@ -26,6 +26,10 @@ vinn inn_s 0 pwl(0 0 {tramp} 0.6 {tstep} 0.6 {tstep+1n} 0.4)
 rinp inp_s inp 50
 rinn inn_s inn 50
 
+* chop mode, on
+vchop chop_s 0 pwl(0 0 {tramp} {vdd})
+rchop chop_s chop 50
+
 * clk stops low after npulse cycles, so the last p2 lasts to the end of the run
 vclk clk_s 0 pulse(0 {vdd} {tclk0} 0.2n 0.2n {tclk/2-0.2n} {tclk} {npulse})
 rclk clk_s clk 50
@@ -37,8 +41,8 @@ vdb db_s vdd pulse(0 {-vdd} {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2
 rd d_s d 50
 rdb db_s db 50
 
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
-xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xclk clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
 xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
 cdout dout 0 20f

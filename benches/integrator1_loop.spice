@@ -30,12 +30,16 @@ vp2b p2b 0 {vdd}
 vp2d p2d 0 0
 vp2db p2db 0 {vdd}
 
+* chop state held straight
+vch ch 0 0
+vchb chb 0 {vdd}
+
 * decision held at 1
 vd d 0 {vdd}
 vdb db 0 0
 
 * first integrator, its OTA outputs joined to o1p/o1n through the probes
-xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss input_core
+xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss input_core
 
 * loop probes, OTA side first
 vprobep oa1p o1p dc 0 ac 0

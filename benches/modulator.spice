@@ -27,11 +27,15 @@ vinn inn_s 0 pwl(0 0 {tramp} {0.6-vin_diff/2})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
+* chop mode, on
+vchop chop_s 0 pwl(0 0 {tramp} {vdd})
+rchop chop_s chop 50
+
 * clock from 50 ohm, starts once the supply is up
 vclk clk_s 0 pulse(0 {vdd} {1.5u} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
 
-xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk dout vdd vss skodel
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss skodel
 cdout dout 0 20f
 
 * Trapezoidal integration: against gear it read the same density, headroom within 0.2 mV and

@@ -9,7 +9,10 @@ vss vss 0 0
 ibias vdd ibias 10u
 
 * OTA1 opened at the four cascode gates
-xcore inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn_c gcp_c gpn_c gpp_c ota1_core
+* chop state held straight
+vch ch 0 0
+vchb chb 0 {vdd}
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn_c gcp_c gpn_c gpp_c ota1_core
 xbn fp fn rf gcp gcn ibias vbp vdd vss gainboost_n
 xbp sp sn rs gpp gpn ibias vbp vdd vss gainboost_p
 

@@ -21,7 +21,10 @@ bservo vid 0 v=0.05*tanh(2e3*(v(target)-v(outp,outn)))
 * common-mode servo around cmc, a gain of 100 from the output common mode
 bcm cmc 0 v=v(cmref)+0.3*tanh(333*((v(outp)+v(outn))/2-{vdd/2}))
 
-xota inp inn outp outn cmc cmref ibias vdd vss ota1
+* chop state held straight
+vch ch 0 0
+vchb chb 0 {vdd}
+xota inp inn outp outn cmc cmref ibias ch chb vdd vss ota1
 
 .control
 * Each analysis starts a new plot, so the constants are kept in a plot of their own.

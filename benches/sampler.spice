@@ -25,6 +25,10 @@ vinn inn_s incm sin(0 -0.2 {fin})
 rinp inp_s inp 50
 rinn inn_s inn 50
 
+* chop mode, on
+vchop chop_s 0 pwl(0 0 {tramp} {vdd})
+rchop chop_s chop 50
+
 * clock from 50 ohm, starts once the supply is up
 vclk clk_s 0 pulse(0 {vdd} 1.1u 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
@@ -32,8 +36,8 @@ rclk clk_s clk 50
 * clock generator, input core and comparator
 * The second integrator is left out and the comparator closes a first-order loop on o1. The charge
 * on Cs1 in p1 does not depend on the load of o1, and the run costs about a third less.
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clockgen
-xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xclk clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
 xcmp o1p o1n p1 p1b d db dout vdd vss comparator
 cdout dout 0 20f
 

@@ -1,5 +1,5 @@
 * two-phase nonoverlapping clock generator with delayed phases
-.subckt clockgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+.subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss
 
 * input buffer
 XMi1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u
@@ -126,4 +126,50 @@ XMq22p enable1 q21 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * wire load, estimated
 Cw2 p2 vss 20f
 Cw2d p2d vss 20f
+
+* chop state, toggled by the fall of p2
+* The clock is taken from the far end of p2 through a long-channel inverter, so the chopper
+* switches move only once Cs1 is off the summing nodes, with 190 ns left for o1 to settle.
+XMk1n ck2 p2 vss vss sg13_lv_nmos w=0.3u l=0.8u $ slow edge, later than p2 is off
+XMk1p ck2 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u $ twice the NMOS for equal edges
+XMk2n ck2b ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMk2p ck2b ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* chop mode, the divider's input is held low while chop is low
+XMm1n chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMm1p chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMm2n dn q vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMm3n dn chopb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMm2p dn q dns vdd sg13_lv_pmos w=1u l=0.13u
+XMm3p dns chopb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* master latch, open while p2 is high
+XMd1n dn ck2b m1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMd1p dn ck2 m1 vdd sg13_lv_pmos w=1u l=0.13u
+XMd2n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMd2p m2 m1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd3n m3 m2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak keeper
+XMd3p m3 m2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
+XMd4n m3 ck2 m1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMd4p m3 ck2b m1 vdd sg13_lv_pmos w=1u l=0.13u
+
+* slave latch, open while p2 is low; s1 holds the complement of the state q
+XMe1n m2 ck2 s1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMe1p m2 ck2b s1 vdd sg13_lv_pmos w=1u l=0.13u
+XMe2n q s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMe2p q s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMe3n s3 q vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak keeper
+XMe3p s3 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
+XMe4n s3 ck2b s1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMe4p s3 ck2 s1 vdd sg13_lv_pmos w=1u l=0.13u
+
+* chopper drivers, two stages each for the chopper gates of OTA1
+XMh1n h1 q vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMh1p h1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMh2n ch h1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XMh2p ch h1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMh3n h3 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMh3p h3 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMh4n chb h3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XMh4p chb h3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 .ends clockgen

@@ -1,12 +1,12 @@
 * Folded-cascode OTA of the first integrator, with boosted cascodes
-.subckt ota1 inp inn outp outn cmc cmref ibias vdd vss
-xcore inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp ota1_core
+.subckt ota1 inp inn outp outn cmc cmref ibias ch chb vdd vss
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp ota1_core
 xbn fp fn rf gcp gcn ibias vbp vdd vss gainboost_n
 xbp sp sn rs gpp gpn ibias vbp vdd vss gainboost_p
 .ends ota1
 
 * The core has the cascode gates on ports, so the booster loops can be opened in a testbench.
-.subckt ota1_core inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
+.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
 
 * bias from ibias
 XMb1 ibias ibias vss vss sg13_lv_nmos w=5.2u l=2u ng=4 $ 10 uA diode, sink density
@@ -35,20 +35,40 @@ XMr5 rt vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u $ 1/20 of the tail
 XMr6 rf inp rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
 XMr7 rf inn rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
 
+* input chopper, straight while ch is low
+XMci1 ia chb inp vss sg13_lv_nmos w=1u l=0.13u $ no DC current, smallest for least injection
+XMci2 ib chb inn vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
+XMci3 ib ch inp vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
+XMci4 ia ch inn vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
+
 * input pair
 XMt tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=20 $ 50 uA tail
-XM1 fn inp tail vdd sg13_lv_pmos w=40u l=0.4u ng=20 $ 25 uA, gm/Id 18, gm 450 uS
-XM2 fp inn tail vdd sg13_lv_pmos w=40u l=0.4u ng=20 $ 25 uA, gm/Id 18, gm 450 uS
+XM1 fa ia tail vdd sg13_lv_pmos w=40u l=0.4u ng=20 $ 25 uA, gm/Id 18, gm 450 uS
+XM2 fb ib tail vdd sg13_lv_pmos w=40u l=0.4u ng=20 $ 25 uA, gm/Id 18, gm 450 uS
 
-* folding sinks and NMOS cascodes
-XM3 fn ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
-XM4 fp ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
+* folding sinks
+XM3 fa ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
+XM4 fb ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
+
+* folding chopper, so the pair and the sinks are chopped and the cascodes are not
+XMcf1 fn chb fa vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 25 uA through about 200 ohm, 5 mV
+XMcf2 fp chb fb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
+XMcf3 fp ch fa vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
+XMcf4 fn ch fb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
+
+* NMOS cascodes
 XM5 outn gcn fn vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
 XM6 outp gcp fp vss sg13_lv_nmos w=32u l=1u ng=10 $ 25 uA, weak inversion for gm ro
 
 * PMOS cascodes and common-mode controlled sources
 XM7 outn gpn sn vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
 XM8 outp gpp sp vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 25 uA
-XM9 sn cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
-XM10 sp cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
+XM9 ta cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
+XM10 tb cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
+
+* source chopper, straight while ch is low
+XMcs1 sn ch ta vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 25 uA through about 200 ohm, 5 mV
+XMcs2 sp ch tb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1
+XMcs3 sp chb ta vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1
+XMcs4 sn chb tb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1
 .ends ota1_core

@@ -32,10 +32,12 @@ vp2 p2 0 pwl(@p2@)
 vp2b p2b 0 pwl(@p2b@)
 vp2d p2d 0 pwl(@p2d@)
 vp2db p2db 0 pwl(@p2db@)
+vch ch 0 0
+vchb chb 0 {vdd}
 vd d 0 pwl(@d@)
 vdb db 0 pwl(@db@)
 
-xin inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
 
 .save v(o1p) v(o1n)
 .control
