@@ -34,12 +34,12 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
     p2 = f"bp2 p2 vss v={VDD}-v(clk)" if p2_alive else "rp2 p2 vss 1k"
     cells = "\n".join([
         f".param vdd={VDD}",
-        ".subckt clockgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss",
+        ".subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
         p2, "rc1 clk vss 1meg",
         *[f"rq{i} {n} vss 1meg"
           for i, n in enumerate(["p1", "p1b", "p1d", "p1db", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
-        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d "
+        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n oa1p oa1n vdd vss",
         f"vsrc s vss {src}", f"rs s o1p {tau / 1e-12}", "cs o1p vss 1p",
         "vo1n o1n vss 0.6",
@@ -54,7 +54,7 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
         ".ends comparator",
     ])
     text = BENCH.read_text()
-    marker = "xclk clk p1"
+    marker = "xclk clk chop p1"
     assert marker in text, "the integrator bench no longer instances clockgen as expected"
     deck = text.replace(marker, cells + "\n" + marker, 1)
     return run_deck(tmp_path, "integrator1.spice", deck, timeout=300)

@@ -43,7 +43,7 @@ rl3 db vss 1k
 # Both cells sample in one phase and dump into the summing nodes in the other. The tests run
 # them as drawn (sample on p1) and with the phases swapped, so either state can be the worse.
 INPUT_CORE = """
-.subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db
 + o1p o1n oa1p oa1n vdd vss
 XMip inp {sample}d lp vss sg13_lv_nmos
 XMin inn {sample}d ln vss sg13_lv_nmos
@@ -63,7 +63,7 @@ cwsp sp vss 20f
 cwsn sn vss 20f
 cwop o1p vss 30f
 cwon o1n vss 30f
-xota sp sn oa1p oa1n cmc1 cmref1 ibias1 vdd vss ota1
+xota sp sn oa1p oa1n cmc1 cmref1 ibias1 ch chb vdd vss ota1
 xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
 .ends input_core
 """
@@ -120,8 +120,9 @@ c{tag}2 {out} 0 {1 / (2 * np.pi * 1e3 * f2)}
 def ota(name, a0, f1, f2, acm0, fc1, fc2, inputs="inp inn", floor=0.0):
     """Stand-in OTA: a differential and a common-mode path of two poles each, behind ROUT.
     The output common mode cannot fall below `floor`."""
+    chop = " ch chb" if name == "ota1" else ""
     return f"""
-.subckt {name} inp inn outp outn cmc cmref ibias vdd vss
+.subckt {name} inp inn outp outn cmc cmref ibias{chop} vdd vss
 {two_pole("d", *inputs.split(), "a2", a0, f1, f2)}ep xp cmo a2 0 0.5
 en cmo xn a2 0 0.5
 rop xp outp {ROUT}

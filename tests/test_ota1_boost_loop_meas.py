@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota1_boost_loop.spice"
 
 CORE = """
-.subckt ota1_core inp inn outp outn cmc cmref ibias vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
+.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
 bod 0 od i=1e-3*(v(inp,inn)-v(od)/1000)
 rod od 0 1e12
 vref cmref 0 0.5

@@ -44,11 +44,11 @@ def bootstrap(prefix, inp, out, pulses, missing=()):
 def run_bench(tmp_path, pulses_p=None, pulses_n=None, missing=()):
     cells = [
         f".param vdd={VDD}",
-        ".subckt clockgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss",
+        ".subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
         "bp1d p1d vss v=v(clk)", "bp1db p1db vss v=v(vdd)-v(clk)",
         *[f"rq{i} {n} vss 1meg" for i, n in enumerate(["p1", "p1b", "p2", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
-        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db p1 p1b p1d p1db p2 p2b p2d "
+        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n oa1p oa1n vdd vss",
         *bootstrap("xswp", "inp", "lp", pulses_p or {}, missing),
         *bootstrap("xswn", "inn", "ln", pulses_n or {}),
@@ -61,7 +61,7 @@ def run_bench(tmp_path, pulses_p=None, pulses_n=None, missing=()):
         ".ends comparator",
     ]
     text = BENCH.read_text()
-    marker = "xclk clk p1"
+    marker = "xclk clk chop p1"
     assert marker in text, "the sampler bench no longer instances clockgen as expected"
     deck = text.replace(marker, "\n".join(cells) + "\n" + marker, 1)
     return run_deck(tmp_path, "sampler.spice", deck, timeout=600)
