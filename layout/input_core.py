@@ -18,7 +18,7 @@ LAYERS = {
     "prBoundary": (189, 0),
 }
 
-PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "d", "db", "p1", "p1b", "p1d",
+PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
          "p1db", "p2", "p2b", "p2d", "p2db", "o1p", "o1n", "oa1p", "oa1n", "vdd", "vss"]
 
 # Lower row, left to right: instance, module, mirrored, cell port to core net
@@ -37,7 +37,7 @@ GAP = 2.0
 
 # Channel tracks from the bottom. Nets that reach the array sit at the top, so that the array's
 # pins drop only past their own group.
-TRACKS = ["vdd", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
+TRACKS = ["vdd", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
           "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
           "rp", "rn", "lp", "ln", "sn", "sp", "o1p", "o1n", "vss"]
 PITCH = 1.0

@@ -22,6 +22,7 @@ TRACK_PITCH = 0.6
 COLUMN_PITCH = 0.8
 PIN_PITCH = 1.6
 BAR = (-0.62, -0.30)
+GATE_BAR = 0.36
 
 
 def load_kit():
@@ -63,11 +64,11 @@ def cap(top, bottom, mirrored=False):
 
 
 def rows():
-    sinks = (("fn", "ibias", "vss"), ("fp", "ibias", "vss"))
+    sinks = (("fa", "ibias", "vss"), ("fb", "ibias", "vss"))
     cascodes_n = (("outn", "gcn", "fn"), ("outp", "gcp", "fp"))
     cascodes_p = (("outn", "gpn", "sn"), ("outp", "gpp", "sp"))
-    sources = (("sn", "cmc", "vdd"), ("sp", "cmc", "vdd"))
-    inputs = (("fn", "inp", "tail"), ("fp", "inn", "tail"))
+    sources = (("ta", "cmc", "vdd"), ("tb", "cmc", "vdd"))
+    inputs = (("fa", "ia", "tail"), ("fb", "ib", "tail"))
 
     capacitors = [cap("gcn", "vss"), cap("gpn", "vdd"), cap("gpp", "vdd", True), cap("gcp", "vss", True)]
 
@@ -77,6 +78,26 @@ def rows():
     cascode_row = pair("nmos", *cascodes_n, 3.2, 1, "ABBAABBAAB") + [
         fet("nmos", "vcasn", "vcasn", "xn", 3.2, 1),
         fet("nmos", "cmref", "vcasn", "rf", 3.2, 1),
+    ]
+
+    # choppers, each mirrored about the row's centre as the pair is
+    chopper_n = [
+        fet("nmos", "fn", "chb", "fa", 4, 0.13, 2),
+        fet("nmos", "fp", "ch", "fa", 4, 0.13, 2),
+        fet("nmos", "ia", "chb", "inp", 1, 0.13),
+        fet("nmos", "ib", "ch", "inp", 1, 0.13),
+        fet("nmos", "ia", "ch", "inn", 1, 0.13),
+        fet("nmos", "ib", "chb", "inn", 1, 0.13),
+        fet("nmos", "fn", "ch", "fb", 4, 0.13, 2),
+        fet("nmos", "fp", "chb", "fb", 4, 0.13, 2),
+    ]
+    chopper_p = [
+        tap("vdd"),
+        fet("pmos", "sn", "ch", "ta", 8, 0.13, 4),
+        fet("pmos", "sp", "chb", "ta", 8, 0.13, 4),
+        fet("pmos", "sp", "ch", "tb", 8, 0.13, 4),
+        fet("pmos", "sn", "chb", "tb", 8, 0.13, 4),
+        tap("vdd"),
     ]
 
     bias_n = [
@@ -167,6 +188,8 @@ def rows():
         ("nmos", [sinks_low], "centre"),
         ("ptap", [], "centre"),
         ("nmos", [sinks_high], "centre"),
+        ("nmos", [chopper_n], "centre"),
+        ("ptap", [], "centre"),
         ("nmos", [cascode_row], "centre"),
         ("ptap", [], "centre"),
         ("nmos", [bias_n], "centre"),
@@ -174,6 +197,7 @@ def rows():
         ("cmim", [capacitors], "centre"),
         ("pmos", [bias_p] + followers, "centre"),
         ("pmos", [output_p], "centre"),
+        ("pmos", [chopper_p], "centre"),
         ("pmos", [tail], "left"),
         ("pmos", [input_low], "left"),
         ("pmos", [input_high], "left"),
@@ -363,7 +387,8 @@ def draw(layout):
                     x = row["x"] + item["x"] + x
                     taken.append((x - 0.5, x + 0.5, 2 * number, 2 * number + 1))
 
-    pins = pin_plan(reach, x_rows, x_end, input_right)
+    stacks = [(left, right) for left, right, _, _ in taken]
+    pins = pin_plan(reach, x_rows, x_end, input_right, stacks)
     for net, x in pins.items():
         columns[net] = x
         taken.append((x - TRACK / 2, x + TRACK / 2, reach[net][0], top_band))
@@ -500,31 +525,42 @@ def draw(layout):
     return top
 
 
-def pin_plan(reach, x_rows, x_end, input_right):
-    """Pins sit in order along the top edge, the outputs clear of the input rows."""
-    order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp"]
+def pin_plan(reach, x_rows, x_end, input_right, stacks):
+    """Pins sit in order along the top edge, the outputs clear of the input rows.
+
+    A pin's column runs down through every row, so it steps right past the capacitors' via
+    stacks."""
+    order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp", "ch", "chb"]
     preferred = {net: statistics.median(reach[net][2]) for net in order}
     for net in ("outn", "outp"):
         preferred[net] = max(preferred[net], input_right + 4.0)
     left, right = x_rows + 3.0, x_end - 3.0
+
+    def clear(x):
+        return all(x + TRACK / 2 + 0.5 <= a or x - TRACK / 2 - 0.5 >= b for a, b in stacks)
+
     xs = []
     for net in order:
         x = min(max(preferred[net], left), right)
         if xs:
             x = max(x, xs[-1] + PIN_PITCH)
+        x = x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
+        while not clear(x):
+            x += COLUMN_PITCH
         xs.append(x)
-    overflow = xs[-1] - right
-    if overflow > 0:
-        xs = [x - overflow for x in xs]
-        for i in range(len(xs) - 2, -1, -1):
-            xs[i] = min(xs[i], xs[i + 1] - PIN_PITCH)
-    snapped = [x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH for x in xs]
-    return {net: round(x / 0.005) * 0.005 for net, x in zip(order, snapped)}
+    if xs[-1] > right:
+        raise RuntimeError(f"pins run {xs[-1] - right:.2f} um past the cell's right edge")
+    return {net: round(x / 0.005) * 0.005 for net, x in zip(order, xs)}
 
 
 def draw_gate(canvas, item, x0, y0, track):
     bottom, top = BAR
     left, right = item["bar"]
+
+    # a single short finger's bar is widened to hold its contact with its enclosures
+    if right - left < GATE_BAR:
+        middle = (left + right) / 2
+        left, right = middle - GATE_BAR / 2, middle + GATE_BAR / 2
     for finger_left, finger_right in item["fingers"]:
         canvas.box("poly", x0 + finger_left, y0 + bottom, x0 + finger_right, y0 - 0.17)
     canvas.box("poly", left, y0 + bottom, right, y0 + top)
