@@ -1,4 +1,4 @@
-* skodel clock generator, phase order and nonoverlap at the top level
+* skodel clock generator, phase order, nonoverlap and chop timing at the top level
 .include ../circuits/skodel.spice
 * Trapezoidal integration: against gear the same edges to 1 ps, in a fifth less time.
 .options method=trap reltol=1e-4
@@ -37,7 +37,7 @@ rclk clks clk 50
 
 cdout dout 0 20f
 
-.save v(vdd) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d)
+.save v(vdd) v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d) v(xdut.ch) v(xdut.chb)
 
 .control
 * Without a step limit ngspice takes the 0.1 ns print step as one, four times the cost of 2 ns.
@@ -70,6 +70,15 @@ meas tran p2_rise when v(xdut.p2)=lo rise=1 from=1770n
 let found = found and p1_fall gt 0 and p1d_fall gt 0 and p2_fall gt 0 and p2d_fall gt 0
 let found = found and p1d_off gt 0 and p2d_off gt 0 and p1_rise gt 0 and p2_rise gt 0
 
+* chop edges of the cycle, either way
+* They are searched from 1770 ns, not from the fall of p2, so that an edge ahead of it is seen.
+let half = 0.5*supply
+let ch_edge = -1
+let chb_edge = -1
+meas tran ch_edge when v(xdut.ch)=half cross=1 from=1770n
+meas tran chb_edge when v(xdut.chb)=half cross=1 from=1770n
+let chop_found = found and ch_edge gt 0 and chb_edge gt 0
+
 let order1 = (p1d_fall - p1_fall)*1e9
 let order2 = (p2d_fall - p2_fall)*1e9
 let gap12 = (p2_rise - p1d_off)*1e9
@@ -83,11 +92,26 @@ if gap21 lt gap
   let gap = gap21
 end
 
+let chop_first = ch_edge
+let chop_last = chb_edge
+if chb_edge lt ch_edge
+  let chop_first = chb_edge
+  let chop_last = ch_edge
+end
+let chop_after = (chop_first - p2_fall)*1e9
+let chop_before = (p1d_fall - chop_last)*1e9
+
 if found
   echo "order_ns = $&order"
   echo "nonoverlap_ns = $&gap"
 else
   echo "clockgen: an edge was not found, no figure"
+end
+if chop_found
+  echo "chop_after_p2_ns = $&chop_after"
+  echo "chop_before_p1d_ns = $&chop_before"
+else
+  echo "clockgen: a chop edge was not found, no chop figure"
 end
 .endc
 .end

@@ -130,12 +130,19 @@ Cw2d p2d vss 20f
 * chop state, toggled by the fall of p2
 * The clock is taken from the far end of p2 through a long-channel inverter, so the chopper
 * switches move only once Cs1 is off the summing nodes, with 190 ns left for o1 to settle.
-XMk1n ck2 p2 vss vss sg13_lv_nmos w=0.3u l=0.8u $ slow edge, later than p2 is off
-XMk1p ck2 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u $ twice the NMOS for equal edges
-XMk2n ck2b ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMk2p ck2b ck2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMk1n ck2s p2 vss vss sg13_lv_nmos w=0.3u l=0.8u $ slow edge, later than p2 is off
+XMk1p ck2s p2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u $ twice the NMOS for equal edges
+* The slow edge is restored before it reaches the transmission gates. Taken directly, its 0.3 ns
+* ramp holds the NMOS of one latch and the PMOS of the other on together, and a toggle can race
+* through both latches.
+XMk2n ck2b ck2s vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMk2p ck2b ck2s vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMk3n ck2 ck2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMk3p ck2 ck2b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * chop mode, the divider's input is held low while chop is low
+* Logic devices are 0.5u NMOS and 1u PMOS, the smallest with even edges. The NOR's series PMOS
+* pull up slowly, which costs nothing here because its input moves half a period before it is sampled.
 XMm1n chopb chop vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMm1p chopb chop vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMm2n dn q vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -163,13 +170,18 @@ XMe3p s3 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ weak keeper
 XMe4n s3 ck2b s1 vss sg13_lv_nmos w=0.5u l=0.13u
 XMe4p s3 ck2 s1 vdd sg13_lv_pmos w=1u l=0.13u
 
-* chopper drivers, two stages each for the chopper gates of OTA1
-XMh1n h1 q vss vss sg13_lv_nmos w=0.5u l=0.13u
+* chopper drivers
+* Each of ch and chb carries 32 fF of chopper gates in OTA1 and 20 fF of wire.
+XMh1n h1 q vss vss sg13_lv_nmos w=0.5u l=0.13u $ fan-out of 3, a light load on q
 XMh1p h1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMh2n ch h1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XMh2n ch h1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ edges as p2b's into about 60 fF
 XMh2p ch h1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XMh3n h3 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMh3p h3 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMh4n chb h3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XMh4n chb h3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ as XMh2n
 XMh4p chb h3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+
+* wire load, estimated
+Cwc ch vss 20f
+Cwcb chb vss 20f
 .ends clockgen
