@@ -133,8 +133,7 @@ Cw2d p2d vss 20f
 XMk1n ck2s p2 vss vss sg13_lv_nmos w=0.3u l=0.8u $ slow edge, later than p2 is off
 XMk1p ck2s p2 vdd vdd sg13_lv_pmos w=0.6u l=0.8u $ twice the NMOS for equal edges
 * The slow edge is restored before it reaches the transmission gates. Taken directly, its 0.3 ns
-* ramp holds the NMOS of one latch and the PMOS of the other on together, and a toggle can race
-* through both latches.
+* ramp leaves both latches partly open at once, and a toggle can race through both of them.
 XMk2n ck2b ck2s vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMk2p ck2b ck2s vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMk3n ck2 ck2b vss vss sg13_lv_nmos w=0.5u l=0.13u
