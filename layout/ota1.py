@@ -24,6 +24,12 @@ PIN_PITCH = 1.6
 BAR = (-0.62, -0.30)
 GATE_BAR = 0.36
 
+# The chopper's clocks move every cycle. Their columns keep this much room on either side and
+# their gate bands this much more above the row below, so that they couple alike into both
+# halves of the amplifier. A few fF into one folding node alone read as 0.3 mV of offset.
+CHOP = ("ch", "chb")
+CHOP_CLEARANCE = 2.0
+
 
 def load_kit():
     if db.Library.library_by_name("SG13_dev") is not None:
@@ -391,7 +397,8 @@ def draw(layout):
     pins = pin_plan(reach, x_rows, x_end, input_right, stacks)
     for net, x in pins.items():
         columns[net] = x
-        taken.append((x - TRACK / 2, x + TRACK / 2, reach[net][0], top_band))
+        room = CHOP_CLEARANCE if net in CHOP else 0.0
+        taken.append((x - TRACK / 2 - room, x + TRACK / 2 + room, reach[net][0], top_band))
     others = [net for net, (low, high, _) in reach.items() if net not in pins and high > low]
     for net in sorted(others, key=lambda n: (reach[n][0] - reach[n][1], n)):
         low, high, points = reach[net]
@@ -435,7 +442,8 @@ def draw(layout):
         if previous is None:
             row["y"] = ring_bottom + 1.5 - row["low"]
         else:
-            row["y"] = max(previous["y"] + previous["high"] - row["low"] + 0.3,
+            room = CHOP_CLEARANCE if set(CHOP) & set(tracks[2 * number][0]) else 0.0
+            row["y"] = max(previous["y"] + previous["high"] - row["low"] + 0.3 + room,
                            previous["y"] + previous["device_high"] - row["device_low"] + 2.0)
         row["y"] = round(row["y"] / 0.005) * 0.005
         previous = row
@@ -543,7 +551,7 @@ def pin_plan(reach, x_rows, x_end, input_right, stacks):
     for net in order:
         x = min(max(preferred[net], left), right)
         if xs:
-            x = max(x, xs[-1] + PIN_PITCH)
+            x = max(x, xs[-1] + PIN_PITCH + (CHOP_CLEARANCE if net == CHOP[0] else 0.0))
         x = x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
         while not clear(x):
             x += COLUMN_PITCH
