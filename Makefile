@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.spice \
 	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice
 
-.PHONY: sim bench test check signoff crossings gds layout plots clean
+.PHONY: sim bench test check signoff crossings unchopped-offset gds layout plots clean
 
 # whole modulator at the typical corner
 sim: layout
@@ -48,6 +48,14 @@ crossings: layout
 	-$(CROSSINGS)
 	python3 crossings/report.py build/crossings "$(subst -j $(JOBS) ,,$(CROSSINGS))" > build/crossings.md
 	mv build/crossings.md doc/crossings.md
+
+# the first integrator's offset with chop held low, once, outside CI
+build/integrator1_unchopped.spice: benches/integrator1.spice
+	mkdir -p build
+	sed 's/^vchop chop_s 0 pwl(0 0 {tramp} {vdd})$$/vchop chop_s 0 0/' $< > $@
+	grep -q '^vchop chop_s 0 0$$' $@
+unchopped-offset: layout build/integrator1_unchopped.spice
+	signoff sim records/unchopped.toml integrator1_unchopped --corner tt -j $(JOBS) --out build/unchopped
 
 clean:
 	rm -rf build

@@ -12,9 +12,11 @@ ibias vdd ibias 10u
 * chop state held straight
 vch ch 0 0
 vchb chb 0 {vdd}
-xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn_c gcp_c gpn_c gpp_c ota1_core
-xbn fp fn rf gcp gcn ibias vbp vdd vss gainboost_n
-xbp sp sn rs gpp gpn ibias vbp vdd vss gainboost_p
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn_c gcp_c gpn_c gpp_c ota1_core
+xbn fb fa rf gxb gxa ibias vbp vdd vss gainboost_n
+xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
+xbp tb ta rs gyb gya ibias vbp vdd vss gainboost_p
+xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
 
 * loop probes, booster side first; one loop is opened at a time
 vgcn gcn gcn_c dc 0 ac 0

@@ -1,12 +1,31 @@
 * Folded-cascode OTA of the first integrator, with boosted cascodes
 .subckt ota1 inp inn outp outn cmc cmref ibias ch chb vdd vss
-xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp ota1_core
-xbn fp fn rf gcp gcn ibias vbp vdd vss gainboost_n
-xbp sp sn rs gpp gpn ibias vbp vdd vss gainboost_p
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn gcp gpn gpp ota1_core
+
+* Each booster holds a chopped node, the folding node fa or fb or the source drain ta or tb,
+* and drives the cascode that node feeds in the present chop state. A booster's offset then
+* moves a chopped current and leaves the band; held on the cascode sources, 5 mV of it read
+* as 0.46 mV at the input.
+xbn fb fa rf gxb gxa ibias vbp vdd vss gainboost_n
+xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
+xbp tb ta rs gyb gya ibias vbp vdd vss gainboost_p
+xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
 .ends ota1
 
+* booster outputs to the cascode gates, straight while ch is low
+.subckt ota1_gatechop a b gate_a gate_b ch chb vdd vss
+XMn1 gate_a chb a vss sg13_lv_nmos w=0.5u l=0.13u $ gates settle through kohms, charge matters more
+XMp1 gate_a ch a vdd sg13_lv_pmos w=1u l=0.13u $ twice the NMOS, gates sit 0.25 to 0.7 V
+XMn2 gate_b chb b vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
+XMp2 gate_b ch b vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
+XMn3 gate_b ch a vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
+XMp3 gate_b chb a vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
+XMn4 gate_a ch b vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
+XMp4 gate_a chb b vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
+.ends ota1_gatechop
+
 * The core has the cascode gates on ports, so the booster loops can be opened in a testbench.
-.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
+.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn gcp gpn gpp
 
 * bias from ibias
 XMb1 ibias ibias vss vss sg13_lv_nmos w=5.2u l=2u ng=4 $ 10 uA diode, sink density
