@@ -69,6 +69,16 @@ def cap(top, bottom, mirrored=False):
     return {"kind": "cmim", "top": top, "bottom": bottom, "mirrored": mirrored}
 
 
+def gate_chopper(chb_on):
+    """Drain, gate and source of the booster-to-cascode switches of one device type."""
+    straight, crossed = ("chb", "ch") if chb_on == "nmos" else ("ch", "chb")
+    devices = []
+    for booster_a, booster_b, gate_a, gate_b in (("gxa", "gxb", "gcn", "gcp"), ("gya", "gyb", "gpn", "gpp")):
+        devices += [(gate_a, straight, booster_a), (gate_b, straight, booster_b),
+                    (gate_b, crossed, booster_a), (gate_a, crossed, booster_b)]
+    return devices
+
+
 def rows():
     sinks = (("fa", "ibias", "vss"), ("fb", "ibias", "vss"))
     cascodes_n = (("outn", "gcn", "fn"), ("outp", "gcp", "fp"))
@@ -76,7 +86,7 @@ def rows():
     sources = (("ta", "cmc", "vdd"), ("tb", "cmc", "vdd"))
     inputs = (("fa", "ia", "tail"), ("fb", "ib", "tail"))
 
-    capacitors = [cap("gcn", "vss"), cap("gpn", "vdd"), cap("gpp", "vdd", True), cap("gcp", "vss", True)]
+    capacitors = [cap("gxa", "vss"), cap("gya", "vdd"), cap("gyb", "vdd", True), cap("gxb", "vss", True)]
 
     sinks_low = pair("nmos", *sinks, 1.3, 2, "ABBAABBAAB")
     sinks_high = pair("nmos", *sinks, 1.3, 2, "BAABBAABBA")
@@ -87,7 +97,10 @@ def rows():
     ]
 
     # choppers, each mirrored about the row's centre as the pair is
-    chopper_n = [
+    gate_chopper_n = [fet("nmos", *device, 0.5, 0.13) for device in gate_chopper(chb_on="nmos")]
+    gate_chopper_p = [fet("pmos", *device, 1, 0.13) for device in gate_chopper(chb_on="pmos")]
+    half = len(gate_chopper_n) // 2
+    chopper_n = gate_chopper_n[:half] + [
         fet("nmos", "fn", "chb", "fa", 4, 0.13, 2),
         fet("nmos", "fp", "ch", "fa", 4, 0.13, 2),
         fet("nmos", "ia", "chb", "inp", 1, 0.13),
@@ -96,7 +109,7 @@ def rows():
         fet("nmos", "ib", "chb", "inn", 1, 0.13),
         fet("nmos", "fn", "ch", "fb", 4, 0.13, 2),
         fet("nmos", "fp", "chb", "fb", 4, 0.13, 2),
-    ]
+    ] + gate_chopper_n[half:]
     chopper_p = [
         tap("vdd"),
         fet("pmos", "sn", "ch", "ta", 8, 0.13, 4),
@@ -104,7 +117,7 @@ def rows():
         fet("pmos", "sp", "ch", "tb", 8, 0.13, 4),
         fet("pmos", "sn", "chb", "tb", 8, 0.13, 4),
         tap("vdd"),
-    ]
+    ] + gate_chopper_p + [tap("vdd")]
 
     bias_n = [
         fet("nmos", "ibias", "ibias", "vss", 5.2, 2, 4),
@@ -113,24 +126,24 @@ def rows():
         fet("nmos", "rf", "ibias", "vss", 2.6, 2, 2),
         fet("nmos", "xn", "vcasn", "vss", 0.5, 2.5),
         fet("nmos", "n_tailp", "ibias", "vss", 1.3, 2),
-        fet("nmos", "gcp", "n_shiftp", "n_tailp", 4, 2),
+        fet("nmos", "gxb", "n_shiftp", "n_tailp", 4, 2),
         fet("nmos", "n_loadp", "n_shiftr", "n_tailp", 4, 2),
         fet("nmos", "n_loadn", "n_shiftr", "n_tailn", 4, 2),
-        fet("nmos", "gcn", "n_shiftn", "n_tailn", 4, 2),
+        fet("nmos", "gxa", "n_shiftn", "n_tailn", 4, 2),
         fet("nmos", "n_tailn", "ibias", "vss", 1.3, 2),
     ]
 
     booster_p_n = [
-        fet("nmos", "vdd", "sp", "p_shiftp", 1, 1),
+        fet("nmos", "vdd", "tb", "p_shiftp", 1, 1),
         fet("nmos", "vdd", "rs", "p_shiftr", 1, 1),
-        fet("nmos", "vdd", "sn", "p_shiftn", 1, 1),
+        fet("nmos", "vdd", "ta", "p_shiftn", 1, 1),
         fet("nmos", "p_shiftp", "ibias", "vss", 0.65, 2),
         fet("nmos", "p_shiftr", "ibias", "vss", 0.65, 2),
         fet("nmos", "p_shiftn", "ibias", "vss", 0.65, 2),
-        fet("nmos", "gpp", "p_loadp", "vss", 0.5, 2),
+        fet("nmos", "gyb", "p_loadp", "vss", 0.5, 2),
         fet("nmos", "p_loadp", "p_loadp", "vss", 0.5, 2),
         fet("nmos", "p_loadn", "p_loadn", "vss", 0.5, 2),
-        fet("nmos", "gpn", "p_loadn", "vss", 0.5, 2),
+        fet("nmos", "gya", "p_loadn", "vss", 0.5, 2),
     ]
 
     bias_p = [
@@ -146,15 +159,15 @@ def rows():
         fet("pmos", "n_shiftp", "vbp", "vdd", 0.8, 0.5),
         fet("pmos", "n_shiftr", "vbp", "vdd", 0.8, 0.5),
         fet("pmos", "n_shiftn", "vbp", "vdd", 0.8, 0.5),
-        fet("pmos", "gcp", "n_loadp", "vdd", 1, 2),
+        fet("pmos", "gxb", "n_loadp", "vdd", 1, 2),
         fet("pmos", "n_loadp", "n_loadp", "vdd", 1, 2),
         fet("pmos", "n_loadn", "n_loadn", "vdd", 1, 2),
-        fet("pmos", "gcn", "n_loadn", "vdd", 1, 2),
+        fet("pmos", "gxa", "n_loadn", "vdd", 1, 2),
         fet("pmos", "p_tailp", "vbp", "vdd", 1.6, 0.5),
-        fet("pmos", "gpp", "p_shiftp", "p_tailp", 4, 1),
+        fet("pmos", "gyb", "p_shiftp", "p_tailp", 4, 1),
         fet("pmos", "p_loadp", "p_shiftr", "p_tailp", 4, 1),
         fet("pmos", "p_loadn", "p_shiftr", "p_tailn", 4, 1),
-        fet("pmos", "gpn", "p_shiftn", "p_tailn", 4, 1),
+        fet("pmos", "gya", "p_shiftn", "p_tailn", 4, 1),
         fet("pmos", "p_tailn", "vbp", "vdd", 1.6, 0.5),
         tap("vdd"),
     ]
@@ -162,7 +175,7 @@ def rows():
     # The n-side followers sit in wells of their own, tied to their sources.
     followers = [
         [tap(net), fet("pmos", net, gate, "vss", 6, 0.5)]
-        for net, gate in (("n_shiftp", "fp"), ("n_shiftr", "rf"), ("n_shiftn", "fn"))
+        for net, gate in (("n_shiftp", "fb"), ("n_shiftr", "rf"), ("n_shiftn", "fa"))
     ]
 
     output_p = (
