@@ -28,6 +28,10 @@ PHASES = {
 # release of the rest state: p2 and p2d open, then p1d closes
 RELEASE = {"p2": 1.0e-9, "p2d": 1.5e-9, "p1d": 3.0e-9}
 
+# the integrator decks hand their phases to the clock generator here, once the released
+# phases have reached the levels that it drives in its first p1
+HANDOVER = 5.0e-9
+
 # levels and decisions change early in p1, while the input switches track
 CHANGE_AT = 20e-9
 READ_AT = 190e-9
@@ -53,9 +57,22 @@ SWEEP = (-0.48, 0.48, 0.12)
 # OTA2's input capacitance, an estimate: half of OTA1's input pair
 INPUT_CAP2 = 0.1e-12
 
+# OTA2's p2 load in its .ac and .noise: Ci2 in series with Cs2, Cd2 and its input, the CMFB's
+# sense capacitor and the comparator's input, an estimate
+LOAD2 = 0.45e-12
+
 # integrating capacitors, in unit cells of the kit's cap_cmim at the corner
 CI1_UNITS = 16
 CI2_UNITS = 1
+
+# OTA1's offset, chopped to a square wave at fs/2
+# No block run has mismatch, so the amplitude is the 3 sigma of the unchopped offset that the
+# integrator1 bench read over 8 mismatch samples at tt (-5.51 to 4.48 mV about its mean).
+CHOP_OFFSET = 5e-3
+CHOP_FREQUENCY = 0.5 / PERIOD
+
+# source resistance of refp and of refn in the benches
+REFERENCE_RESISTANCE = 20.0
 
 BOLTZMANN = 1.380649e-23
 
@@ -111,6 +128,12 @@ class Parameters:
     ci2: float                   # F
     threshold: float             # comparator offset, V
     hysteresis: float            # V, added to the threshold after a one, taken off after a zero
+    chopped1: float = 0.0        # V^2/Hz, in-band density that chopping leaves of the flicker
+    chop_offset1: float = CHOP_OFFSET
+    white2: float = 0.0          # V^2/Hz, OTA2 input-referred
+    flicker2: float = 0.0        # V^2, OTA2 flicker density times frequency
+    gbw2: float = 0.0            # Hz, with its p2 load
+    reference: float = 0.0       # V^2/Hz, differential white density of refp - refn
     notes: dict = field(default_factory=dict)
 
     @property
@@ -136,6 +159,10 @@ class Parameters:
     @property
     def beta1(self):
         return self.ci1 / (self.ci1 + self.cs1 + self.input_cap1)
+
+    @property
+    def beta2(self):
+        return self.ci2 / (self.ci2 + self.cs2 + self.cd2 + INPUT_CAP2)
 
 
 # deck text
@@ -198,6 +225,29 @@ def phase_sources(cycles, rest_state=True, names=("p1", "p1d", "p2", "p2d"), del
         wave = phase(name, cycles, rest_state, delay)
         sources[name] = pwl(wave)
         sources[name + "b"] = pwl(complement(wave))
+    return sources
+
+
+def rest_sources():
+    """Waveforms that hold p2, p2d and p1d in the rest state and release them, with their
+    complements; each ends at the level that the clock generator drives in its first p1."""
+    sources = {}
+    for name in ("p2", "p2d", "p1d"):
+        start, end = ("0", "{vdd}") if name == "p1d" else ("{vdd}", "0")
+        wave = [(0.0, start), (RELEASE[name], start), (RELEASE[name] + EDGE, end)]
+        sources["rest_" + name] = pwl(wave)
+        sources["rest_" + name + "b"] = pwl(complement(wave))
+    return sources
+
+
+def clock_sources(rest=True):
+    """Clock generator's clk, high from t = 0 so that it starts in p1, and the handover of the
+    rest state."""
+    sources = {"clk": (f"pulse({{vdd}} 0 {PERIOD / 2 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+                       f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})"),
+               "handover": pwl([(0.0, "0"), (HANDOVER, "0"), (HANDOVER + EDGE, "{vdd}")])}
+    if rest:
+        sources.update(rest_sources())
     return sources
 
 
@@ -297,7 +347,7 @@ def unity_crossing(frequency, magnitude):
     above = magnitude >= 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) != 1 or not above[0]:
-        raise BlockError(f"OTA1 gain crosses unity {len(falls)} times going down, once expected")
+        raise BlockError(f"the gain crosses unity {len(falls)} times going down, once expected")
     k = falls[0]
     share = math.log(magnitude[k]) / math.log(magnitude[k] / magnitude[k + 1])
     return math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k]))
@@ -310,7 +360,7 @@ def fit_noise(frequency, density):
     basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)
     if white <= 0 or flicker < 0:
-        raise BlockError(f"OTA1 noise does not fit white plus 1/f (white {white:.3g}, "
+        raise BlockError(f"the noise does not fit white plus 1/f (white {white:.3g}, "
                          f"flicker {flicker:.3g})")
     return white, flicker
 
@@ -320,7 +370,7 @@ def fit_noise(frequency, density):
 OTA1_SMALL_SIGNAL = """op
 ac dec 20 1k 1g
 wrdata ac.txt v(outp,outn) i(vsig) i(vunit1) i(vunit2)
-noise v(outp,outn) vsig dec 10 10 10meg
+noise v(outp,outn) vsig dec 10 10 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum"""
 
@@ -350,18 +400,60 @@ def run_ota1(corner):
     unit1 = abs(complex(ac[at, 7], ac[at, 8])) / omega
     unit2 = abs(complex(ac[at, 10], ac[at, 11])) / omega
 
-    noise = read_columns(folder / "noise.txt", 2)
-    band = (noise[:, 0] >= 10) & (noise[:, 0] <= 1e6)
-    white, flicker = fit_noise(noise[band, 0], noise[band, 1])
+    table = read_columns(folder / "noise.txt", 2)
+    band = (table[:, 0] >= 10) & (table[:, 0] <= 1e6)
+    white, flicker = fit_noise(table[band, 0], table[band, 1])
     return dict(error1=(output, error), gbw1=gbw, input_cap1=input_cap, white1=white,
-                flicker1=flicker, ci1=CI1_UNITS * unit1, ci2=CI2_UNITS * unit2)
+                flicker1=flicker,
+                chopped1=chopped_flicker(table[:, 0], table[:, 1], white, flicker),
+                ci1=CI1_UNITS * unit1, ci2=CI2_UNITS * unit2)
+
+
+def chopped_flicker(frequency, density, white, flicker, chop=CHOP_FREQUENCY, highest=999):
+    """In-band density of the flicker that a square-wave chopper at `chop` leaves: the flicker
+    part of the density at each odd harmonic k of the chop frequency, weighted 8 / (pi k)^2.
+    The measured density is read up to its last point, the fitted 1/f beyond it."""
+    if frequency[-1] < 10 * chop:
+        raise BlockError(f"the noise run ends at {frequency[-1]:.3g} Hz, under ten times the "
+                         f"chop frequency")
+    order = np.arange(1, highest + 1, 2)
+    at = order * chop
+    inside = at <= frequency[-1]
+    measured = np.exp(np.interp(np.log(at[inside]), np.log(frequency), np.log(density ** 2)))
+    part = np.concatenate([np.maximum(measured - white, 0.0), flicker / at[~inside]])
+    return float(np.sum(8 / (math.pi * order) ** 2 * part))
+
+
+# OTA2's small-signal runs: gain-bandwidth with its p2 load, and noise referred to its input
+OTA2_SMALL_SIGNAL = """op
+ac dec 20 1k 1g
+wrdata ac.txt v(outp,outn)
+noise v(outp,outn) vsig dec 10 10 10meg
+setplot noise1
+wrdata noise.txt inoise_spectrum"""
 
 
 def run_ota2(corner):
     template = (DECKS / "ota2.sp").read_text()
-    text = fill(template, header=corner.header, netlist=corner.netlist, sweep=sweep_points())
+    text = fill(template, header=corner.header, netlist=corner.netlist, sweep=sweep_points(),
+                small_signal=OTA2_SMALL_SIGNAL, load=f"{LOAD2:.4g}")
     folder = run_deck(corner, "ota2", text)
-    return dict(error2=read_sweep(folder / "sweep.txt", corner.vdd))
+    output, error = read_sweep(folder / "sweep.txt", corner.vdd)
+    ac = read_columns(folder / "ac.txt", 3)
+    table = read_columns(folder / "noise.txt", 2)
+    band = (table[:, 0] >= 10) & (table[:, 0] <= 1e6)
+    white, flicker = fit_noise(table[band, 0], table[band, 1])
+    return dict(error2=(output, error), gbw2=unity_crossing(ac[:, 0], np.hypot(ac[:, 1],
+                                                                             ac[:, 2])),
+                white2=white, flicker2=flicker)
+
+
+def output_resistance2(gbw2, ci2):
+    """Closed-loop output resistance of the second integrator in p1, 1 / (beta gm), with gm
+    from the gain-bandwidth into its load and Ci2 with OTA2's input as the only feedback."""
+    gm = 2 * math.pi * gbw2 * LOAD2
+    beta = ci2 / (ci2 + INPUT_CAP2)
+    return 1 / (beta * gm)
 
 
 # integrators
@@ -451,7 +543,7 @@ def run_cycles(corner, name, sources, cycles):
 def run_integrator1(corner, error1, parasitic):
     cycles = len(INTEGRATOR1_CYCLES)
     levels = [u for u, _ in INTEGRATOR1_CYCLES] + [INTEGRATOR1_CLOSING]
-    sources = phase_sources(cycles + 1)
+    sources = clock_sources()
     sources.update(decision_sources([v for _, v in INTEGRATOR1_CYCLES] + [1]))
     inp = [f"{VCM_IN + u * VREF / 2:.6f}" for u in levels]
     inn = [f"{VCM_IN - u * VREF / 2:.6f}" for u in levels]
@@ -472,7 +564,7 @@ def run_integrator1(corner, error1, parasitic):
 def run_integrator2(corner, error2, ci2):
     cycles = len(INTEGRATOR2_CYCLES)
     levels = [x for x, _ in INTEGRATOR2_CYCLES]
-    sources = phase_sources(cycles + 1)
+    sources = clock_sources()
     sources.update(decision_sources([v for _, v in INTEGRATOR2_CYCLES] + [1]))
     half = corner.vdd / 2
     sources["o1p"] = pwl(steps([f"{half + x / 2:.6f}" for x in levels], PERIOD + CHANGE_AT))
@@ -507,7 +599,7 @@ def read_threshold(decisions, levels):
     return round((rising + falling) / 2, 9), round((falling - rising) / 2, 9)
 
 
-def run_comparator(corner):
+def run_comparator(corner, resistance):
     levels = comparator_levels()
     cycles = len(levels)
     half = corner.vdd / 2
@@ -518,7 +610,7 @@ def run_comparator(corner):
     stop = cycles * PERIOD
     template = (DECKS / "comparator.sp").read_text()
     text = fill(template, header=corner.header, netlist=corner.netlist, stop=f"{stop:.4e}",
-                **sources)
+                resistance=f"{resistance:.4g}", **sources)
     folder = run_deck(corner, "comparator", text)
     wave = read_columns(folder / "output.txt", 2)
     at = np.arange(cycles) * PERIOD + COMPARATOR_P1_DELAY + 150e-9
@@ -535,8 +627,10 @@ def measure(corner):
     ota2 = run_ota2(corner)
     integrator1 = run_integrator1(corner, ota1["error1"], ota1["input_cap1"] / ota1["ci1"])
     integrator2 = run_integrator2(corner, ota2["error2"], ota1["ci2"])
-    comparator = run_comparator(corner)
+    comparator = run_comparator(corner, output_resistance2(ota2["gbw2"], ota1["ci2"]))
     notes = {**integrator1.pop("notes"), **integrator2.pop("notes")}
     values = {**ota1, **ota2, **integrator1, **integrator2, **comparator}
-    return Parameters(corner=corner.name, vdd=corner.vdd, kelvin=corner.temp + 273.15,
-                      notes=notes, **values)
+    kelvin = corner.temp + 273.15
+    return Parameters(corner=corner.name, vdd=corner.vdd, kelvin=kelvin,
+                      reference=2 * 4 * BOLTZMANN * kelvin * REFERENCE_RESISTANCE, notes=notes,
+                      **values)

@@ -1,13 +1,14 @@
 """Post script of the modulator bench: the model's ones density at the bench's corner and input.
 
-The model takes both OTAs' error curves from DC sweeps made here, from the header of the bench's
-own deck, and the loop's coefficients from the architecture, since a DC input's density rests
-only on the balance of charge at the first integrator. It is compared with the bench's density
-held by that balance (ones_density_fine); the count alone moves in steps of 1/64.
+The model's own block runs are made here from the header of the bench's deck, and the loop
+runs on all that they measure, as for the SNDR, without noise. It is compared with the bench's
+density held by the first integrator's charge balance (ones_density_fine); the count alone
+moves in steps of 1/64.
 """
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -52,6 +53,12 @@ def measured(log, name):
     return value
 
 
+def gap(params, input_fs, balance):
+    """The model's ones density at a DC input, and its distance from the bench's."""
+    model = loop.ones_density(params, input_fs)
+    return model, abs(balance - model)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -64,6 +71,8 @@ def main():
             vdd, temp, input_fs = (float(values[key]) for key in ("vdd", "temp", "input_fs"))
         except (KeyError, ValueError) as e:
             raise blocks.BlockError(f"run.sp: the header does not set {e}")
+        count = measured(folder / "run.log", "ones_density")
+        balance = measured(folder / "run.log", "ones_density_fine")
         work = folder / "model"
         work.mkdir(exist_ok=True)
         header = work / "header.spice"
@@ -71,22 +80,24 @@ def main():
         corner = blocks.Corner(name=os.environ.get("SIGNOFF_CORNER", "corner"), vdd=vdd,
                                temp=temp, header=header, netlist=folder / "cells.spice",
                                folder=work)
-        count = measured(folder / "run.log", "ones_density")
-        balance = measured(folder / "run.log", "ones_density_fine")
-
-        params = loop.ideal_parameters(vdd, temp)
-        params.error1 = blocks.run_ota1_sweep(corner)["error1"]
-        params.error2 = blocks.run_ota2(corner)["error2"]
+        start = cpu_seconds()
+        params = blocks.measure(corner)
     except blocks.BlockError as e:
         print(f"density: {e}", file=sys.stderr)
         print("density: a block run failed, no figure", file=sys.stderr)
         return 1
 
-    model = loop.ones_density(params, input_fs)
+    model, difference = gap(params, input_fs, balance)
     print(f"model_ones_density = {model:.5f}")
     print(f"model_count_gap = {abs(count - model):.5f}")
-    print(f"model_density_gap = {abs(balance - model):.5f}")
+    print(f"model_density_cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"model_density_gap = {difference:.5f}")
     return 0
+
+
+def cpu_seconds():
+    return sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
+                                                resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

@@ -56,9 +56,12 @@ def band_bins(length, fs=FS, band=BAND):
     return int(math.floor(band * length / fs))
 
 
-def read(x, tone, fs=FS, band=BAND, harmonics=HARMONICS):
+def read(x, tone, fs=FS, band=BAND, harmonics=HARMONICS, below=0.0):
     """SNDR of a record holding a coherent tone in bin `tone`; harmonics 2 to `harmonics` that
-    fall in the band count as distortion, and the first DC_BINS bins are left out."""
+    fall in the band count as distortion. The first DC_BINS bins are left out, and `below`,
+    the noise power under the first counted bin from another estimate, is added instead."""
+    if not below >= 0:
+        raise ValueError(f"noise power below the band of {below!r}")
     power = power_spectrum(x)
     top = band_bins(len(x), fs, band)
     if not DC_BINS + LOBE < tone < top - LOBE:
@@ -78,7 +81,7 @@ def read(x, tone, fs=FS, band=BAND, harmonics=HARMONICS):
         if k + LOBE <= top:
             found[order] = float(np.sum(power[lobe(k)]))
             taken[lobe(k)] = True
-    noise = float(np.sum(power[in_band & ~taken]))
+    noise = float(np.sum(power[in_band & ~taken])) + below
     distortion = sum(found.values())
     return Reading(sndr_db=10 * math.log10(signal / (noise + distortion)), signal=signal,
                    noise=noise, harmonics=found)

@@ -7,8 +7,12 @@ vsup vdd 0 {vdd}
 vss vss 0 0
 
 * ramp about vcmo, each step set while p1 is low
-vo2p o2p 0 pwl(@o2p@)
-vo2n o2n 0 pwl(@o2n@)
+* Each side is driven through the second integrator's output resistance in p1, so the
+* kickback moves o2 as it would in the modulator.
+vo2p o2p_s 0 pwl(@o2p@)
+vo2n o2n_s 0 pwl(@o2n@)
+ro2p o2p_s o2p @resistance@
+ro2n o2n_s o2n @resistance@
 
 vp1 p1 0 pwl(@p1@)
 vp1b p1b 0 pwl(@p1b@)

@@ -14,6 +14,7 @@ rrefn refn_s refn 20
 rvcmi vcmi_s vcmi 20
 rvcmo vcmo_s vcmo 20
 ibias1 vdd ibias1 10u
+ibias2 vdd ibias2 5u
 
 * input levels, each set early in the p1 that samples it
 vinp inp_s 0 pwl(@inp@)
@@ -21,23 +22,46 @@ vinn inn_s 0 pwl(@inn@)
 rinp inp_s inp 50
 rinn inn_s inn 50
 
-* phases, all switches but p1d closed at the start
-* With p1, p2 and p2d closed the summing nodes sit at vcmi, the outputs at vcmo and the
-* CMFB at its balance, so the operating point at t = 0 is the integrator's rest state.
-vp1 p1 0 pwl(@p1@)
-vp1b p1b 0 pwl(@p1b@)
-vp1d p1d 0 pwl(@p1d@)
-vp1db p1db 0 pwl(@p1db@)
-vp2 p2 0 pwl(@p2@)
-vp2b p2b 0 pwl(@p2b@)
-vp2d p2d 0 pwl(@p2d@)
-vp2db p2db 0 pwl(@p2db@)
-vch ch 0 0
-vchb chb 0 {vdd}
+* clock generator, chopping, from a clock that starts high
+vclk clk_s 0 @clk@
+rclk clk_s clk 50
+vchop chop 0 {vdd}
+xclk clk chop p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
+
+* rest state
+* Until the handover, p2 and p2d are held closed and p1d open, and then released in that
+* order. With p1 closed as well the summing nodes sit at vcmi, the outputs at vcmo and the CMFB
+* at its balance, so the operating point at t = 0 is the integrator's rest state. Each held
+* phase has reached the clock generator's level before its output takes over, so no charge
+* is shared at the handover.
+.subckt rest_hold phase generated rest control
+shold phase rest 0 control held
+sjoin phase generated control 0 joined
+.ends rest_hold
+.model held sw vt=-0.6 vh=0 ron=1 roff=1e12
+.model joined sw vt=0.6 vh=0 ron=1 roff=1e12
+vhandover handover 0 pwl(@handover@)
+vrest_p2 rest_p2 0 pwl(@rest_p2@)
+vrest_p2b rest_p2b 0 pwl(@rest_p2b@)
+vrest_p2d rest_p2d 0 pwl(@rest_p2d@)
+vrest_p2db rest_p2db 0 pwl(@rest_p2db@)
+vrest_p1d rest_p1d 0 pwl(@rest_p1d@)
+vrest_p1db rest_p1db 0 pwl(@rest_p1db@)
+xhold_p2 p2 cg_p2 rest_p2 handover rest_hold
+xhold_p2b p2b cg_p2b rest_p2b handover rest_hold
+xhold_p2d p2d cg_p2d rest_p2d handover rest_hold
+xhold_p2db p2db cg_p2db rest_p2db handover rest_hold
+xhold_p1d p1d cg_p1d rest_p1d handover rest_hold
+xhold_p1db p1db cg_p1db rest_p1db handover rest_hold
+
+* decisions, each set early in its p1
 vd d 0 pwl(@d@)
 vdb db 0 pwl(@db@)
 
 xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+
+* o1 loaded by the second integrator, as in the modulator
+xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 
 .save v(o1p) v(o1n)
 .control

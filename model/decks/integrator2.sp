@@ -19,15 +19,33 @@ ibias2 vdd ibias2 5u
 vo1p o1p 0 pwl(@o1p@)
 vo1n o1n 0 pwl(@o1n@)
 
-* phases, all switches but p1d closed at the start, as for the first integrator
-vp1 p1 0 pwl(@p1@)
-vp1b p1b 0 pwl(@p1b@)
-vp1d p1d 0 pwl(@p1d@)
-vp1db p1db 0 pwl(@p1db@)
-vp2 p2 0 pwl(@p2@)
-vp2b p2b 0 pwl(@p2b@)
-vp2d p2d 0 pwl(@p2d@)
-vp2db p2db 0 pwl(@p2db@)
+* clock generator, chopping, from a clock that starts high
+vclk clk_s 0 @clk@
+rclk clk_s clk 50
+vchop chop 0 {vdd}
+xclk clk chop p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
+
+* rest state, released and handed to the clock generator as for the first integrator
+.subckt rest_hold phase generated rest control
+shold phase rest 0 control held
+sjoin phase generated control 0 joined
+.ends rest_hold
+.model held sw vt=-0.6 vh=0 ron=1 roff=1e12
+.model joined sw vt=0.6 vh=0 ron=1 roff=1e12
+vhandover handover 0 pwl(@handover@)
+vrest_p2 rest_p2 0 pwl(@rest_p2@)
+vrest_p2b rest_p2b 0 pwl(@rest_p2b@)
+vrest_p2d rest_p2d 0 pwl(@rest_p2d@)
+vrest_p2db rest_p2db 0 pwl(@rest_p2db@)
+vrest_p1d rest_p1d 0 pwl(@rest_p1d@)
+vrest_p1db rest_p1db 0 pwl(@rest_p1db@)
+xhold_p2 p2 cg_p2 rest_p2 handover rest_hold
+xhold_p2b p2b cg_p2b rest_p2b handover rest_hold
+xhold_p2d p2d cg_p2d rest_p2d handover rest_hold
+xhold_p2db p2db cg_p2db rest_p2db handover rest_hold
+xhold_p1d p1d cg_p1d rest_p1d handover rest_hold
+xhold_p1db p1db cg_p1db rest_p1db handover rest_hold
+
 vd d 0 pwl(@d@)
 vdb db 0 pwl(@db@)
 
