@@ -2,8 +2,8 @@
 
 The model in model/ runs the loop's difference equations with what short block runs measure at
 the same corner, and reads the peak SNDR of a coherent tone near 1 kHz. It is the `model` command
-bench of signoff/skodel.toml and runs at every corner. The modulator bench runs a reduced copy
-of it for `model_density_gap`.
+bench of signoff/skodel.toml and runs at every corner. The modulator bench makes the same block
+runs and runs the loop without noise for `model_density_gap`.
 
 ## Equations
 
@@ -20,24 +20,45 @@ The first integrator's output then settles toward y1' within p2. The p2d edge fi
 wrong way, it slews while the remaining travel exceeds the slew rate times tau, and then settles
 with tau. Both outputs clip 0.25 V from either rail.
 
+OTA1 is chopped at fs/2, so its offset Vos stands on the summing node with a sign c that flips
+once a cycle, after p2 opens. The summing node floats in p1 and keeps its charge, so we carry
+y1 + (1 + cp1)(e1(y1) + c Vos) across the flip. o1 steps by about 2 (1 + cp1) Vos, Cs2 samples
+the stepped value, and the p2 that follows balances against e1(y1') + c Vos. The offset thus
+leaves as a square wave at fs/2 through both integrators and the comparator, and whatever the
+1-bit quantiser folds of it into the band shows in the loop's own output.
+
 ## Block runs
 
 Each corner runs five short decks (model/decks/) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-The input core is the extracted core, and its deck names only its ports.
+The input core is the extracted core unless the run asks for schematics, and its deck names only
+its ports.
 
 | Deck | Circuit | Analyses | What the model takes |
 |---|---|---|---|
-| ota1 | OTA1 alone | .dc of the output over +-0.48 V, .ac, .noise | e1(y), GBW with its p2 load, input capacitance, noise density, unit capacitors of Ci1 and Ci2 |
-| ota2 | OTA2 alone | .dc of the output over +-0.48 V | e2(y) |
-| integrator1 | drawn input core, ideal phases | 10 cycles, 4.1 us | charge per cycle over nine input levels (S as a 5th-order polynomial), the DAC step, f, and the full-scale step's slew, kick and 0.1 % settling |
-| integrator2 | second integrator, ideal phases | 6 cycles, 2.5 us | a2, b2 and c2 from the charge per cycle |
-| comparator | comparator | 50 decisions on a ramp of 0.25 mV steps | offset and hysteresis |
+| ota1 | OTA1 alone, ch held low | .dc of the output over +-0.48 V, .ac, .noise to 100 MHz | e1(y), GBW with its p2 load, input capacitance, noise density, unit capacitors of Ci1 and Ci2 |
+| ota2 | OTA2 alone | .dc of the output over +-0.48 V, .ac and .noise into 0.45 pF a side | e2(y), GBW2, noise density |
+| integrator1 | drawn input core loaded by integrator2, phases from clockgen with chop high | 10 cycles, 4.1 us | charge per cycle over nine input levels (S as a 5th-order polynomial), the DAC step, f, and the full-scale step's slew, kick and 0.1 % settling |
+| integrator2 | second integrator, phases from clockgen | 6 cycles, 2.5 us | a2, b2 and c2 from the charge per cycle |
+| comparator | comparator, o2 driven through integrator2's output resistance | 50 decisions on a ramp of 0.25 mV steps | offset and hysteresis |
 
-The integrator decks start from a rest state with p1, p2 and p2d closed, where the summing nodes
-sit at vcmi, the outputs at vcmo and the CMFB at its balance. The operating point at t = 0 is
-then the integrator's own, and no power-up is simulated. The charge per cycle is read at the end
-of each p1 and corrected for the OTA's error from its table, so the coefficients hold no finite
-gain. The fit of the first integrator leaves 0.15 to 1.3 uV on steps of up to 0.2 V.
+Both integrator decks start from a rest state with p1, p2 and p2d closed, where the summing
+nodes sit at vcmi, the outputs at vcmo and the CMFB at its balance. The operating point at t = 0
+is then the integrator's own, and no power-up is simulated. The clock starts high, so the clock
+generator's own state at t = 0 is its first p1. p2, p2d and p1d (with their complements) are held
+by switches of 1 ohm from ideal sources, released in the order p2, p2d, p1d within 3 ns, and at
+5 ns handed to the clock generator's outputs, once both sides stand at the same level. Every
+later edge is the clock generator's at its real load, and ch and chb toggle after each p2 as in
+the product.
+
+The charge per cycle is read at the end of each p1, after the chopper's step has settled, and
+corrected for the OTA's error from its table, so the coefficients hold no finite gain. The fit of
+the first integrator leaves 1.2 to 1.5 uV on steps of up to 0.2 V.
+
+The comparator's inputs are driven through a resistance, so its kickback moves o2 as the second
+integrator's output would let it. The resistance is 1/(beta gm) of OTA2 in p1, with gm from
+GBW2 into its 0.45 pF load and beta = Ci2/(Ci2 + Cin2): 5.3 kohm at tt and 6.5 kohm at
+ss_hot. A pure resistance
+drops the capacitance that holds o2 in the modulator, so it overstates the kickback.
 
 The drawn core couples the left plates of Cs1 to the summing nodes through about 1.5 fF of wiring
 (f = -3e-4), so the fit takes the input's move between samples as a column of its own. Without
@@ -70,92 +91,171 @@ tie's noise reaches them at all.
 ## Noise
 
 Noise is not simulated in transient. The model adds it as seeded random samples, and every noise
-figure here is an estimate.
+figure here is an estimate. The bench prints each density it uses (ota1_white_nv and the like)
+beside the terms.
 
-- kT/C: 4kT/C differential a cycle for Cs1, Cs2 and Cd2, each taken as its coefficient times Ci
-  at the corner. Cs1's enters at the input, the other two in the second integrator.
-- OTA1 thermal: the white density of its input-referred noise, sampled at the end of p2 from a
-  noise bandwidth of pi/2 times beta GBW. Folding this way gives 50 to 70 times the density
-  below 10 kHz.
-- OTA1 flicker: the 1/f part of the same .noise, synthesised from the record's first bin up.
-- OTA2's noise is not added. The loop shapes it by a first difference, and the budget puts it
-  under 2 uV.
+| Term | Source | How it enters |
+|---|---|---|
+| kT/C | 4kT/C differential a cycle for Cs1, Cs2 and Cd2, each C its coefficient times Ci at the corner | Cs1's at the input, the other two in the second integrator |
+| OTA1 thermal | white part of OTA1's input noise, sampled at the end of p2 from a noise bandwidth of pi/2 times beta GBW | at the input, which folds 50 to 70 times the density into the band |
+| OTA1 flicker, chopped | 1/f part of the same .noise, as the chopper leaves it (below) | at the input |
+| OTA1 flicker, unchopped | the 1/f fit itself, from the record's first bin up | printed only |
+| reference | 4kT of the benches' 20 ohm on refp and on refn, sampled on Cs1 from the same bandwidth as OTA1's thermal noise | with the DAC's charge, times the decision |
+| OTA2 | OTA2's white noise sampled from pi/2 beta2 GBW2, and its 1/f | on OTA2's summing node like e2, in the second integrator |
 
-The SNDR is read from 2^16 samples with a Hann window, the tone in bin 27 (1054.7 Hz), and the
-band from bin 3 to 10 kHz (117 Hz to 10 kHz). Harmonics 2 to 5 lie in the band and count as
-distortion. A longer record would reach lower frequencies and count more flicker.
+The noise is counted from 1 Hz to 10 kHz, because the channel is DC-coupled. The record has
+2^16 samples with a Hann window, so its bins are 39.1 Hz apart, and the band's bins are counted
+from the third up (97.7 Hz from its lower edge). Below that, each first-stage term adds the
+integral of its fitted density from 1 Hz to 97.7 Hz: the white terms at 2 var/fs, OTA1's
+flicker as flicker1 ln(97.7), and the chopped flicker at its flat residual density. The
+second stage's terms are shaped by a first difference and hold nothing there. For OTA1's
+unchopped flicker the part below 97.7 Hz is about as large as the band above it, which is the
+2.7 dB between the unchopped term here and the 117 Hz band of the earlier figures.
+
+### Chopper
+
+OTA1's .noise runs with ch held low. A square-wave chopper at fc = fs/2 = 1.28 MHz moves the
+noise at each odd harmonic k fc to DC with the weight 8/(pi k)^2, and these weights sum to one.
+White noise therefore comes back as it was, and is counted in the thermal term. The flicker
+part, the measured density minus the fitted white one, comes back as a flat in-band density of
+
+    sum over odd k of 8/(pi k)^2 (S(k fc) - white)
+
+read from the .noise up to 100 MHz (k up to 77) and from the 1/f fit beyond. It comes to 0.85
+of flicker1/fc, as for a pure 1/f density, and is 9.7 nV/rtHz at tt and 12.1 nV/rtHz at ss_hot.
+In the loop this residual is the density near DC, and the flicker that the chopper moves up to
+fs/2 rises toward fs/2 as flicker1/(fs/2 - f), so the loop also sees what it can fold from
+there.
+
+No block run has mismatch, so the chopped offset cannot be measured here. The model takes
+5 mV, the 3 sigma of OTA1's unchopped offset from the integrator1 bench's 8 mismatch samples
+at tt (-5.51 to 4.48 mV about the mean). It is read as the change of the in-band noise and
+distortion between the peak level's records with and without it (chop_offset_change_db), and
+as a term when that change is a rise.
+
+### Reference
+
+The reference is sampled on Cs1 in every p2 and its noise enters with the DAC's charge at the
+input one to one. Since v is +1 or -1, a white reference noise reaches the band like kT/C. A
+reference noise inside the band itself is multiplied by the bitstream's in-band content, the
+input, and acts as a gain error. The benches' 20 ohm give 7.6 uV rms sampled, -110 dBc.
+
+For the datasheet, the reference's noise may be at most what keeps it 6 dB under Cs1's kT/C at
+ss_hot, with Cs1 at 1.10 pF there:
+
+| Reference noise, refp - refn | Limit at ss_hot |
+|---|---|
+| sampled on Cs1, rms differential | 69.1 uV |
+| in the 10 kHz band, white | 6.1 uV rms |
+| white density over the sampling bandwidth (70 MHz at ss_hot) | 8.3 nV/rtHz |
+
+The bench prints the first line at its corner (reference_allowed_sampled_uv, 64.5 uV at tt).
+
+### Seeds
+
+Each level is read from three records, each with its own seed for every noise source, and its
+SNDR is the mean of the three in dB. The peak is the highest mean over -5 to -1 dBFS, and
+peak_sndr_spread_db is the spread of the three records at that level. The loop is chaotic near
+-2 dBFS, so its quantisation noise alone moves by more than a dB for coefficient changes in the
+fifth digit. The terms are read at the peak level from the first seed.
 
 ## Results
 
-Peak SNDR over -5 to -1 dBFS, and each term in dB under the tone at that level, from `signoff sim
-signoff/skodel.toml model --corner tt,ss_hot,ss_cold,ff_cold` at commit 555193f, before the
-bootstrap's hold track moved. The fresh-clone CI at c9ecbdc read 76.83, 75.15, 76.96 and
-78.03 dB at tt, ss_hot, ss_cold and ff_cold, with OTA1's flicker term at -78.3 and -76.4 dBc at
-tt and ss_hot as here.
+Peak SNDR over -5 to -1 dBFS, and each term in dB under the tone at that level, counted from
+1 Hz, from `signoff sim signoff/skodel.toml model --corner tt --schematic` and the same at
+ss_hot, at commit 75c1aaa. Both runs simulate the schematic of the input core, since its
+extracted netlist predates the chopper. ss_cold and ff_cold were not run at this commit.
 
-| Term | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| peak SNDR, dB | 76.67 | 75.33 | 77.47 | 77.71 |
-| at, dBFS | -2 | -2 | -2 | -2 |
-| quantisation, dBc | -84.9 | -84.4 | -85.5 | -84.4 |
-| kT/C | -85.6 | -85.0 | -87.1 | -86.3 |
-| OTA1 thermal | -85.7 | -84.5 | -86.6 | -87.0 |
-| OTA1 flicker | -78.3 | -76.4 | -79.2 | -80.5 |
-| OTA1 gain droop | -93.9 | -93.8 | -93.3 | -93.2 |
-| OTA2 gain droop | -92.3 | -93.1 | -92.8 | -92.9 |
-| settling | -93.0 | -93.5 | -92.5 | -93.3 |
-| sampler harmonics | -92.7 | -96.6 | -92.1 | -93.2 |
-| floor of the harmonic bins | -93.0 | -93.5 | -92.6 | -93.3 |
+| Term | tt | ss_hot |
+|---|---|---|
+| peak SNDR, mean of 3 seeds, dB | 79.42 | 79.42 |
+| spread of the 3 seeds, dB | 1.34 | 0.89 |
+| at, dBFS | -2 | -2 |
+| quantisation, dBc | -83.7 | -84.8 |
+| kT/C | -85.5 | -85.0 |
+| OTA1 thermal | -84.9 | -83.4 |
+| OTA1 flicker, chopped | -107.2 | -105.3 |
+| OTA1 flicker, unchopped (not in the SNDR) | -75.6 | -73.7 |
+| chopped offset, 5 mV | -96.9 | no rise |
+| chopped offset, change of the in-band power, dB | +0.08 | -0.09 |
+| reference, 20 ohm | -109.9 | -109.8 |
+| OTA2 noise | -100.3 | -98.5 |
+| OTA1 gain droop | -91.8 | -94.8 |
+| OTA2 gain droop | -92.7 | -91.9 |
+| settling | -94.0 | -93.4 |
+| sampler harmonics | -86.5 | -88.7 |
+| floor of the harmonic bins | -94.0 | -93.4 |
 
-A corner costs 33.5 CPU-s when it runs alone (tt), and 30 to 46 CPU-s when the four corners
-run two at a time, by the bench's own model_cpu_s. The first integrator's transient on the drawn
-core takes about 19 s of it, the second integrator and the comparator about 4 s each.
+| Level, dBFS | -5 | -4 | -3 | -2 | -1 |
+|---|---|---|---|---|---|
+| tt, dB | 78.11 | 78.96 | 79.08 | 79.42 | 78.90 |
+| ss_hot, dB | 77.40 | 78.18 | 78.58 | 79.42 | 78.56 |
 
-The 74 dB limit is met at every corner, with 1.3 dB to spare at ss_hot. The 80 dB stretch is
-missed everywhere, and OTA1's flicker noise is the reason. At 1 kHz it is 376 nV/rtHz at tt and
-472 nV/rtHz at ss_hot, with its flicker corner above 1 MHz, from the PMOS current sources (XM9,
-XM10), the input pair and the folding sinks in that order. The budget's 8 uV of flicker is
-25 uV in the band at tt.
+A corner costs 88 to 90 CPU-s by the bench's model_cpu_s, with the two corners run side by
+side. The first integrator's deck takes about 53 s of it and the second's 16 s. The clock
+generator and the second integrator's load cost about 34 s over the ideal phases of the earlier
+decks, and the trapezoidal method would save only a tenth of it while moving the readings by
+3 uV, so the decks keep gear.
 
-The distortion terms are read in the harmonic bins of a run with that error alone. The ideal
-loop's own quantisation noise puts about -93 dBc there, so a term near that floor is below what
-the model resolves. Gain droop, settling and the sampler all sit at that floor. The quantisation
-term moves by up to 1.7 dB for coefficient changes in the fifth digit, since the loop is chaotic
-near -2 dBFS, and the peak SNDR moves by about 0.3 dB with it.
+With the chopper the peak SNDR is 79.4 dB at ss_hot, against the architecture's budget of
+79.8 dB there, and the 80 dB stretch is still missed. Quantisation, kT/C and OTA1's thermal noise
+now set it, within 1.5 dB of each other. The chopped flicker, the reference and OTA2 all lie
+more than 14 dB under them, and the chopped offset moves the in-band power by less than 0.1 dB,
+which is inside the spread of the seeds. Without the chopper, OTA1's flicker counted from 1 Hz
+would be the largest term at -73.7 dBc at ss_hot. The same parameters run unchopped (flicker on,
+chopped flicker and offset off) peak at 74.77 dB at tt and 73.40 dB at ss_hot, under the 74 dB
+limit, both at -1 dBFS.
+
+The sampler's third-order coefficient (-5.5e-4 at tt) gives its term near -86 dBc on the
+schematic core, above the floor. The distortion terms are read in the harmonic bins of a run
+with that error alone, and the ideal loop's own quantisation noise puts about -94 dBc there, so
+a term near that floor is below what the model resolves.
 
 ## Density against the transistors
 
 The modulator bench's post step (model/density.py) takes the corner's header from the first
-lines of its run.sp, sweeps OTA1 and OTA2 at that corner, and runs the loop for 16,384 cycles at
-the bench's input. A DC input's density rests only on the charge balance of the first integrator,
-so the coefficients are the architecture's. The step costs 3.4 to 3.7 CPU-s a run.
+lines of its run.sp, makes the model's five block runs at that corner on the bench's own
+cells.spice, and runs the loop for 16,384 cycles at the bench's input. The loop takes every
+parameter the block runs measure, as for the SNDR (sampler polynomial, DAC step, a2, b2, both
+offsets, both OTAs' error curves, settling, the comparator's threshold and hysteresis), and no
+noise and no chopped offset, since the bench's circuit has no mismatch. A DAC step or a sampler
+gain 10 % off moves the gap past 0.01 at both +0.5 and -0.5 FS (tests/test_model_counted.py).
+The model's density resolves 1/16384, 0.00006.
 
 The bench counts 64 cycles, so its density moves in steps of 1/64, coarser than the 0.01 of the
-row. At ss_hot and +0.5 FS the count read 47/64 while the model held 0.7499. The bench therefore
-also prints the density that the first integrator's charge balance gives over the same window,
-the count plus the change of y1 over 2 a1 Vref N, and model_density_gap compares that. The gap of
-the count alone is printed as model_count_gap.
+row. The bench therefore also prints the density that the first integrator's charge balance
+gives over the same window, the count plus the change of y1 over 2 a1 Vref N with the nominal
+a1 Vref of 0.1 V, and model_density_gap compares that. The gap of the count alone is printed as
+model_count_gap.
 
-| Input | | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| +0.5 FS | bench, by charge balance | 0.74990 | 0.75002 | 0.74991 | 0.74988 |
-| | model | 0.74994 | 0.74994 | 0.74994 | 0.75000 |
-| | model_density_gap | 0.00004 | 0.00008 | 0.00003 | 0.00012 |
-| -0.5 FS | bench, by charge balance | 0.24992 | 0.24995 | 0.24993 | 0.24990 |
-| | model | 0.25006 | 0.25006 | 0.25006 | 0.25000 |
-| | model_density_gap | 0.00014 | 0.00011 | 0.00013 | 0.00010 |
+From `signoff sim signoff/skodel.toml modulator --corner tt --schematic --samples 0` at commit
+a8a495d:
+
+| Input | Bench, by charge balance | Model | model_density_gap | Post step, CPU-s |
+|---|---|---|---|---|
+| +0.5 FS | 0.74994 | 0.74994 | 0.00000 | 82.7 |
+| -0.5 FS | 0.25006 | 0.25006 | 0.00000 | 86.3 |
+
+The post step now costs 83 to 86 CPU-s a run, against 3.4 to 3.7 CPU-s for the two OTA sweeps
+it ran before, so the modulator's 8 runs of a sign-off take about 11 CPU-min more. Almost all of
+it is the two integrator decks.
 
 ## Rough edges
 
-- The flicker and thermal estimates decide the figure, and neither is checked against a
-  transistor run with noise.
+- The noise terms decide the figure, and none is checked against a transistor run with noise.
+- The chopped flicker is weighted as a continuous-time chopper's, 8/(pi k)^2 at the odd
+  harmonics. The integrator samples its charge at the end of p2, which would fold each odd
+  harmonic up to the loop's bandwidth with a weight nearer one, a few dB more on a term 20 dB
+  under OTA1's thermal noise.
+- The chopped offset is a stated 5 mV, not a measurement, and its effect is read as a
+  difference of records inside their own spread.
 - The second integrator's charge departs from a linear a2 by up to 52 uV at ss_cold, where its
   transmission gates conduct weakly near mid-rail at 1.08 V and -40 C. The model keeps a2
   linear, and the loop shapes this error.
-- OTA2's input capacitance (0.1 pF) is an estimate, used only in the correction of a2 and b2.
+- OTA2's input capacitance (0.1 pF) and its p2 load (0.45 pF a side) are estimates. The first
+  corrects a2 and b2, and both set OTA2's noise bandwidth and the comparator deck's resistance.
+- The integrator decks run the clock generator without the comparator's load on p1 and p1b.
 - The settling time constant is fitted to the drawn core's 0.1 % settling of the full-scale
-  step, which gives 6 to 11 ns against 2.3 to 3.5 ns from GBW and beta. The thermal noise
+  step, which gives 6 to 8 ns against 2.9 to 3.6 ns from GBW and beta. The thermal noise
   bandwidth still uses GBW, the larger of the two.
-- The comparator's offset is resolved to 0.25 mV and read as zero at every corner.
-- Each figure comes from one seeded record a level. Another seed, or coefficients that differ in
-  the fifth digit, move the peak SNDR by about 0.3 dB.
+- The comparator's offset is resolved to 0.25 mV and read as zero, its hysteresis as one step.
