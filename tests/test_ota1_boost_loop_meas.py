@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ota1_boost_loop.spice"
 
 CORE = """
-.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fn fp sn sp gcn gcp gpn gpp
+.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn gcp gpn gpp
 bod 0 od i=1e-3*(v(inp,inn)-v(od)/1000)
 rod od 0 1e12
 vref cmref 0 0.5
@@ -27,10 +27,10 @@ bcm 0 cmo i=1e-3*(0.6-10*(v(cmc)-v(cmref)))
 rcm cmo 0 1k
 bp outp 0 v=v(cmo)+v(od)/2
 bn outn 0 v=v(cmo)-v(od)/2
-bfn fn 0 v=v(gcn)*(1+TILT*tanh(v(outp,outn)/0.1))
-bfp fp 0 v=v(gcp)*(1-TILT*tanh(v(outp,outn)/0.1))
-esn sn 0 gpn 0 1
-esp sp 0 gpp 0 1
+bfn fa 0 v=v(gcn)*(1+TILT*tanh(v(outp,outn)/0.1))
+bfp fb 0 v=v(gcp)*(1-TILT*tanh(v(outp,outn)/0.1))
+esn ta 0 gpn 0 1
+esp tb 0 gpp 0 1
 cgn gcn 0 10f
 cgp gcp 0 10f
 cpn gpn 0 10f
@@ -40,6 +40,10 @@ vrs rs 0 0.9
 rbp vbp 0 1meg
 rb ibias vss 1k
 .ends ota1_core
+.subckt ota1_gatechop a b gate_a gate_b ch chb vdd vss
+ra a gate_a 1
+rb b gate_b 1
+.ends ota1_gatechop
 """
 
 
