@@ -12,10 +12,10 @@ ibias vdd ibias 10u
 * chop state held straight
 vch ch 0 0
 vchb chb 0 {vdd}
-xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn_c gcp_c gpn_c gpp_c ota1_core
-xbn fb fa rf gxb gxa ibias vbp vdd vss gainboost_n
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn_c gcp_c gpn_c gpp_c ota1_core
+xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
 xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
-xbp tb ta rs gyb gya ibias vbp vdd vss gainboost_p
+xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
 xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
 
 * loop probes, booster side first; one loop is opened at a time
@@ -36,22 +36,21 @@ csn inn 0 1p
 clp outp 0 0.5p
 cln outn 0 0.5p
 
-* The servos set the operating point through low-pass filters of 1 s, so they are open above
-* a few hertz. The ties are 10 Mohm because gate leakage lifts nodes held through 1 Gohm.
+* The servos set the operating point through 1 MH chokes, which are shorts in .op and open the
+* servo loops above a few hertz. With the input chopper in place, plain Newton from zero
+* failed at ss_cold or ff_cold and ngspice fell back to a transient operating point with the
+* outputs railed, so .op goes to gmin stepping directly.
+.options noopiter
 vtarget target 0 dc 0
 bservo vid 0 v=0.05*tanh(2e3*(v(target)-v(outp,outn)))
-rvid vid vid_f 1meg
-cvid vid_f 0 1u
-binp inp_dc 0 v=0.25+v(vid_f)/2
-binn inn_dc 0 v=0.25-v(vid_f)/2
-rinp inp_dc inp 10meg
-rinn inn_dc inn 10meg
+binp inp_dc 0 v=0.25+v(vid)/2
+binn inn_dc 0 v=0.25-v(vid)/2
+linp inp_dc inp 1meg
+linn inn_dc inn 1meg
 
 * common-mode control, sense capacitors as in the CMFB
 bcm cm_dc 0 v=v(cmref)+0.3*tanh(333*((v(outp)+v(outn))/2-{vdd/2}))
-rcm cm_dc cm_f 1meg
-ccm cm_f 0 1u
-rcmc cm_f cmc 10meg
+lcmc cm_dc cmc 1meg
 csensep outp cmc 150f
 csensen outn cmc 150f
 

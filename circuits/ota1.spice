@@ -1,14 +1,14 @@
 * Folded-cascode OTA of the first integrator, with boosted cascodes
 .subckt ota1 inp inn outp outn cmc cmref ibias ch chb vdd vss
-xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn gcp gpn gpp ota1_core
+xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn gcp gpn gpp ota1_core
 
 * Each booster holds a chopped node, the folding node fa or fb or the source drain ta or tb,
 * and drives the cascode that node feeds in the present chop state. A booster's offset then
 * moves a chopped current and leaves the band; held on the cascode sources, 5 mV of it read
 * as 0.46 mV at the input.
-xbn fb fa rf gxb gxa ibias vbp vdd vss gainboost_n
+xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
 xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
-xbp tb ta rs gyb gya ibias vbp vdd vss gainboost_p
+xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
 xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
 .ends ota1
 
@@ -25,7 +25,7 @@ XMp4 gate_a chb b vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
 .ends ota1_gatechop
 
 * The core has the cascode gates on ports, so the booster loops can be opened in a testbench.
-.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rf rs fa fb ta tb gcn gcp gpn gpp
+.subckt ota1_core inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn gcp gpn gpp
 
 * bias from ibias
 XMb1 ibias ibias vss vss sg13_lv_nmos w=5.2u l=2u ng=4 $ 10 uA diode, sink density
@@ -43,22 +43,31 @@ XMb8 vcasp vcasp xp vdd sg13_lv_pmos w=2u l=0.5u $ cascode replica, same density
 XMb9 xp vcasp vdd vdd sg13_lv_pmos w=0.5u l=1.5u $ triode, sets source Vsd near Vdsat + 80 mV
 
 * cmref replica of one half at 1/10
-* The replica carries the same tail, sink, cascode and source densities as the main branch.
-* Its drain levels rf and rs are the references of the boosters, so the main sinks and sources
+* The replica carries the same tail, sink, cascode and source densities as the main branch,
+* and an always-on copy of each chopper switch that the branch current crosses. Its sink and
+* source drains rfa and rta are the references of the boosters, so the main sinks and sources
 * sit at the replica's voltages and cmref is the cmc that balances the main branch within 1 mV.
-XMr1 rs cmref vdd vdd sg13_lv_pmos w=1u l=0.5u $ 1/10 of a source
+XMr1 rta cmref vdd vdd sg13_lv_pmos w=1u l=0.5u $ 1/10 of a source
+XMrs rs vss rta vdd sg13_lv_pmos w=0.8u l=0.13u $ 1/10 of an on source-chopper switch
 XMr2 cmref vcasp rs vdd sg13_lv_pmos w=2u l=0.5u $ 1/10 of a PMOS cascode
 XMr3 cmref vcasn rf vss sg13_lv_nmos w=3.2u l=1u $ 1/10 of an NMOS cascode
-XMr4 rf ibias vss vss sg13_lv_nmos w=2.6u l=2u ng=2 $ 1/10 of a sink
+XMrf rf vdd rfa vss sg13_lv_nmos w=0.4u l=0.13u $ 1/10 of an on folding-chopper switch
+XMr4 rfa ibias vss vss sg13_lv_nmos w=2.6u l=2u ng=2 $ 1/10 of a sink
 XMr5 rt vbp vdd vdd sg13_lv_pmos w=1.6u l=0.5u $ 1/20 of the tail
-XMr6 rf inp rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
-XMr7 rf inn rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
+XMr6 rfa inp rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
+XMr7 rfa inn rt vdd sg13_lv_pmos w=2u l=0.4u $ 1/20 of an input device
 
 * input chopper, straight while ch is low
-XMci1 ia chb inp vss sg13_lv_nmos w=1u l=0.13u $ no DC current, smallest for least injection
-XMci2 ib chb inn vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
-XMci3 ib ch inp vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
-XMci4 ia ch inn vss sg13_lv_nmos w=1u l=0.13u $ as XMci1
+* Each on switch sits in series with a gate of the pair. At 10 um it is 190 ohm at ss_hot and
+* adds 0.1 dB to OTA1's thermal floor. Its pole with the pair's 80 fF is what the first
+* integrator's loop feels: on the schematic at ss_cold the loop keeps 61.8 deg with 10 um
+* switches, 59.7 deg with 5 um and 62.7 deg with no chopper. At a toggle each summing node
+* hands the channel charge of one switch (2 to 6 fC) to another of the same size, so only
+* their mismatch is left on Ci1.
+XMci1 ia chb inp vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 110 ohm at tt, no DC current
+XMci2 ib chb inn vss sg13_lv_nmos w=10u l=0.13u ng=4 $ as XMci1
+XMci3 ib ch inp vss sg13_lv_nmos w=10u l=0.13u ng=4 $ as XMci1
+XMci4 ia ch inn vss sg13_lv_nmos w=10u l=0.13u ng=4 $ as XMci1
 
 * input pair
 XMt tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=20 $ 50 uA tail
@@ -70,7 +79,10 @@ XM3 fa ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
 XM4 fb ibias vss vss sg13_lv_nmos w=26u l=2u ng=20 $ 50 uA, Vdsat 0.17 V
 
 * folding chopper, so the pair and the sinks are chopped and the cascodes are not
-XMcf1 fn chb fa vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 25 uA through about 200 ohm, 5 mV
+* The cascode current drops 12 mV across an on switch at ss_hot, a fifth of the sink's 57 mV
+* of saturation margin. The switches add about 5 fF to each folding node, where the cascode
+* source alone holds 80 fF.
+XMcf1 fn chb fa vss sg13_lv_nmos w=4u l=0.13u ng=2 $ 20 uA through 270 ohm at tt, 5 mV
 XMcf2 fp chb fb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
 XMcf3 fp ch fa vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
 XMcf4 fn ch fb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ as XMcf1
@@ -86,7 +98,8 @@ XM9 ta cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
 XM10 tb cmc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10 $ 25 uA, Vdsat 0.17 V
 
 * source chopper, straight while ch is low
-XMcs1 sn ch ta vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 25 uA through about 200 ohm, 5 mV
+* Twice the NMOS width for the PMOS mobility: 16 mV at ss_hot of the source's 81 mV margin.
+XMcs1 sn ch ta vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 20 uA through 390 ohm at tt, 8 mV
 XMcs2 sp ch tb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1
 XMcs3 sp chb ta vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1
 XMcs4 sn chb tb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as XMcs1

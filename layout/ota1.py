@@ -103,10 +103,10 @@ def rows():
     chopper_n = gate_chopper_n[:half] + [
         fet("nmos", "fn", "chb", "fa", 4, 0.13, 2),
         fet("nmos", "fp", "ch", "fa", 4, 0.13, 2),
-        fet("nmos", "ia", "chb", "inp", 1, 0.13),
-        fet("nmos", "ib", "ch", "inp", 1, 0.13),
-        fet("nmos", "ia", "ch", "inn", 1, 0.13),
-        fet("nmos", "ib", "chb", "inn", 1, 0.13),
+        fet("nmos", "ia", "chb", "inp", 10, 0.13, 4),
+        fet("nmos", "ib", "ch", "inp", 10, 0.13, 4),
+        fet("nmos", "ia", "ch", "inn", 10, 0.13, 4),
+        fet("nmos", "ib", "chb", "inn", 10, 0.13, 4),
         fet("nmos", "fn", "ch", "fb", 4, 0.13, 2),
         fet("nmos", "fp", "chb", "fb", 4, 0.13, 2),
     ] + gate_chopper_n[half:]
@@ -123,7 +123,8 @@ def rows():
         fet("nmos", "ibias", "ibias", "vss", 5.2, 2, 4),
         fet("nmos", "vbp", "ibias", "vss", 1.3, 2),
         fet("nmos", "vcasp", "ibias", "vss", 1.3, 2),
-        fet("nmos", "rf", "ibias", "vss", 2.6, 2, 2),
+        fet("nmos", "rfa", "ibias", "vss", 2.6, 2, 2),
+        fet("nmos", "rf", "vdd", "rfa", 0.4, 0.13),
         fet("nmos", "xn", "vcasn", "vss", 0.5, 2.5),
         fet("nmos", "n_tailp", "ibias", "vss", 1.3, 2),
         fet("nmos", "gxb", "n_shiftp", "n_tailp", 4, 2),
@@ -135,7 +136,7 @@ def rows():
 
     booster_p_n = [
         fet("nmos", "vdd", "tb", "p_shiftp", 1, 1),
-        fet("nmos", "vdd", "rs", "p_shiftr", 1, 1),
+        fet("nmos", "vdd", "rta", "p_shiftr", 1, 1),
         fet("nmos", "vdd", "ta", "p_shiftn", 1, 1),
         fet("nmos", "p_shiftp", "ibias", "vss", 0.65, 2),
         fet("nmos", "p_shiftr", "ibias", "vss", 0.65, 2),
@@ -153,7 +154,8 @@ def rows():
         fet("pmos", "rt", "vbp", "vdd", 1.6, 0.5),
         fet("pmos", "vcasp", "vcasp", "xp", 2, 0.5),
         fet("pmos", "xp", "vcasp", "vdd", 0.5, 1.5),
-        fet("pmos", "rs", "cmref", "vdd", 1, 0.5),
+        fet("pmos", "rta", "cmref", "vdd", 1, 0.5),
+        fet("pmos", "rs", "vss", "rta", 0.8, 0.13),
         fet("pmos", "cmref", "vcasp", "rs", 2, 0.5),
         tap("vdd"),
         fet("pmos", "n_shiftp", "vbp", "vdd", 0.8, 0.5),
@@ -175,7 +177,7 @@ def rows():
     # The n-side followers sit in wells of their own, tied to their sources.
     followers = [
         [tap(net), fet("pmos", net, gate, "vss", 6, 0.5)]
-        for net, gate in (("n_shiftp", "fb"), ("n_shiftr", "rf"), ("n_shiftn", "fa"))
+        for net, gate in (("n_shiftp", "fb"), ("n_shiftr", "rfa"), ("n_shiftn", "fa"))
     ]
 
     output_p = (
@@ -189,8 +191,8 @@ def rows():
     tail = [
         tap("vdd"),
         dummy("pmos", 2, 0.4),
-        fet("pmos", "rf", "inp", "rt", 2, 0.4),
-        fet("pmos", "rf", "inn", "rt", 2, 0.4),
+        fet("pmos", "rfa", "inp", "rt", 2, 0.4),
+        fet("pmos", "rfa", "inn", "rt", 2, 0.4),
         dummy("pmos", 2, 0.4),
         dummy("pmos", 1.6, 0.5),
         fet("pmos", "tail", "vbp", "vdd", 32, 0.5, 20),

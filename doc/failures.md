@@ -284,3 +284,34 @@ within 0.1 %; the first integrator at ss_cold 86.82 against 86.67 ns of settling
 the clock bench the same edges to 1 ps (`signoff sim` at one corner each).
 The fresh-clone CI at d5b338c, the first with the trapezoidal method, printed 128.3 CPU-min with
 both sign-offs SIGNOFF PASS.
+
+## OTA1 pins shorted through a capacitor's via stack
+
+The first layout with the chopper added two pins, ch and chb, to OTA1's top edge. The pin plan
+placed them by pitch alone, and the ch column ran down through the via stack of a booster
+compensation capacitor, so LVS found ch joined to gcn. Fix: a pin's column steps right past the
+capacitors' via stacks, and the plan stops with an error if the pins run past the cell's edge.
+The single-finger chopper switches of 0.13 um also left their gate bars 0.13 um wide, under the
+Metal1 width and the contact's enclosure (M1.a, Cnt.g). Fix: such a bar is widened to 0.36 um.
+
+## Chopper clocks coupled into one folding node
+
+On the first extracted core with the chopper, OTA1's offset at tt read 0.32 mV with no mismatch,
+against -0.009 mV on the schematic, and the 8 mismatch samples spread from -0.92 to 1.61 mV at
+3 sigma. ch coupled 4.7 fF into fa and 4.2 fF into a booster's level-shifted sense node, and chb
+4.1 fF into oa1p, each with almost nothing into the other half. The chopper's clock tracks lay
+0.3 um from the folding node's track in the next band, and their columns beside other columns.
+Fix: the ch and chb columns keep 2 um clear on either side, and the gate bands of the chopper
+rows sit 2 um further from the row below. The couplings fell under 0.6 fF, except 1.5 fF into
+the output oa1p, which the loop absorbs (`signoff sim signoff/skodel.toml integrator1 --corner tt`
+on each layout).
+
+## Booster offsets outside the chopper
+
+With the chopper's clocks moved, the schematic still spread from -1.89 to 2.13 mV at 3 sigma, and
+ideal ch and chb without skew or half-width input switches moved one sample by less than
+0.07 mV. The boosters held the cascode sources fn and fp, which the chopper does not swap, so a
+booster's offset moved the folding current alike in both chop states. A 5 mV source in one
+booster's sense input moved the nominal offset from -0.009 to -0.46 mV. Fix: each booster holds
+a chopped node (fa, fb, ta or tb) and drives the cascode that node feeds through a gate chopper
+of transmission gates. The schematic then spread from -0.31 to 0.27 mV at 3 sigma.
