@@ -14,9 +14,9 @@ vch ch 0 0
 vchb chb 0 {vdd}
 xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn_c gcp_c gpn_c gpp_c ota1_core
 xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
-xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
+xgn gxa gxb gcn gcp ch chb vss vdd vss ota1_gatechop
 xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
-xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
+xgp gya gyb gpn gpp ch chb vdd vdd vss ota1_gatechop
 
 * loop probes, booster side first; one loop is opened at a time
 vgcn gcn gcn_c dc 0 ac 0

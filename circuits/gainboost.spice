@@ -28,10 +28,6 @@ XMan gaten shiftn tailn vss sg13_lv_nmos w=4u l=2u $ as the p side
 XMbn loadn shiftr tailn vss sg13_lv_nmos w=4u l=2u $ as the p side
 XMln loadn loadn vdd vdd sg13_lv_pmos w=1u l=2u $ as the p side
 XMon gaten loadn vdd vdd sg13_lv_pmos w=1u l=2u $ as the p side
-
-* compensation
-XCcp gatep vss cap_cmim w=10u l=10u $ 150 fF, booster loop near 15 MHz at tt
-XCcn gaten vss cap_cmim w=10u l=10u $ 150 fF
 .ends gainboost_n
 
 * PMOS cascodes: senses near vdd - 0.25 V, gates near 0.25 to 0.6 V
@@ -58,8 +54,4 @@ XMan gaten shiftn tailn vdd sg13_lv_pmos w=4u l=1u $ as the p side
 XMbn loadn shiftr tailn vdd sg13_lv_pmos w=4u l=1u $ as the p side
 XMln loadn loadn vss vss sg13_lv_nmos w=0.5u l=2u $ as the p side
 XMon gaten loadn vss vss sg13_lv_nmos w=0.5u l=2u $ as the p side
-
-* compensation, to the source rail of the PMOS cascodes
-XCcp gatep vdd cap_cmim w=10u l=10u $ 150 fF, booster loop near 13 MHz at tt
-XCcn gaten vdd cap_cmim w=10u l=10u $ 150 fF
 .ends gainboost_p

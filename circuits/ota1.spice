@@ -7,21 +7,25 @@ xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb g
 * moves a chopped current and leaves the band; held on the cascode sources, 5 mV of it read
 * as 0.46 mV at the input.
 xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
-xgn gxa gxb gcn gcp ch chb vdd vss ota1_gatechop
+xgn gxa gxb gcn gcp ch chb vss vdd vss ota1_gatechop
 xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
-xgp gya gyb gpn gpp ch chb vdd vss ota1_gatechop
+xgp gya gyb gpn gpp ch chb vdd vdd vss ota1_gatechop
 .ends ota1
 
 * booster outputs to the cascode gates, straight while ch is low
-.subckt ota1_gatechop a b gate_a gate_b ch chb vdd vss
-XMn1 gate_a chb a vss sg13_lv_nmos w=0.5u l=0.13u $ gates settle through kohms, charge matters more
-XMp1 gate_a ch a vdd sg13_lv_pmos w=1u l=0.13u $ twice the NMOS, gates sit 0.25 to 0.7 V
-XMn2 gate_b chb b vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
-XMp2 gate_b ch b vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
-XMn3 gate_b ch a vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
-XMp3 gate_b chb a vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
-XMn4 gate_a ch b vss sg13_lv_nmos w=0.5u l=0.13u $ as XMn1
-XMp4 gate_a chb b vdd sg13_lv_pmos w=1u l=0.13u $ as XMp1
+* The compensation capacitors are on the gates, so a switch's resistance sits between the
+* booster's high output resistance and the capacitor and adds no pole near the booster loop.
+.subckt ota1_gatechop a b gate_a gate_b ch chb rail vdd vss
+XMn1 gate_a chb a vss sg13_lv_nmos w=1u l=0.13u $ gates sit 0.25 to 0.7 V, so a transmission gate
+XMp1 gate_a ch a vdd sg13_lv_pmos w=2u l=0.13u $ twice the NMOS
+XMn2 gate_b chb b vss sg13_lv_nmos w=1u l=0.13u $ as XMn1
+XMp2 gate_b ch b vdd sg13_lv_pmos w=2u l=0.13u $ as XMp1
+XMn3 gate_b ch a vss sg13_lv_nmos w=1u l=0.13u $ as XMn1
+XMp3 gate_b chb a vdd sg13_lv_pmos w=2u l=0.13u $ as XMp1
+XMn4 gate_a ch b vss sg13_lv_nmos w=1u l=0.13u $ as XMn1
+XMp4 gate_a chb b vdd sg13_lv_pmos w=2u l=0.13u $ as XMp1
+XCa gate_a rail cap_cmim w=10u l=10u $ 150 fF, booster loop near 13 to 15 MHz at tt
+XCb gate_b rail cap_cmim w=10u l=10u $ 150 fF
 .ends ota1_gatechop
 
 * The core has the cascode gates on ports, so the booster loops can be opened in a testbench.

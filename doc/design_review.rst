@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any circuit was drawn. Each finding below was
 shown with a concrete failing case, and the plan was changed where it failed. No limit was eased.
 The last column names the row or run that now covers the case. ``signoff/pending`` lists any row
-that is written but not met; it is empty now.
+that is written but not met; it holds the chopped offset row.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,73 @@ that is written but not met; it is empty now.
        at t = 0. At ss_cold the clock bench had failed because references applied at 0 V supply
        forward-biased junctions into the wells. No run of the last sign-off notes the fallback.
      - the sign-off's notes
+   * - R4-1
+     - The model's SNDR counted noise from 117 Hz. Counted from 1 Hz, OTA1's flicker noise left
+       72.9 dB at ss_hot, under the 74 dB row, in a DC-coupled channel.
+     - misses a row
+     - Noise is counted from 1 Hz (the record's bins from the third up, plus the fitted 1/f
+       density's integral below them), and OTA1 is chopped at fs/2 at its inputs, its folding
+       nodes and its source drains, with its boosters on the chopped nodes.
+     - ``model_sndr``, the model's flicker term chopped and unchopped
+   * - R4-2
+     - ``model_density_gap`` ran the transistors against an ideal loop, so a 10 % error in a
+       measured coefficient would not move it.
+     - an unchecked model
+     - The modulator's post step makes the model's own block runs at its corner and runs the loop
+       on all of their parameters.
+     - ``model_agreement``, a test that moves the DAC step or the sampler gain by 10 %
+   * - R4-3
+     - The model's integrator decks used ideal phases and left o1 unloaded, and the comparator
+       deck drove o2 from ideal sources.
+     - a block run without its drive and load
+     - The integrator decks take their phases from the clock generator cell with chop high and
+       load o1 with integrator2. The comparator deck drives o2 through 1/(beta gm2) of OTA2.
+     - the model bench
+   * - R4-4
+     - Reference noise was in neither the model nor the datasheet.
+     - an unbudgeted term
+     - The model prints the reference's term from the benches' 20 ohm, and OTA2's from a .noise
+       of OTA2. The datasheet gives the reference's allowed noise.
+     - the model bench's printed terms, ``doc/datasheet.md``
+   * - R4-5
+     - One seeded record decided a margin near 1 dB.
+     - costs margin
+     - The peak is the mean of three fixed seeds at each level, with their spread printed.
+     - ``model_sndr``, ``peak_sndr_spread_db``
+   * - R4-6
+     - A new user could not tell how to run the IP or what ``make sim`` printed.
+     - usability
+     - Not built yet.
+     - (open)
+   * - R4-7
+     - The layout scripts copy their drawing code.
+     - maintenance
+     - Not built yet.
+     - (open)
+   * - R5-1
+     - The bandwidth modes would not pass the bands they name.
+     - a mode's claim
+     - Not built yet; the decimator has one setting.
+     - (open)
+   * - R5-2
+     - Power-down would leave the decimator flagging wrong words valid.
+     - a functional fault
+     - Not built yet; there is no power-down.
+     - (open)
+   * - R5-3
+     - The power-down rows could pass a channel that draws 15 uA or wakes railed.
+     - misses two rows
+     - Not built yet.
+     - (open)
+   * - R5-4
+     - Drawing clockgen and integrator2 would disarm two planted faults.
+     - blocks CI once drawn
+     - Not built yet; both cells are still schematics, so the faults still reach a simulation.
+     - (open)
+   * - R5-5
+     - CI's cost with the additions would not fit a slow 2-core machine, and a tt-only row on
+       the top would be refused.
+     - blocks CI
+     - ``.ci/run`` times one clock bench at tt alone first and fails when CI costs more than 800
+       of it. The top's own configuration is not built yet.
+     - ``.ci/cost.py``, the cost that ``.ci/run`` prints, ``doc/runtime.md``

@@ -86,7 +86,7 @@ def rows():
     sources = (("ta", "cmc", "vdd"), ("tb", "cmc", "vdd"))
     inputs = (("fa", "ia", "tail"), ("fb", "ib", "tail"))
 
-    capacitors = [cap("gxa", "vss"), cap("gya", "vdd"), cap("gyb", "vdd", True), cap("gxb", "vss", True)]
+    capacitors = [cap("gcn", "vss"), cap("gpn", "vdd"), cap("gpp", "vdd", True), cap("gcp", "vss", True)]
 
     sinks_low = pair("nmos", *sinks, 1.3, 2, "ABBAABBAAB")
     sinks_high = pair("nmos", *sinks, 1.3, 2, "BAABBAABBA")
@@ -97,8 +97,8 @@ def rows():
     ]
 
     # choppers, each mirrored about the row's centre as the pair is
-    gate_chopper_n = [fet("nmos", *device, 0.5, 0.13) for device in gate_chopper(chb_on="nmos")]
-    gate_chopper_p = [fet("pmos", *device, 1, 0.13) for device in gate_chopper(chb_on="pmos")]
+    gate_chopper_n = [fet("nmos", *device, 1, 0.13) for device in gate_chopper(chb_on="nmos")]
+    gate_chopper_p = [fet("pmos", *device, 2, 0.13) for device in gate_chopper(chb_on="pmos")]
     half = len(gate_chopper_n) // 2
     chopper_n = gate_chopper_n[:half] + [
         fet("nmos", "fn", "chb", "fa", 4, 0.13, 2),

@@ -40,7 +40,7 @@ vrs rs 0 0.9
 rbp vbp 0 1meg
 rb ibias vss 1k
 .ends ota1_core
-.subckt ota1_gatechop a b gate_a gate_b ch chb vdd vss
+.subckt ota1_gatechop a b gate_a gate_b ch chb rail vdd vss
 ra a gate_a 1
 rb b gate_b 1
 .ends ota1_gatechop

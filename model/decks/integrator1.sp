@@ -1,7 +1,8 @@
 * First integrator, drawn core by its ports: charge per cycle over nine input levels
 .include @header@
 .include @netlist@
-.options method=gear reltol=1e-4
+* Straight to gmin stepping: at ss_cold plain Newton and its fallbacks found no operating point.
+.options method=gear reltol=1e-4 noopiter
 
 vsup vdd 0 {vdd}
 vss vss 0 0

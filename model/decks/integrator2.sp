@@ -1,7 +1,8 @@
 * Second integrator: charge per cycle from o1 and from its DAC
 .include @header@
 .include @netlist@
-.options method=gear reltol=1e-4
+* Straight to gmin stepping: at ss_cold plain Newton and its fallbacks found no operating point.
+.options method=gear reltol=1e-4 noopiter
 
 vsup vdd 0 {vdd}
 vss vss 0 0

@@ -4,8 +4,9 @@ Skodel is a second-order, single-bit, switched-capacitor delta-sigma modulator f
 1.2 V (1.08 to 1.32 V, -40 to 105 C). It samples a differential input at 2.56 MHz and resolves a
 10 kHz band at an oversampling ratio of 128, for the current- and bridge-sensor channel of an
 industrial drive. Its input switches are bootstrapped NMOS devices with delayed bottom-plate
-sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale. The
-datasheet is doc/datasheet.md.
+sampling, so their on-resistance stays flat across the 0.8 Vpp differential full scale. The first
+OTA is chopped at half the sampling rate, so its offset and flicker noise leave the band of this
+DC-coupled channel. The datasheet is doc/datasheet.md.
 
 ```
  ┌──────────── input_core, drawn and extracted ─────────────┐
@@ -14,12 +15,13 @@ datasheet is doc/datasheet.md.
  inn ──┤bootstrap├─ Cs1 ─┘   (SC CMFB)             └─ Cd2 ─┘   (SC CMFB)                  (p1)          │
             ▲ refp/refn DAC on p2d                      ▲ refp/refn DAC on p2d                          d, db
  clk ── clockgen ── p1 p1d p2 p2d and complements
+ chop ─┘        └──── ch chb to OTA1's choppers, toggled after each p2
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard |
-| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1 with boosted cascodes, Ci1, SC CMFB |
+| clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard, chop divider |
+| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1 chopped with boosted cascodes, Ci1, SC CMFB |
 | integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB |
 | comparator | circuits/comparator.spice | StrongARM latch, SR latch, dout buffer |
 
@@ -31,7 +33,18 @@ benches open both loops on the cell itself.
 OTA1's NMOS and PMOS cascodes are gain-boosted. At 1.08 V the first integrator's outputs swing to
 0.38 V from either rail, which leaves no room to keep a plain cascode saturated under a sink held
 near 0.2 V of saturation voltage for noise. The boosters hold the sinks and sources at the levels
-of the cmref replica, and OTA1 keeps 65.8 dB or more at 0.16 V a side.
+of the cmref replica.
+
+OTA1 is chopped at fs/2 by three choppers: at the pair's gates, between the folding nodes and the
+NMOS cascodes, and between the PMOS sources and their cascodes. The pair, the sinks and the
+sources change sides every clock period while the outputs keep their polarity, so their offset
+and flicker noise are moved to 1.28 MHz, where the loop passes them and the sinc3 nulls them. The
+boosters hold the chopped nodes and reach their cascodes through gate choppers, since a booster
+that held a cascode source directly put its own offset into the band. The chop state ch/chb
+comes from a static divide-by-two in the clock generator, clocked from the fall of p2, so it
+changes while Cs1 is away from the summing nodes and o1 has 195 ns to settle before Cs2 samples
+it. The top pin chop selects the mode (1 = chopping, 0 = ch held low), and every bench runs
+chopped. `make unchopped-offset` runs the first-integrator bench once with chop held low.
 
 ## Layout
 
@@ -46,7 +59,10 @@ joins them net by net across one channel, a Metal4 track a net, with no general 
 Cs1 and Ci1 of both sides are one common-centroid array of 250 fF cmim units (40 active, 30
 dummies in a ring), so the schematic holds them as units too. OTA1's input pair is split over
 two rows in a cross-coupled order with dummies, and its sinks and cascodes are interdigitated in
-pairs. The core is 282 um by 265 um (74,604 um2, the sign-off's area figure).
+pairs. The chopper switches take one NMOS row and one PMOS row, each mirrored about its centre,
+and the columns and gate tracks of ch and chb keep 2 um clear of other nets, because a few fF from
+a chopper clock into one half of OTA1 read as tenths of a millivolt of offset. The core is 284 um
+by 295 um (83,652 um2, the sign-off's area figure).
 
 `make layout` writes build/gds/input_core.gds, extracts it with `signoff extract` (capacitance
 only) and folds Magic's gate fingers back into multi-finger devices (layout/fold.py), which keeps
@@ -187,9 +203,11 @@ Python module) and runs `signoff run` on signoff/input_core.toml and signoff/sko
 `make bench BENCH=sampler CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each block's shortest bench at
 the three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md.
 
-.ci/run prints the CPU time of all it ran and the time of the sign-off's simulations by bench.
-It must stay under 200 CPU-min, because a CI machine may have only 2 cores and a CI run stops at
-120 minutes; doc/runtime.md has the figures.
+Machines differ in speed by more than two, so .ci/run first times one run of the clock bench at
+tt alone (the calibration run) and states the CPU time of all it ran as a multiple of it. It fails
+above 800 calibration runs, since a CI machine may have only 2 cores and a CI run stops at 120
+minutes; below 390 a slow 2-core machine finishes with room to spare. It also prints the time of
+the sign-off's simulations by bench, and doc/runtime.md has the figures.
 
 ## Tools
 

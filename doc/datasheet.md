@@ -28,6 +28,7 @@ drive. A sinc3 decimator in SystemVerilog turns the bitstream into 22-bit words 
 | vcmo | in | OTA output common mode, vdd/2 |
 | ibias1, ibias2 | in | bias currents of OTA1 and OTA2 |
 | clk | in | sampling clock |
+| chop | in | 1 = OTA1 chopped at fs/2 (normal operation), 0 = chopper held straight |
 | dout | out | bitstream, 1 = positive, changes within 20 ns of the p1 rise |
 | vdd, vss | supply | |
 
@@ -51,6 +52,10 @@ changed the rest, for these reasons:
 - The offset is untrimmed and reported (mean and 3 sigma of 8 mismatch samples).
 - OTA1's cascodes are gain-boosted, because the first integrator's error y1/A(y1) turns the
   droop of a plain folded cascode over its swing into harmonics (design review finding R3-5).
+- OTA1 is chopped at fs/2, at its input pair, its folding nodes and its source drains, with its
+  boosters on the chopped nodes. The channel is DC-coupled, and counted from 1 Hz OTA1's flicker
+  noise alone would pull the peak SNDR under 74 dB at ss_hot. Chopping also moves OTA1's offset
+  to 1.28 MHz, where the sinc3 nulls it.
 
 ## Results
 

@@ -315,3 +315,21 @@ booster's offset moved the folding current alike in both chop states. A 5 mV sou
 booster's sense input moved the nominal offset from -0.009 to -0.46 mV. Fix: each booster holds
 a chopped node (fa, fb, ta or tb) and drives the cascode that node feeds through a gate chopper
 of transmission gates. The schematic then spread from -0.31 to 0.27 mV at 3 sigma.
+
+## Booster loops through the gate choppers
+
+The first gate choppers (0.5/1 um transmission gates) sat between each booster's compensation
+capacitor and its cascode gate. At ss_cold the gates, near 0.5 to 0.7 V, left both devices of a
+gate barely on, and the switch's resistance with the cascode's gate capacitance put a pole near
+the booster loop: its margin fell to 39.3 deg, and the first integrator's settling to 188.8 ns
+(sign-off run before this fix). Fix: the compensation capacitors moved onto the cascode gates,
+behind the switches, which doubled in width; the switch now sits between the booster's high
+output resistance and the capacitor. The margin reads 71.3 deg at ss_cold and the settling
+90.9 ns (`signoff sim` at ss_cold).
+
+## Model's integrator deck had no operating point at ss_cold
+
+With the clock generator driving the model's integrator decks, ngspice's Newton iterations, gmin
+stepping and source stepping all failed at t = 0 at ss_cold, so the model bench and the
+modulator's post step gave no figure there. Fix: the decks go straight to gmin stepping
+(`.options noopiter`), which converged on a copy of the failing deck.
