@@ -3,8 +3,11 @@
 Every transient bench runs at reltol = 1e-4 with the trapezoidal method, one single-thread
 ngspice a run. The step limit is 8 ns in the sampler, 2 ns in the modulator and the clock bench,
 and 1 ns in the first-integrator bench; the error control sets the step through the clock edges.
-CI may run on a machine of 2 cores and stops at 120 minutes, so all of `.ci/run` must stay under
-200 CPU-min.
+CI may run on a machine of 2 cores and stops at 120 minutes, and machines differ in speed by more
+than two. `.ci/run` therefore times one clock bench at tt alone before anything else (the
+calibration run, `signoff sim signoff/skodel.toml clockgen --corner tt --samples 0`) and fails when
+all it runs costs more than 800 of it; the aim is 390. The figures in CPU-min below are from runs
+made before the calibration run existed, when the bound was 200 CPU-min.
 
 ## CI
 
