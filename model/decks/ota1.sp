@@ -12,8 +12,10 @@ ibias vdd ibias 10u
 * The hold reaches the inputs through 1 kohm into 1 F, so .dc and .op see it while .ac and
 * .noise see the OTA open. The resistor is noiseless, since a tie's own noise would swamp the
 * OTA's (Design review, R3-8); the behavioural sources make no noise.
+* The servo's gain is 1 near its target and bounded at 50 mV: at a gain of 100 the loop gain
+* reached 1e6 and .op found no solution from zero at ff_cold, with the gate choppers in place.
 vtarget target 0 dc 0
-bservo hold 0 v=0.05*tanh(2e3*(v(target)-v(outp,outn)))
+bservo hold 0 v=0.05*tanh(20*(v(target)-v(outp,outn)))
 rhold hold vid 1k noisy=0
 chold vid 0 1
 binp inph 0 v=0.25+v(vid)/2

@@ -333,3 +333,15 @@ With the clock generator driving the model's integrator decks, ngspice's Newton 
 stepping and source stepping all failed at t = 0 at ss_cold, so the model bench and the
 modulator's post step gave no figure there. Fix: the decks go straight to gmin stepping
 (`.options noopiter`), which converged on a copy of the failing deck.
+
+## Model's OTA1 deck had no operating point at ff_cold
+
+Once the gate choppers sat in the booster loops, the `.op` of the model's OTA1 deck failed at
+ff_cold: Newton, gmin stepping and source stepping all gave up, and ngspice's transient
+operating point then ran against the servo's 1 F hold until the block run's 600 s limit (the
+fresh-clone CI at 12729d3). The deck's DC sweep still converged, because it reaches the target
+by continuation. Cause: the servo's gain of 100 V/V times the OTA's gain put a loop gain near
+1e6 into the Newton matrix at the symmetric point. Fix: the servo's gain is 1 near the target,
+still bounded at 50 mV; `.op` then converged in under 4 CPU-s at tt, ss_cold, ss_hot and
+ff_cold, and the noise density and sweep points at tt and ss_hot agree with the old servo's to
+nine digits (decks run by hand from the model's ff_cold folder, with headers for each corner).
