@@ -30,6 +30,11 @@ GATE_BAR = 0.36
 CHOP = ("ch", "chb")
 CHOP_CLEARANCE = 2.0
 
+# The chopped nodes carry the signal at the chop frequency, and the outputs and summing nodes
+# step at fs/2 too, so an fF more from any one neighbour into one side of a chopped pair is
+# demodulated into offset. Their columns keep the same room from every other net.
+QUIET = ("ia", "ib", "ta", "tb")
+
 
 def load_kit():
     if db.Library.library_by_name("SG13_dev") is not None:
@@ -393,9 +398,10 @@ def draw(layout):
     columns = {}
     taken = []
 
-    def free(x, low, high):
+    def free(x, low, high, room=0.0):
         for left, right, other_low, other_high in taken:
-            apart = x + TRACK / 2 + 0.5 <= left + 1e-6 or x - TRACK / 2 - 0.5 >= right - 1e-6
+            apart = (x + TRACK / 2 + 0.5 + room <= left + 1e-6
+                     or x - TRACK / 2 - 0.5 - room >= right - 1e-6)
             if not apart and low <= other_high + 1 and high >= other_low - 1:
                 return False
         return True
@@ -418,12 +424,14 @@ def draw(layout):
     for net in sorted(others, key=lambda n: (reach[n][0] - reach[n][1], n)):
         low, high, points = reach[net]
         preferred = x_rows + round((statistics.median(points) - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
+        room = CHOP_CLEARANCE if net in QUIET else 0.0
         for step in range(400):
             choices = [preferred + step * COLUMN_PITCH, preferred - step * COLUMN_PITCH]
-            hits = [x for x in choices if x_rows <= x <= x_end and free(x, low, high)]
+            hits = [x for x in choices if x_rows <= x <= x_end and free(x, low, high, room)]
             if hits:
                 columns[net] = round(hits[0] / 0.005) * 0.005
-                taken.append((columns[net] - TRACK / 2, columns[net] + TRACK / 2, low, high))
+                taken.append((columns[net] - TRACK / 2 - room, columns[net] + TRACK / 2 + room,
+                              low, high))
                 break
         else:
             raise RuntimeError(f"no column for {net}")

@@ -345,3 +345,18 @@ by continuation. Cause: the servo's gain of 100 V/V times the OTA's gain put a l
 still bounded at 50 mV; `.op` then converged in under 4 CPU-s at tt, ss_cold, ss_hot and
 ff_cold, and the noise density and sweep points at tt and ss_hot agree with the old servo's to
 nine digits (decks run by hand from the model's ff_cold folder, with headers for each corner).
+
+## Chopped nodes coupled unevenly into their neighbours
+
+With the schematic at -0.007 mV, the drawn core read 0.37 mV of offset at tt with no mismatch,
+and its 8 samples -0.13 to 0.74 mV at 3 sigma, outside the 0.5 mV row. The integrator's output
+and summing nodes step at fs/2, the chop frequency, in the offset bench and in the modulator's
+idle pattern alike, so any coupling that reaches one side of a chopped pair more than the other
+is demodulated into offset. Zeroing groups of the extracted couplings in copies of the nominal
+deck placed it: all couplings gone, -0.007 mV; those of the gate nodes ia and ib gone, 0.13 mV;
+those of ta, tb and the PMOS cascode sources gone, 0.22 mV; ib to ta alone (4.7 fF, with 0 fF
+from ia) 0.24 mV; ia to vbp alone (5.4 against 0.2 fF) 0.33 mV. The gate nodes' and ta's and tb's
+Metal3 columns ran 0.5 um from other columns over most of the cell's height. Fix: the columns of
+ia, ib, ta and tb keep 2 um clear of every other column, as the chopper clocks' do. The nominal
+offset reads -0.002 mV and the 8 samples -0.32 to 0.32 mV at 3 sigma (`signoff sim
+signoff/skodel.toml integrator1 --corner tt`, extracted core); DRC, LVS and pex pass.
