@@ -39,8 +39,11 @@ READ_AT = 190e-9
 # first integrator: input in units of full scale and decision (+1 subtracts +Vref) each cycle
 # Pairs of opposite levels keep o1 within -0.1 to 0.2 V; the third cycle is a full-scale step.
 # The input's last level is held through the closing p1, where o1 is read once more.
-INTEGRATOR1_CYCLES = [(0.0, 1), (0.0, -1), (1.0, -1), (-1.0, 1), (0.75, 1), (-0.75, -1),
-                      (0.5, -1), (-0.5, 1), (0.25, 1), (-0.25, -1)]
+# The chop state turns every cycle, so the pairs alternate which sign comes first: with +x
+# always in the even cycles, a step that alternates with the chop state looked to the fit like
+# an odd function of the input, and read as a sampler's third and fifth order.
+INTEGRATOR1_CYCLES = [(0.0, 1), (0.0, -1), (1.0, -1), (-1.0, 1), (-0.75, -1), (0.75, 1),
+                      (0.5, -1), (-0.5, 1), (-0.25, -1), (0.25, 1)]
 INTEGRATOR1_CLOSING = 0.0
 
 # second integrator: o1 in volts differential and decision
@@ -479,19 +482,25 @@ def corrected_steps(outputs, error_table, joined, parasitic):
 
 
 def fit_integrator1(readings, error_table, parasitic):
-    """Sampler polynomial (o1 step against input, V), DAC step and input feedthrough.
+    """Sampler polynomial (o1 step against input, V), DAC step, input feedthrough and the step
+    that alternates with the chop state.
 
     The left plates of Cs1 reach the summing nodes through about 1.5 fF of wiring in the
     drawn core. Each reading at the end of p1 holds the plates' move to the next input, so a
-    cycle moves f (u[n+1] - u[n]) besides its charge; the fit takes f as a column of its own."""
+    cycle moves f (u[n+1] - u[n]) besides its charge; the fit takes f as a column of its own.
+    The chopped OTA1 moves o1 by +c in one chop state and -c in the other, (-1)^n c in cycle
+    n; that column keeps the chopped offset, which the model adds as a term of its own, out of
+    the sampler's polynomial."""
     levels = np.array([u for u, _ in INTEGRATOR1_CYCLES] + [INTEGRATOR1_CLOSING]) * VREF
     decisions = np.array([v for _, v in INTEGRATOR1_CYCLES], dtype=float)
     moved = corrected_steps(readings, error_table, 0.25, parasitic)
     u = levels[:-1]
-    basis = np.column_stack([u ** k for k in range(6)] + [-decisions, np.diff(levels)])
+    chop = np.array([(-1.0) ** n for n in range(len(u))])
+    basis = np.column_stack([u ** k for k in range(6)] + [-decisions, np.diff(levels), chop])
     solution, *_ = np.linalg.lstsq(basis, moved, rcond=None)
     residual = moved - basis @ solution
-    return solution[:6], solution[6], solution[7], float(np.max(np.abs(residual)))
+    return (solution[:6], solution[6], solution[7], solution[8],
+            float(np.max(np.abs(residual))))
 
 
 def fit_integrator2(readings, error_table, parasitic):
@@ -551,14 +560,15 @@ def run_integrator1(corner, error1, parasitic):
     sources["inn"] = pwl(steps(inn, PERIOD + CHANGE_AT))
     wave, readings = run_cycles(corner, "integrator1", sources, cycles)
 
-    sampler, dac1, feedthrough, residual = fit_integrator1(readings, error1, parasitic)
+    sampler, dac1, feedthrough, chop_step, residual = fit_integrator1(readings, error1, parasitic)
     if not 0.05 < dac1 < 0.5:
         raise BlockError(f"integrator1: DAC step of {dac1:.4g} V, far from 0.1 V")
     full_step = int(np.argmax(np.abs(np.diff(readings))))
     step, slew, kick, settle = step_response(wave, full_step)
     return dict(sampler=sampler, dac1=dac1, feedthrough1=feedthrough, slew1=slew, kick1=kick,
                 step1=step, settle1=settle,
-                notes={"integrator1_fit_residual_uv": residual * 1e6})
+                notes={"integrator1_fit_residual_uv": residual * 1e6,
+                       "integrator1_chop_step_uv": chop_step * 1e6})
 
 
 def run_integrator2(corner, error2, ci2):

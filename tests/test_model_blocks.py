@@ -118,12 +118,39 @@ def test_integrator1_fit_recovers_its_coefficients():
              + feedthrough * np.diff(levels))
     table = error_table()
     readings = readings_from(moved, table, 0.25, parasitic)
-    fitted, fitted_dac, fitted_feed, residual = blocks.fit_integrator1(readings, table,
-                                                                       parasitic)
+    fitted, fitted_dac, fitted_feed, chop, residual = blocks.fit_integrator1(readings, table,
+                                                                             parasitic)
     assert fitted == pytest.approx(sampler, abs=1e-8)
     assert fitted_dac == pytest.approx(dac, rel=1e-6)
     assert fitted_feed == pytest.approx(feedthrough, rel=1e-4)
+    assert abs(chop) < 1e-9
     assert residual < 1e-9
+
+
+@pytest.mark.parametrize("step", [6e-6, -6e-6])
+def test_integrator1_fit_keeps_the_chop_step_out_of_the_sampler(step):
+    # a step of +-6 uV that turns with the chop state, with a linear sampler
+    sampler = np.array([1e-4, 0.252, 0, 0, 0, 0])
+    dac, feedthrough, parasitic = 0.1008, -3e-4, 0.02
+    levels = np.array([u for u, _ in blocks.INTEGRATOR1_CYCLES]
+                      + [blocks.INTEGRATOR1_CLOSING]) * blocks.VREF
+    decisions = np.array([v for _, v in blocks.INTEGRATOR1_CYCLES])
+    turns = np.array([(-1.0) ** n for n in range(len(decisions))])
+    moved = (np.polyval(sampler[::-1], levels[:-1]) - dac * decisions
+             + feedthrough * np.diff(levels) + step * turns)
+    table = error_table()
+    readings = readings_from(moved, table, 0.25, parasitic)
+    fitted, _, _, chop, _ = blocks.fit_integrator1(readings, table, parasitic)
+    assert chop == pytest.approx(step, rel=1e-4)
+    assert fitted[2:] == pytest.approx(np.zeros(4), abs=1e-7)
+
+
+def test_integrator1_levels_meet_both_chop_states_with_either_sign():
+    # positive levels in even and in odd cycles, so a step that turns with the chop state is no
+    # odd function of the input
+    cycles = blocks.INTEGRATOR1_CYCLES
+    assert {n % 2 for n, (u, _) in enumerate(cycles) if u > 0} == {0, 1}
+    assert {n % 2 for n, (u, _) in enumerate(cycles) if u < 0} == {0, 1}
 
 
 def test_integrator1_fit_without_the_ota_error_is_off():
@@ -136,7 +163,7 @@ def test_integrator1_fit_without_the_ota_error_is_off():
     table = error_table(gain=300.0)
     readings = readings_from(moved, table, 0.25, parasitic)
     flat = (table[0], np.zeros_like(table[0]))
-    _, fitted_dac, _, residual = blocks.fit_integrator1(readings, flat, parasitic)
+    _, fitted_dac, _, _, residual = blocks.fit_integrator1(readings, flat, parasitic)
     assert abs(fitted_dac / dac - 1) > 1e-3 or residual > 1e-5
 
 

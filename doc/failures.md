@@ -360,3 +360,15 @@ Metal3 columns ran 0.5 um from other columns over most of the cell's height. Fix
 ia, ib, ta and tb keep 2 um clear of every other column, as the chopper clocks' do. The nominal
 offset reads -0.002 mV and the 8 samples -0.32 to 0.32 mV at 3 sigma (`signoff sim
 signoff/skodel.toml integrator1 --corner tt`, extracted core); DRC, LVS and pex pass.
+
+## Chop step read as sampler distortion in the model
+
+Once the model's first-integrator deck ran with the chopper, its fit of o1's step per cycle put
+the chopped OTA's alternating step into the sampler's polynomial. The input's pairs of opposite
+levels always put +x in an even cycle and -x in the next, so a step that turns with the chop
+state every cycle looked like an odd function of the input: the fitted third and fifth orders
+grew six-fold, and the model's sampler term read -83.9 dBc at ff_cold, where the sampler's own
+THD bench reads under -108 dBc. Fix: the pairs alternate which sign comes first, and the fit
+takes the alternating step as a column of its own (printed as integrator1_chop_step_uv); the
+chopped offset stays a term of the model's own. The sampler term reads -90.1 dBc and the peak
+SNDR 80.43 dB at tt (`signoff sim signoff/skodel.toml model --corner tt`).
