@@ -90,6 +90,11 @@ bloadsense loadsense 0 v=v(xint2.cmref)+0.3*tanh(100*((v(o2p)+v(o2n))/2-v(vcmo))
 * Plates between open switches see only capacitors, so .op needs rshunt.
 .options rshunt=1e12
 
+* Newton's start for the outputs, at vcmo. From 0 V the p1 state's .op at ff_cold settled once
+* on a second solution with o1 at 0.99 V, 332 mV off vcmo, on the drawn core whose chopped nodes
+* had just been moved apart; from vdd/2 it reads o1 within 0.06 mV of vcmo.
+.nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
+
 .control
 * Each analysis starts a new plot, so the supply is kept in a plot of its own.
 setplot new

@@ -61,8 +61,11 @@ dummies in a ring), so the schematic holds them as units too. OTA1's input pair 
 two rows in a cross-coupled order with dummies, and its sinks and cascodes are interdigitated in
 pairs. The chopper switches take one NMOS row and one PMOS row, each mirrored about its centre,
 and the columns and gate tracks of ch and chb keep 2 um clear of other nets, because a few fF from
-a chopper clock into one half of OTA1 read as tenths of a millivolt of offset. The core is 284 um
-by 295 um (83,652 um2, the sign-off's area figure).
+a chopper clock into one half of OTA1 read as tenths of a millivolt of offset. The columns of the
+chopped nodes (the pair's gates ia and ib, and the PMOS sources ta and tb) keep the same room:
+o1 and the summing nodes step at fs/2, the chop frequency, so a coupling into one side of a
+chopped pair alone is demodulated into offset (doc/failures.md). The core is 284 um by 293 um
+(83,141 um2, the sign-off's area figure).
 
 `make layout` writes build/gds/input_core.gds, extracts it with `signoff extract` (capacitance
 only) and folds Magic's gate fingers back into multi-finger devices (layout/fold.py), which keeps

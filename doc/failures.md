@@ -372,3 +372,13 @@ THD bench reads under -108 dBc. Fix: the pairs alternate which sign comes first,
 takes the alternating step as a column of its own (printed as integrator1_chop_step_uv); the
 chopped offset stays a term of the model's own. The sampler term reads -90.1 dBc and the peak
 SNDR 80.43 dB at tt (`signoff sim signoff/skodel.toml model --corner tt`).
+
+## Loop bench's operating point on a second solution at ff_cold
+
+After the chopped nodes' columns moved apart, the drawn core's loop bench at ff_cold found its
+p1-state operating point with o1's common mode at 0.99 V, 332 mV off vcmo, and gave no phase
+margin (`make signoff`). Extraction holds only capacitance, so the DC circuit was unchanged; the
+renumbered netlist sent Newton from 0 V along another path to a second solution. Fix: a
+.nodeset starts both integrators' outputs at vdd/2. The p1 state then reads 0.05 mV off vcmo and
+76.2 deg at ff_cold, and the worst margin is 70.2 deg at ss_cold (`signoff sim
+signoff/input_core.toml integrator1_loop` at the four corners).
