@@ -243,5 +243,6 @@ that is written but not met; it holds the chopped offset row.
        the top would be refused.
      - blocks CI
      - ``.ci/run`` times one clock bench at tt alone first and fails when CI costs more than 800
-       of it. The top's own configuration is not built yet.
+       of it; the fresh-clone run at a950f4b cost 618. The top's own configuration is not built
+       yet.
      - ``.ci/cost.py``, the cost that ``.ci/run`` prints, ``doc/runtime.md``

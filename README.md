@@ -78,38 +78,48 @@ picture is made by `make doc/input_core_layout.png`.
 
 The input core is simulated from its extracted layout in every bench that holds it (marked
 "extracted" below); the clock generator, the second integrator and the comparator are
-schematics. The figures over the corners are from `bash .ci/run` in a fresh clone at commit
-d5b338c (2026-12-23), which printed SIGNOFF PASS for both signoff/input_core.toml and
-signoff/skodel.toml, and 128.3 CPU-min for the whole of CI, under the 200 CPU-min bound. That
-commit moved the transient benches from the gear to the trapezoidal method; the runs before it,
-at c9ecbdc and 3f5b99f, printed 194.5 and 206.6 CPU-min (doc/runtime.md).
+schematics. OTA1 runs chopped in every bench. The figures over the corners are from `bash .ci/run`
+in a fresh clone at commit a950f4b (2026-12-23), which printed SIGNOFF PASS for both
+signoff/input_core.toml and signoff/skodel.toml; its cost in calibration runs is in
+doc/runtime.md.
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|
-| density error at +-0.5 FS | 0.03 max | extracted | 0 | 0.016 | ss_hot, +0.5 FS |
-| first integrator headroom | 0.25 V min | extracted | 0.463 V | 0.413 V | ss_hot |
-| second integrator headroom | 0.25 V min | extracted | 0.498 V | 0.445 V | ss_hot |
+| density error at +-0.5 FS | 0.03 max | extracted | 0 | 0 | every corner |
+| first integrator headroom | 0.25 V min | extracted | 0.463 V | 0.412 V | ss_hot |
+| second integrator headroom | 0.25 V min | extracted | 0.500 V | 0.444 V | ss_hot |
 | start-up from t = 0 | 20 us max | extracted | 3.06 us | 4.23 us | ff_cold |
 | supply power (tt only) | 0.7 mW max | extracted | 0.248 mW | | |
-| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.6 dBc | -108.7 dBc | ff_cold |
-| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -108.5 dBc | tt |
-| first integrator settling to 0.1% | 150 ns max | extracted | 50.1 ns | 86.8 ns | ss_cold |
-| integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 82.8 deg (CM 100.6) | 71.7 deg (CM 85.0) | ss_cold |
-| integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.3 deg (CM 77.3) | ff_cold (CM tt) |
-| clock order | 0 ns min | extracted load | 0.609 ns | 0.410 ns | ff_cold |
-| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.607 ns | tt |
-| clock nonoverlap | 0.5 ns min | extracted load | 1.564 ns | 1.025 ns | ff_cold |
-| offset, mean and 3 sigma of 8 samples | reported | extracted | | -5.51 to 4.48 mV | tt |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.4 dBc | -109.3 dBc | ff_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -109.2 dBc | tt |
+| first integrator settling to 0.1% | 150 ns max | extracted | 58.4 ns | 90.1 ns | ss_cold |
+| integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 80.6 deg (CM 97.2) | 70.2 deg (CM 83.6) | ss_cold |
+| integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.4 deg (CM 77.3) | ff_cold (CM tt) |
+| clock order | 0 ns min | extracted load | 0.598 ns | 0.402 ns | ff_cold |
+| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.596 ns | tt |
+| clock nonoverlap | 0.5 ns min | extracted load | 1.565 ns | 1.026 ns | ff_cold |
+| offset, mean and 3 sigma of 8 samples | reported | extracted | | -0.32 to 0.32 mV | tt |
+| model peak SNDR, counted from 1 Hz | 74 dB min (80 stretch) | model | 80.43 dB | 79.94 dB | ss_hot |
+| model against transistors, density at +-0.5 FS | 0.01 max | model and extracted | 0.00007 | 0.00007 | tt and ss_hot, -0.5 FS |
 
 Rows of the project's own, in the same run:
 
 | Row | Limit | Netlist | tt | Worst | Worst corner |
 |---|---|---|---|---|---|
-| bootstrap device stress | 1.45 V max | extracted | 1.259 V | 1.381 V | ff_cold |
-| OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.3 dB | ss_hot |
-| OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.8 dB | ss_hot |
-| OTA1 booster loops, worst phase margin | 60 deg min | schematic | | 70.6 deg | ff_cold |
-| integrator1 phase margin, input core alone | 60 deg min | extracted | 82.8 deg | 71.7 deg | ss_cold |
+| chopped offset, 3 sigma of 8 samples | +-0.5 mV | extracted | | -0.32 to 0.32 mV | tt |
+| chop state changes after p2 is off | 0 ns min | extracted load | 0.536 ns | 0.356 ns | ff_cold |
+| the same, 5 mismatch samples | 0 ns min | extracted load | | 0.528 ns | tt |
+| chop state settled before p1d falls | 150 ns min | extracted load | 195.4 ns | 195.2 ns | ss_cold |
+| bootstrap device stress | 1.45 V max | extracted | 1.258 V | 1.380 V | ff_cold |
+| OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.0 dB | ss_hot |
+| OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.6 dB | ss_hot |
+| OTA1 booster loops, worst phase margin | 60 deg min | schematic | 74.8 deg | 71.3 deg | ff_cold |
+| integrator1 phase margin, input core alone | 60 deg min | extracted | 80.6 deg | 70.2 deg | ss_cold |
+
+With chop held low, the same eight samples read -5.50 to 5.37 mV at 3 sigma (`make
+unchopped-offset` at commit fba8baf, extracted core, outside CI). The chopped offset's spread
+comes from what the chopper leaves: charge injection and couplings that differ between the two
+halves. With no mismatch the drawn core reads -0.002 mV.
 
 The first drawn bootstrap read 1.425 V of stress at ff_cold, 25 mV of the 50 mV margin that the
 design review asks for. Its hold node was kicked 0.1 V past the rails by its track beside p1d;
@@ -142,7 +152,7 @@ of the design review.
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
 largest), outside CI, with `make crossings` at commit 023bed0, on the extracted input core with
-the trapezoidal method. The figures are in doc/crossings.md, and every row is met there: the
+the trapezoidal method, before OTA1 was chopped; they have not been run on the chopped circuit. The figures are in doc/crossings.md, and every row is met there: the
 sampler THD is at most -110.57 dBc (ff at 105 C and 1.08 V), the stress at most 1.381 V and the
 booster loops keep 73.0 deg (both ff with wcs passives), the settling is at most 58.4 ns and OTA1
 keeps 65.0 dB at 0.16 V a side. An earlier run of the crossings on the schematic met every row
@@ -154,19 +164,24 @@ The model (model/, doc/model.md) runs the loop's difference equations with what 
 measure at the same corner. These are the charge each integrator moves per cycle, both OTAs'
 error against their output from DC sweeps, OTA1's gain-bandwidth, slew and noise, the static
 transfer of the drawn core's sampler over nine input levels, and the comparator's offset. Noise
-is added as seeded samples and is an estimate. The `model` bench prints the peak SNDR of a
-coherent tone near 1 kHz over -5 to -1 dBFS, with harmonics 2 to 5 as distortion, and a line for
-each term, in 30 to 46 CPU-s a corner.
+is added as seeded samples and is an estimate, counted from 1 Hz to 10 kHz, since the channel is
+DC-coupled. The `model` bench prints the peak SNDR of a coherent tone near 1 kHz over -5 to
+-1 dBFS, the mean of three seeds a level with their spread, harmonics 2 to 5 as distortion, and
+a line for each term.
 
-| Row | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| model peak SNDR | 74 dB min (80 stretch) | 76.83 dB | 75.15 dB | ss_hot |
-| model against transistors, density at +-0.5 FS | 0.01 max | 0.00014 | 0.00014 | tt |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| model peak SNDR, from 1 Hz | 74 dB min (80 stretch) | 80.43 dB | 80.78 dB | 79.94 dB | 81.31 dB |
 
-OTA1's flicker noise sets the figure. It is -78.3 dBc at tt and -76.4 dBc at ss_hot, where
-quantisation, kT/C and OTA1's thermal noise are each near -85 dBc and every distortion term lies
-under -92 dBc. The 80 dB stretch is missed at every corner for that reason. The modulator bench's
-post step runs the model at its own corner and input and compares densities (doc/model.md).
+With OTA1 chopped, quantisation, kT/C and OTA1's thermal noise set the figure, within 2 dB of
+each other (-83.1, -85.0 and -84.4 dBc at ss_hot); the chopped flicker lies near -105 dBc. The
+same block runs with the chopper off put OTA1's flicker at -73.7 dBc at ss_hot, which alone
+would pull the SNDR under the 74 dB row. The 80 dB stretch is met at tt, ss_cold and ff_cold and
+missed by 0.06 dB at ss_hot. Meeting it there would take Cs1 up toward 1.25 pF with Ci1 scaled
+(1 dB less kT/C) or more input gm in OTA1 (its thermal term), each a change to the drawn capacitor
+array or the pair; it was not made, as every row of the specification is met with 5.9 dB to spare.
+The modulator bench's post step runs the model at its own corner and input and compares
+densities (doc/model.md).
 
 ## Decimator
 

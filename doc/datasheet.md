@@ -61,29 +61,33 @@ changed the rest, for these reasons:
 
 Each figure names the netlist it was read on. "Extracted" is the drawn input core's extracted
 netlist, with the clock generator, the second integrator and the comparator as schematics;
-"schematic" is the circuit as drawn in SPICE. Unless noted, the figures come from the fresh-clone
-`bash .ci/run` at commit d5b338c (2026-12-23), which printed SIGNOFF PASS for the input core
-and for the whole modulator. The limits are the specification's.
+"schematic" is the circuit as drawn in SPICE. OTA1 runs chopped in every bench. Unless noted,
+the figures come from the fresh-clone `bash .ci/run` at commit a950f4b (2026-12-23), which
+printed SIGNOFF PASS for the input core and for the whole modulator. The limits are the
+specification's, except the chop rows, which are the project's own.
 
 | Figure | Limit | Typical (tt) | Worst | Worst corner | Netlist |
 |---|---|---|---|---|---|
-| Ones density error at +-0.5 FS | 0.03 max | 0 | 0.016 | ss_hot | extracted |
-| First integrator headroom | 0.25 V min | 0.463 V | 0.413 V | ss_hot | extracted |
-| Second integrator headroom | 0.25 V min | 0.498 V | 0.445 V | ss_hot | extracted |
+| Ones density error at +-0.5 FS | 0.03 max | 0 | 0 | every corner | extracted |
+| First integrator headroom | 0.25 V min | 0.463 V | 0.412 V | ss_hot | extracted |
+| Second integrator headroom | 0.25 V min | 0.500 V | 0.444 V | ss_hot | extracted |
 | Start-up from power-up | 20 us max | 3.06 us | 4.23 us | ff_cold | extracted |
 | Supply power | 0.7 mW max | 0.248 mW | | tt only | extracted |
-| Sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max | -110.6 dBc | -108.7 dBc | ff_cold | extracted |
-| Sampler THD, 3 mismatch samples | -78 dBc max | | -108.5 dBc | tt | extracted |
-| First integrator settling to 0.1 % | 150 ns max | 50.1 ns | 86.8 ns | ss_cold | extracted |
-| First integrator phase margin (CM) | 60 deg min (45) | 82.8 deg (100.6) | 71.7 deg (85.0) | ss_cold | extracted |
-| Second integrator phase margin (CM) | 60 deg min (45) | 78.2 deg (77.3) | 75.3 deg (77.3) | ff_cold (tt) | schematic |
-| Clock phase order | 0 ns min | 0.609 ns | 0.410 ns | ff_cold | extracted load |
-| Clock nonoverlap | 0.5 ns min | 1.564 ns | 1.025 ns | ff_cold | extracted load |
-| Offset, untrimmed, mean +- 3 sigma | reported | | -5.51 to 4.48 mV | tt, 8 samples | extracted |
-| Bootstrap device stress | 1.45 V max | 1.259 V | 1.381 V | ff_cold | extracted |
-| Model peak SNDR, -5 to -1 dBFS, tone near 1 kHz | 74 dB min (80 stretch) | 76.83 dB | 75.15 dB | ss_hot | model |
-| Model against transistors, density at +-0.5 FS | 0.01 max | 0.00014 | 0.00014 | tt | model and extracted |
-| OTA1 DC gain at vcmo / at 0.16 V a side | 50 / 46 dB min | 80.3 / 79.9 dB | 75.3 / 65.8 dB | ss_hot | schematic |
+| Sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max | -110.4 dBc | -109.3 dBc | ff_cold | extracted |
+| Sampler THD, 3 mismatch samples | -78 dBc max | | -109.2 dBc | tt | extracted |
+| First integrator settling to 0.1 % | 150 ns max | 58.4 ns | 90.1 ns | ss_cold | extracted |
+| First integrator phase margin (CM) | 60 deg min (45) | 80.6 deg (97.2) | 70.2 deg (83.6) | ss_cold | extracted |
+| Second integrator phase margin (CM) | 60 deg min (45) | 78.2 deg (77.3) | 75.4 deg (77.3) | ff_cold (tt) | schematic |
+| Clock phase order | 0 ns min | 0.598 ns | 0.402 ns | ff_cold | extracted load |
+| Clock nonoverlap | 0.5 ns min | 1.565 ns | 1.026 ns | ff_cold | extracted load |
+| Offset, chopped, untrimmed, mean +- 3 sigma | +-0.5 mV (own row) | | -0.32 to 0.32 mV | tt, 8 samples | extracted |
+| Offset with chop = 0, mean +- 3 sigma | reported | | -5.50 to 5.37 mV | tt, 8 samples | extracted, `make unchopped-offset` at fba8baf |
+| Chop state change after p2 opens | 0 ns min (own row) | 0.536 ns | 0.356 ns | ff_cold | extracted load |
+| Chop state settled before p1d falls | 150 ns min (own row) | 195.4 ns | 195.2 ns | ss_cold | extracted load |
+| Bootstrap device stress | 1.45 V max | 1.258 V | 1.380 V | ff_cold | extracted |
+| Model peak SNDR, -5 to -1 dBFS, tone near 1 kHz, noise from 1 Hz | 74 dB min (80 stretch) | 80.43 dB | 79.94 dB | ss_hot | model |
+| Model against transistors, density at +-0.5 FS | 0.01 max | 0.00007 | 0.00007 | tt and ss_hot, -0.5 FS | model and extracted |
+| OTA1 DC gain at vcmo / at 0.16 V a side | 50 / 46 dB min | 80.3 / 79.9 dB | 75.0 / 65.6 dB | ss_hot | schematic |
 | Decimator words against the reference | 0 mismatches | 0 | | no corner | RTL in Icarus |
 | Decimator setup / hold slack, 5 % derate | 0 ns min | | 19.6 / 0.11 ns | slow / fast | routed, OpenROAD |
 | Decimator routing violations | 0 | 0 | | | routed, OpenROAD |
@@ -91,29 +95,46 @@ and for the whole modulator. The limits are the specification's.
 Each block's shortest bench was also run, outside CI, at three crossings of the operating
 ranges: fast transistors at 105 C and 1.08 V, slow transistors with the smallest passives, and
 fast transistors with the largest passives (`make crossings` at commit 023bed0, extracted input
-core). Every row is met there; the sampler THD is at most -110.6 dBc and the stress at most
-1.381 V.
+core, before OTA1 was chopped; not rerun on the chopped circuit). Every row was met there; the
+sampler THD was at most -110.6 dBc and the stress at most 1.381 V.
 
 The decimator's flow ran on a 216 um by 219 um die; its setup slack is set by the 20 ns bound on
-the reset input. The 80 dB stretch of the model's SNDR is missed at every corner.
+the reset input. The 80 dB stretch of the model's SNDR is met at tt (80.43 dB), ss_cold (80.78 dB)
+and ff_cold (81.31 dB) and missed by 0.06 dB at ss_hot. Closing it there would take Cs1 toward
+1.25 pF with Ci1 scaled, or more input gm in OTA1; neither was made, since every row of the
+specification is met with margin and both would redraw the capacitor array or the pair.
 
 ## Noise and distortion
 
 The model (doc/model.md) runs the loop's difference equations with what short block runs
 measure at each corner, and adds noise as seeded samples, so its noise figures are an estimate.
-OTA1's flicker noise sets the SNDR: -78.3 dBc at tt and -76.4 dBc at ss_hot, where quantisation,
-kT/C and OTA1's thermal noise each lie near -85 dBc. Both OTAs' remaining gain droop over the
-swing costs under 0.1 dB of SNDR at ss_hot, the worst corner. Each alone gives harmonics at
--93.4 dBc, at the model's own floor there (-92.7 dBc), against -75.2 dB of noise and distortion
-in all.
+Noise is counted from 1 Hz to 10 kHz, since the channel is DC-coupled. At the peak (-2 dBFS),
+from the model bench of the same CI run:
+
+| Term, dBc | tt | ss_hot |
+|---|---|---|
+| quantisation | -85.3 | -83.1 |
+| kT/C | -85.6 | -85.0 |
+| OTA1 thermal | -85.6 | -84.4 |
+| OTA1 flicker, chopped | -107.2 | -105.3 |
+| OTA1 flicker, if unchopped (not in the SNDR) | -75.6 | -73.7 |
+| OTA2 noise | -100.3 | -98.6 |
+| reference, 20 ohm sources | -110.5 | -110.3 |
+| sampler harmonics | -90.1 | -88.9 |
+
+Chopping moves OTA1's offset and flicker noise to 1.28 MHz, where the loop passes them and the
+sinc3 nulls them; unchopped, OTA1's flicker would be the largest term and pull the SNDR under
+the 74 dB row at ss_hot. The reference may carry at most the noise that keeps it 6 dB under Cs1's
+kT/C at the sampled bandwidth: 54.1 to 68.9 uV rms sampled over the corners
+(reference_allowed_sampled_uv).
 
 ![model SNDR against input level](model_sndr.png)
 
 ![model output spectrum](model_spectrum.png)
 
 The plots are generated by doc/plots.py from the parameters that the model bench measured in the
-CI run at c9ecbdc, at tt and ss_hot.
+CI run at a950f4b, at tt and ss_hot.
 
-The input core is 282 um by 265 um.
+The input core is 284 um by 293 um.
 
 ![input core layout](input_core_layout.png)

@@ -37,7 +37,7 @@ its ports.
 |---|---|---|---|
 | ota1 | OTA1 alone, ch held low | .dc of the output over +-0.48 V, .ac, .noise to 100 MHz | e1(y), GBW with its p2 load, input capacitance, noise density, unit capacitors of Ci1 and Ci2 |
 | ota2 | OTA2 alone | .dc of the output over +-0.48 V, .ac and .noise into 0.45 pF a side | e2(y), GBW2, noise density |
-| integrator1 | drawn input core loaded by integrator2, phases from clockgen with chop high | 10 cycles, 4.1 us | charge per cycle over nine input levels (S as a 5th-order polynomial), the DAC step, f, and the full-scale step's slew, kick and 0.1 % settling |
+| integrator1 | drawn input core loaded by integrator2, phases from clockgen with chop high | 10 cycles, 4.1 us | charge per cycle over nine input levels (S as a 5th-order polynomial), the DAC step, f, the step that turns with the chop state, and the full-scale step's slew, kick and 0.1 % settling |
 | integrator2 | second integrator, phases from clockgen | 6 cycles, 2.5 us | a2, b2 and c2 from the charge per cycle |
 | comparator | comparator, o2 driven through integrator2's output resistance | 50 decisions on a ramp of 0.25 mV steps | offset and hysteresis |
 
@@ -51,8 +51,13 @@ later edge is the clock generator's at its real load, and ch and chb toggle afte
 the product.
 
 The charge per cycle is read at the end of each p1, after the chopper's step has settled, and
-corrected for the OTA's error from its table, so the coefficients hold no finite gain. The fit of
-the first integrator leaves 1.2 to 1.5 uV on steps of up to 0.2 V.
+corrected for the OTA's error from its table, so the coefficients hold no finite gain. The chop
+state turns every cycle, so the chopped OTA1 adds +c to one cycle's step and -c to the next; the
+fit takes (-1)^n as a column of its own (integrator1_chop_step_uv, -3.0 to 7.3 uV over the
+corners), and the input's pairs of opposite levels alternate which sign comes first. With +x
+always in the even cycles, that step read as third- and fifth-order sampler terms six times their
+size, and the sampler's term rose to -83.9 dBc at ff_cold (doc/failures.md). The fit of the first
+integrator leaves 0.9 to 2.5 uV on steps of up to 0.2 V.
 
 The comparator's inputs are driven through a resistance, so its kickback moves o2 as the second
 integrator's output would let it. The resistance is 1/(beta gm) of OTA2 in p1, with gm from
@@ -162,54 +167,55 @@ fifth digit. The terms are read at the peak level from the first seed.
 ## Results
 
 Peak SNDR over -5 to -1 dBFS, and each term in dB under the tone at that level, counted from
-1 Hz, from `signoff sim signoff/skodel.toml model --corner tt --schematic` and the same at
-ss_hot, at commit 75c1aaa. Both runs simulate the schematic of the input core, since its
-extracted netlist predates the chopper. ss_cold and ff_cold were not run at this commit.
+1 Hz, from the model bench of the fresh-clone `bash .ci/run` at commit a950f4b, four corners run
+side by side with the rest of the sign-off. The integrator decks run the drawn core's extracted
+netlist; OTA1's deck runs its schematic.
 
-| Term | tt | ss_hot |
-|---|---|---|
-| peak SNDR, mean of 3 seeds, dB | 79.42 | 79.42 |
-| spread of the 3 seeds, dB | 1.34 | 0.89 |
-| at, dBFS | -2 | -2 |
-| quantisation, dBc | -83.7 | -84.8 |
-| kT/C | -85.5 | -85.0 |
-| OTA1 thermal | -84.9 | -83.4 |
-| OTA1 flicker, chopped | -107.2 | -105.3 |
-| OTA1 flicker, unchopped (not in the SNDR) | -75.6 | -73.7 |
-| chopped offset, 5 mV | -96.9 | no rise |
-| chopped offset, change of the in-band power, dB | +0.08 | -0.09 |
-| reference, 20 ohm | -109.9 | -109.8 |
-| OTA2 noise | -100.3 | -98.5 |
-| OTA1 gain droop | -91.8 | -94.8 |
-| OTA2 gain droop | -92.7 | -91.9 |
-| settling | -94.0 | -93.4 |
-| sampler harmonics | -86.5 | -88.7 |
-| floor of the harmonic bins | -94.0 | -93.4 |
+| Term | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| peak SNDR, mean of 3 seeds, dB | 80.43 | 80.78 | 79.94 | 81.31 |
+| spread of the 3 seeds, dB | 0.86 | 0.14 | 0.26 | 0.69 |
+| at, dBFS | -2 | -2 | -2 | -2 |
+| quantisation, dBc | -85.25 | -84.27 | -83.10 | -85.41 |
+| kT/C | -85.57 | -87.07 | -84.98 | -86.22 |
+| OTA1 thermal | -85.63 | -86.53 | -84.36 | -87.00 |
+| OTA1 flicker, chopped | -107.22 | -108.09 | -105.29 | -109.32 |
+| OTA1 flicker, unchopped (not in the SNDR) | -75.62 | -76.49 | -73.67 | -77.73 |
+| chopped offset, 5 mV | no rise | -100.43 | no rise | no rise |
+| chopped offset, change of the in-band power, dB | -0.136 | 0.047 | -0.252 | -0.410 |
+| reference, 20 ohm | -110.46 | -110.57 | -110.28 | -110.94 |
+| OTA2 noise | -100.33 | -101.17 | -98.56 | -102.21 |
+| OTA1 gain droop | -93.12 | -92.52 | -92.69 | -92.39 |
+| OTA2 gain droop | -92.80 | -92.74 | -92.44 | -93.17 |
+| settling | -92.38 | -92.60 | -92.67 | -93.38 |
+| sampler harmonics | -90.14 | -87.95 | -88.88 | -91.60 |
+| floor of the harmonic bins | -92.38 | -92.46 | -92.77 | -93.38 |
+| model CPU-s | 110.2 | 118.0 | 118.2 | 124.5 |
 
 | Level, dBFS | -5 | -4 | -3 | -2 | -1 |
 |---|---|---|---|---|---|
-| tt, dB | 78.11 | 78.96 | 79.08 | 79.42 | 78.90 |
-| ss_hot, dB | 77.40 | 78.18 | 78.58 | 79.42 | 78.56 |
+| tt, dB | 78.58 | 79.12 | 79.85 | 80.43 | 78.79 |
+| ss_cold, dB | 79.23 | 79.73 | 80.31 | 80.78 | 79.29 |
+| ss_hot, dB | 77.49 | 78.25 | 79.17 | 79.94 | 78.32 |
+| ff_cold, dB | 79.59 | 79.88 | 80.96 | 81.31 | 79.52 |
 
-A corner costs 88 to 90 CPU-s by the bench's model_cpu_s, with the two corners run side by
-side. The first integrator's deck takes about 53 s of it and the second's 16 s. The clock
-generator and the second integrator's load cost about 34 s over the ideal phases of the earlier
-decks, and the trapezoidal method would save only a tenth of it while moving the readings by
-3 uV, so the decks keep gear.
+A corner costs 110 to 125 CPU-s by the bench's model_cpu_s. The first integrator's deck takes
+most of it (84 CPU-s at ff_cold, run alone).
 
-With the chopper the peak SNDR is 79.4 dB at ss_hot, against the architecture's budget of
-79.8 dB there, and the 80 dB stretch is still missed. Quantisation, kT/C and OTA1's thermal noise
-now set it, within 1.5 dB of each other. The chopped flicker, the reference and OTA2 all lie
-more than 14 dB under them, and the chopped offset moves the in-band power by less than 0.1 dB,
-which is inside the spread of the seeds. Without the chopper, OTA1's flicker counted from 1 Hz
-would be the largest term at -73.7 dBc at ss_hot. The same parameters run unchopped (flicker on,
-chopped flicker and offset off) peak at 74.77 dB at tt and 73.40 dB at ss_hot, under the 74 dB
-limit, both at -1 dBFS.
+With the chopper the peak SNDR is 79.94 dB at ss_hot, the worst corner, and 80.4 to 81.3 dB at
+the others, so the 80 dB stretch is missed at ss_hot alone, by 0.06 dB. Quantisation, kT/C and
+OTA1's thermal noise set it, within 2 dB of each other at every corner. The chopped flicker, the
+reference and OTA2 all lie more than 14 dB under them, and the chopped offset moves the in-band
+power by at most 0.41 dB (ff_cold), inside the spread of the seeds. Without the chopper, OTA1's
+flicker counted from 1 Hz would be the largest term at -73.7 dBc at ss_hot. At commit 75c1aaa the
+same parameters run unchopped (flicker on, chopped flicker and offset off) peaked at 74.77 dB at
+tt and 73.40 dB at ss_hot, under the 74 dB limit, both at -1 dBFS; that run was on the schematic
+core and was not repeated.
 
-The sampler's third-order coefficient (-5.5e-4 at tt) gives its term near -86 dBc on the
-schematic core, above the floor. The distortion terms are read in the harmonic bins of a run
-with that error alone, and the ideal loop's own quantisation noise puts about -94 dBc there, so
-a term near that floor is below what the model resolves.
+The sampler's term (-88 to -92 dBc) lies within 5 dB of the floor of the harmonic bins. The
+distortion terms are read in the harmonic bins of a run with that error alone, and the ideal
+loop's own quantisation noise puts about -92 to -93 dBc there, so a term near that floor is below
+what the model resolves. The sampler's own THD bench reads -109 to -118 dBc.
 
 ## Density against the transistors
 
@@ -235,6 +241,9 @@ a8a495d:
 |---|---|---|---|---|
 | +0.5 FS | 0.74994 | 0.74994 | 0.00000 | 82.7 |
 | -0.5 FS | 0.25006 | 0.25006 | 0.00000 | 86.3 |
+
+In the fresh-clone CI run at a950f4b, on the extracted core at the four corners, model_density_gap
+read at most 0.00007 (tt and ss_hot at -0.5 FS).
 
 The post step now costs 83 to 86 CPU-s a run, against 3.4 to 3.7 CPU-s for the two OTA sweeps
 it ran before, so the modulator's 8 runs of a sign-off take about 11 CPU-min more. Almost all of

@@ -11,6 +11,37 @@ made before the calibration run existed, when the bound was 200 CPU-min.
 
 ## CI
 
+A fresh-clone `bash .ci/run` at commit a950f4b (2026-12-23, 8 cores, with the chopped OTA1, the
+chop divider and the model's block runs in the modulator's post step) timed its calibration run
+at 22.3 CPU-s and printed 13,749 CPU-s in all, 229.2 CPU-min: 618 calibration runs, under the
+bound of 800 and above the aim of 390. It took 41 minutes of wall time, and both sign-offs ended
+SIGNOFF PASS. No other simulation ran beside it. The runs of signoff/skodel.toml by bench:
+
+| Bench | Runs | Seconds | Longest run, s |
+|---|---|---|---|
+| sampler | 7 | 6,584 | 974 |
+| modulator | 8 | 4,203 | 543 |
+| integrator1 | 12 | 950 | 96 |
+| model | 4 | 472 | 125 |
+| clockgen | 9 | 189 | 24 |
+| decimator_flow | 1 | 144 | 144 |
+| integrator1_loop | 4 | 126 | 38 |
+| ota1_boost_loop | 4 | 94 | 28 |
+| integrator2_loop | 4 | 30 | 9 |
+| ota1_gain | 4 | 20 | 6 |
+| decimator | 1 | 0 | 0 |
+| all benches | 58 | 12,813 | |
+
+The input core's configuration took 120 s of simulation, and the four planted faults 260 s of
+wall time. The modulator's runs include the post step's model block runs, about 85 to 125 CPU-s
+a run, most of it the first integrator's deck. The fresh-clone run at 12729d3 printed 703
+calibration runs (23.9 CPU-s a calibration run), with the model's OTA1 deck running to its 600 s
+limit at ff_cold in two runs. The sampler's 7 runs are the largest share (48 %), and the next
+saving would come from the post step reusing one model run a corner rather than repeating the
+block runs at each input.
+
+The paragraphs below are from runs made before the calibration run existed.
+
 `.ci/run` prints the CPU time of everything it ran (from the shell's `times`) and, for each
 bench, the time of its sign-off runs, taken from each run's deck and log (`.ci/runtimes.py`). A
 run's time is its CPU time only while the machine runs no more simulations than it has cores.
