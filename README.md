@@ -151,12 +151,12 @@ of the design review.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
-largest), outside CI, with `make crossings` at commit 023bed0, on the extracted input core with
-the trapezoidal method, before OTA1 was chopped; they have not been run on the chopped circuit. The figures are in doc/crossings.md, and every row is met there: the
-sampler THD is at most -110.57 dBc (ff at 105 C and 1.08 V), the stress at most 1.381 V and the
-booster loops keep 73.0 deg (both ff with wcs passives), the settling is at most 58.4 ns and OTA1
-keeps 65.0 dB at 0.16 V a side. An earlier run of the crossings on the schematic met every row
-as well.
+largest), outside CI, with `make crossings` at commit b508250 (the circuit of a950f4b), on the
+extracted input core with OTA1 chopped. The figures are in doc/crossings.md, and every row is met
+there: the sampler THD is at most -110.65 dBc (ff at 105 C and 1.08 V), the stress at most
+1.380 V (ff with wcs passives), the booster loops keep 73.5 deg, the settling is at most 73.9 ns
+(ss with bcs passives), OTA1 keeps 65.3 dB at 0.16 V a side, and the chop state changes 0.356 ns
+after p2 at the earliest.
 
 ## Model
 

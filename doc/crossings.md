@@ -13,21 +13,23 @@ Run: `signoff sim crossings/skodel_crossings.toml clockgen integrator1_loop inte
 |---|---|---|---|---|---|
 | Ones density error at +-0.5 FS, typical corner | max 0.03 |  | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 | Ones density error at +-0.5 FS, every corner | max 0.03 |  | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| First integrator outputs, least distance from either rail | min 0.25 | V | 0.406885 / 0.407077 | 0.414012 / 0.4152 | 0.517485 / 0.516466 |
-| Second integrator outputs, least distance from either rail | min 0.25 | V | 0.458201 / 0.44247 | 0.460337 / 0.444138 | 0.568292 / 0.550671 |
-| Power-up, from t = 0, to both output common modes within 20 mV of vcmo | max 20 | us | 3.25281 / 3.25281 | 3.0575 / 3.0575 | 4.42469 / 4.22938 |
-| Supply power at 1.2 V and 27 C | max 0.7 | mW | 0.231393 / 0.231398 | 0.222239 / 0.222238 | 0.275052 / 0.275062 |
-| Sampler THD, 0.8 Vpp differential, 9.8 kHz | max -78 | dBc | -110.57 | -113.5 | -110.6 |
-| Sampler THD, stretch | max -84, stretch | dBc | -110.57 | -113.5 | -110.6 |
-| First integrator, full-scale step to 0.1% | max 150 | ns | 55.33 | 58.385 | 54.885 |
-| First integrator, differential loop phase margin | min 60 | deg | 80.0848 | 81.7779 | 80.7206 |
-| First integrator, common-mode loop phase margin | min 45 | deg | 95.9637 | 101.363 | 95.4121 |
+| First integrator outputs, least distance from either rail | min 0.25 | V | 0.406643 / 0.408164 | 0.413232 / 0.415911 | 0.517146 / 0.518541 |
+| Second integrator outputs, least distance from either rail | min 0.25 | V | 0.442124 / 0.444415 | 0.447593 / 0.445223 | 0.552974 / 0.551592 |
+| Power-up, from t = 0, to both output common modes within 20 mV of vcmo | max 20 | us | 3.25281 / 3.25281 | 3.0575 / 3.0575 | 4.42469 / 4.42469 |
+| Supply power at 1.2 V and 27 C | max 0.7 | mW | 0.231629 / 0.231634 | 0.22212 / 0.222121 | 0.275678 / 0.275678 |
+| Sampler THD, 0.8 Vpp differential, 9.8 kHz | max -78 | dBc | -110.65 | -115.83 | -110.97 |
+| Sampler THD, stretch | max -84, stretch | dBc | -110.65 | -115.83 | -110.97 |
+| First integrator, full-scale step to 0.1% | max 150 | ns | 66.542 | 73.908 | 58.405 |
+| First integrator, differential loop phase margin | min 60 | deg | 77.9237 | 79.8858 | 78.5782 |
+| First integrator, common-mode loop phase margin | min 45 | deg | 93.2378 | 98.456 | 93.2083 |
 | Second integrator, differential loop phase margin | min 60 | deg | 76.123 | 79.264 | 76.9682 |
 | Second integrator, common-mode loop phase margin | min 45 | deg | 78.1051 | 78.1418 | 77.0275 |
-| Delayed phase starts to fall after the advanced phase is off | min 0 | ns | 0.712 | 0.934 | 0.41 |
-| Nonoverlap between the two phase groups | min 0.5 | ns | 1.93 | 2.44 | 1.025 |
-| Model against transistors, ones density at +-0.5 FS | max 0.01 |  | 6e-05 / 0.00013 | 6e-05 / 0.00013 | 0.0001 / 9e-05 |
-| Bootstrap device stress, worst over time | max 1.45 | V | 1.13017 | 1.13445 | 1.38052 |
-| OTA1 differential DC gain, outputs at vcmo | min 50 | dB | 74.2914 | 75.293 | 84.8176 |
-| OTA1 differential DC gain, worse of +-0.16 V a side | min 46 | dB | 65.0409 | 65.8118 | 84.5676 |
-| OTA1 cascode booster loops, worst phase margin over the swing | min 60 | deg | 75.8908 | 76.2379 | 72.9832 |
+| Delayed phase starts to fall after the advanced phase is off | min 0 | ns | 0.7 | 0.918 | 0.402 |
+| Nonoverlap between the two phase groups | min 0.5 | ns | 1.933 | 2.44 | 1.026 |
+| Model against transistors, ones density at +-0.5 FS | max 0.01 |  | 4e-05 / 0.0001 | 5e-05 / 7e-05 | 0.0 / 1e-05 |
+| Bootstrap device stress, worst over time | max 1.45 | V | 1.13004 | 1.13433 | 1.38034 |
+| OTA1 differential DC gain, outputs at vcmo | min 50 | dB | 74.7086 | 75.0136 | 84.8206 |
+| OTA1 differential DC gain, worse of +-0.16 V a side | min 46 | dB | 65.3118 | 65.5989 | 84.5692 |
+| OTA1 cascode booster loops, worst phase margin over the swing | min 60 | deg | 76.6719 | 76.9001 | 73.5324 |
+| Chop state changes after p2 is off, earlier of ch and chb | min 0 | ns | 0.571 | 0.833 | 0.356 |
+| Chop state settled ahead of the fall of p1d, later of ch and chb | min 150 | ns | 195.397 | 195.372 | 195.328 |

@@ -94,9 +94,9 @@ specification's, except the chop rows, which are the project's own.
 
 Each block's shortest bench was also run, outside CI, at three crossings of the operating
 ranges: fast transistors at 105 C and 1.08 V, slow transistors with the smallest passives, and
-fast transistors with the largest passives (`make crossings` at commit 023bed0, extracted input
-core, before OTA1 was chopped; not rerun on the chopped circuit). Every row was met there; the
-sampler THD was at most -110.6 dBc and the stress at most 1.381 V.
+fast transistors with the largest passives (`make crossings` at commit b508250, extracted input
+core, OTA1 chopped; doc/crossings.md). Every row is met there; the sampler THD is at most
+-110.65 dBc, the stress at most 1.380 V and the settling at most 73.9 ns.
 
 The decimator's flow ran on a 216 um by 219 um die; its setup slack is set by the 20 ns bound on
 the reset input. The 80 dB stretch of the model's SNDR is met at tt (80.43 dB), ss_cold (80.78 dB)
