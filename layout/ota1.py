@@ -36,6 +36,11 @@ CHOP_CLEARANCE = 2.0
 QUIET = ("ia", "ib", "ta", "tb")
 
 
+def clearance(net):
+    """Room that a net's column keeps on either side, beyond the usual spacing."""
+    return CHOP_CLEARANCE if net in CHOP + QUIET else 0.0
+
+
 def load_kit():
     if db.Library.library_by_name("SG13_dev") is not None:
         return
@@ -418,13 +423,13 @@ def draw(layout):
     pins = pin_plan(reach, x_rows, x_end, input_right, stacks)
     for net, x in pins.items():
         columns[net] = x
-        room = CHOP_CLEARANCE if net in CHOP else 0.0
+        room = clearance(net)
         taken.append((x - TRACK / 2 - room, x + TRACK / 2 + room, reach[net][0], top_band))
     others = [net for net, (low, high, _) in reach.items() if net not in pins and high > low]
     for net in sorted(others, key=lambda n: (reach[n][0] - reach[n][1], n)):
         low, high, points = reach[net]
         preferred = x_rows + round((statistics.median(points) - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
-        room = CHOP_CLEARANCE if net in QUIET else 0.0
+        room = clearance(net)
         for step in range(400):
             choices = [preferred + step * COLUMN_PITCH, preferred - step * COLUMN_PITCH]
             hits = [x for x in choices if x_rows <= x <= x_end and free(x, low, high, room)]
