@@ -130,9 +130,10 @@ capacitor array's coupling between the two sides and OTA1's output coupling, whi
 and the settling absorb (doc/failures.md).
 
 The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench),
-39 mV at tt and up to 50 mV at ff_cold. The gear method had read 52 and 67 mV for the same peaks,
-while every figure with a limit agreed between the methods; the glitch is printed and has no
-limit. The start-up figure reads the common modes at the end of
+36 mV at tt and up to 50 mV at ff_cold in the fresh-clone CI at a950f4b. Before the chopper, at
+d5b338c, the trapezoidal method read 39 and 50 mV, where the gear method had read 52 and 67 mV
+for the same peaks, while every figure with a limit agreed between the methods; the glitch is
+printed and has no limit. The start-up figure reads the common modes at the end of
 each half period, where the switched-capacitor outputs are defined.
 
 The sampler bench runs the clock generator, the input core and the comparator, which closes a
