@@ -1,13 +1,7 @@
 # Cs1 and Ci1 of the input core in one common-centroid array of 250 fF MIM units
-import os
 import sys
 
-import klayout.db as db
-
-if db.Library.library_by_name("SG13_dev") is None:
-    pycells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-    sys.path[:0] = [pycells, os.path.join(pycells, "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
+from kit import Sheet, db, load_kit
 
 # Unit geometry (um). 12.855 um gives 249.9 fF with the model's perimeter term.
 UNIT = 12.855
@@ -36,12 +30,6 @@ TRACKS = {
 # Bus order keeps sn and sp apart and the driven plates off the summing nodes
 BUSES = ["lp", "rp", "sn", "o1p", "o1n", "sp", "rn", "ln"]
 
-LAYERS = {
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "prBoundary": (189, 0),
-}
-
 
 def column_x(column):
     """Left edge of the Metal5 plate of a column, -1 and 8 being the dummies."""
@@ -62,28 +50,16 @@ def row_y(row):
 
 
 def draw(layout):
-    cell = layout.create_cell("caparray")
-    unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
-    tap = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-    layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def via(name, x, y, size):
-        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def stack(x, y):
-        via("Via4", x, y, 0.19)
-        box("Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        via("Via3", x, y, 0.19)
+    load_kit()
+    sheet = Sheet(layout, "caparray")
+    unit = sheet.device("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    tap = sheet.device("ptap1", w="1u", l="1u")
 
     columns = range(-1, 9)
     rows = range(-1, 6)
     for column in columns:
         for row in rows:
-            origin = db.DTrans(column_x(column) + RING, row_y(row) + RING)
-            cell.insert(db.DCellInstArray(unit.cell_index(), origin))
+            sheet.insert(unit, column_x(column) + RING, row_y(row) + RING)
 
     # active units into their channels
     reach = {}
@@ -99,12 +75,12 @@ def draw(layout):
                 y = base + slot
                 track = track_x(left, net)
                 if net in ("rp", "rn", "sn", "sp"):
-                    box("TopMetal1", edge - side * 2.0, y - 0.82, edge + side * 1.84, y + 0.82)
-                    via("TopVia1", edge + side * 1.21, y, 0.42)
-                    box("Metal5", edge + side * 0.9, y - 0.31, track + side * 0.25, y + 0.31)
+                    sheet.box("TopMetal1", edge - side * 2.0, y - 0.82, edge + side * 1.84, y + 0.82)
+                    sheet.square("TopVia1", edge + side * 1.21, y, 0.42)
+                    sheet.box("Metal5", edge + side * 0.9, y - 0.31, track + side * 0.25, y + 0.31)
                 else:
-                    box("Metal5", plate_edge - side * 0.3, y - 0.25, track + side * 0.25, y + 0.25)
-                stack(track, y)
+                    sheet.box("Metal5", plate_edge - side * 0.3, y - 0.25, track + side * 0.25, y + 0.25)
+                sheet.metal4_stack(track, y)
                 reach[(left, net)] = max(reach.get((left, net), y), y)
 
     # tracks down to the buses
@@ -112,8 +88,8 @@ def draw(layout):
     span = {}
     for (left, net), high in reach.items():
         track = track_x(left, net)
-        box("Metal3", track - 0.25, bus_y[net] - 0.25, track + 0.25, high + 0.25)
-        via("Via2", track, bus_y[net], 0.19)
+        sheet.box("Metal3", track - 0.25, bus_y[net] - 0.25, track + 0.25, high + 0.25)
+        sheet.square("Via2", track, bus_y[net], 0.19)
         span.setdefault(net, []).append(track)
 
     # pins under the column bodies, mirrored about the centre
@@ -124,15 +100,15 @@ def draw(layout):
     pins.update({mirror[net]: width - x for net, x in list(pins.items())})
 
     def pin(net, x, top, half):
-        box("Metal3", x - half, 0, x + half, top)
-        box("Metal3.pin", x - half, 0, x + half, top)
-        cell.shapes(layer["Metal3.text"]).insert(db.DText(net, db.DTrans(x, 0.5)))
+        sheet.box("Metal3", x - half, 0, x + half, top)
+        sheet.box("Metal3.pin", x - half, 0, x + half, top)
+        sheet.text("Metal3.text", net, x, 0.5)
 
     for net, x in pins.items():
         xs = span[net] + [x]
         y = bus_y[net]
-        box("Metal2", min(xs) - 0.25, y - 0.25, max(xs) + 0.25, y + 0.25)
-        via("Via2", x, y, 0.19)
+        sheet.box("Metal2", min(xs) - 0.25, y - 0.25, max(xs) + 0.25, y + 0.25)
+        sheet.square("Via2", x, y, 0.19)
         pin(net, x, y + 0.25, 0.3)
 
     # dummy ring, both plates on vss
@@ -143,35 +119,35 @@ def draw(layout):
         if r1 == r2:
             x2 = column_x(max(c1, c2))
             yc = y1 + MIDDLE
-            box("Metal5", x1 + PLATE - 1.0, yc - 1.5, x2 + 1.0, yc + 1.5)
-            box("TopMetal1", x1 + PLATE - 2.0, yc - 1.5, x2 + 2.0, yc + 1.5)
+            sheet.box("Metal5", x1 + PLATE - 1.0, yc - 1.5, x2 + 1.0, yc + 1.5)
+            sheet.box("TopMetal1", x1 + PLATE - 2.0, yc - 1.5, x2 + 2.0, yc + 1.5)
             if x2 - x1 - PLATE > NARROW:
                 xc = (x1 + PLATE + x2) / 2
                 for dx in (-0.42, 0.42):
                     for dy in (-0.42, 0.42):
-                        via("TopVia1", xc + dx, yc + dy, 0.42)
+                        sheet.square("TopVia1", xc + dx, yc + dy, 0.42)
         else:
             y2 = row_y(max(r1, r2))
             xc = x1 + MIDDLE
-            box("Metal5", xc - 1.5, y1 + PLATE - 1.0, xc + 1.5, y2 + 1.0)
-            box("TopMetal1", xc - 1.5, y1 + PLATE - 2.0, xc + 1.5, y2 + 2.0)
+            sheet.box("Metal5", xc - 1.5, y1 + PLATE - 1.0, xc + 1.5, y2 + 1.0)
+            sheet.box("TopMetal1", xc - 1.5, y1 + PLATE - 2.0, xc + 1.5, y2 + 2.0)
 
     # vss taps under the bottom corner dummies, with the substrate tie
     for x in (column_x(-1) + MIDDLE, width - column_x(-1) - MIDDLE):
-        box("Metal5", x - 1.0, 6.0, x + 1.0, BASE + 1.0)
+        sheet.box("Metal5", x - 1.0, 6.0, x + 1.0, BASE + 1.0)
         for dx in (-0.5, 0.5):
             for dy in (-0.5, 0.5):
-                via("Via4", x + dx, 7.0 + dy, 0.19)
-                via("Via3", x + dx, 7.0 + dy, 0.19)
-        box("Metal4", x - 1.0, 6.0, x + 1.0, 8.0)
-        cell.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x - 0.5, 3.5)))
-        via("Via1", x, 4.0, 0.19)
-        box("Metal2", x - 0.3, 3.7, x + 0.3, 4.3)
-        via("Via2", x, 4.0, 0.19)
+                sheet.square("Via4", x + dx, 7.0 + dy, 0.19)
+                sheet.square("Via3", x + dx, 7.0 + dy, 0.19)
+        sheet.box("Metal4", x - 1.0, 6.0, x + 1.0, 8.0)
+        sheet.insert(tap, x - 0.5, 3.5)
+        sheet.square("Via1", x, 4.0, 0.19)
+        sheet.box("Metal2", x - 0.3, 3.7, x + 0.3, 4.3)
+        sheet.square("Via2", x, 4.0, 0.19)
         pin("vss", x, 8.0, 1.0)
 
-    box("prBoundary", 0, 0, width, row_y(5) + PLATE + MARGIN)
-    return cell
+    sheet.box("prBoundary", 0, 0, width, row_y(5) + PLATE + MARGIN)
+    return sheet.cell
 
 
 if __name__ == "__main__":

@@ -2,21 +2,14 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, Sheet, db  # noqa: E402
 import bootstrap  # noqa: E402
 import caparray  # noqa: E402
 import cmfb  # noqa: E402
 import dacsw  # noqa: E402
 import ota1  # noqa: E402
 import plateswitch  # noqa: E402
-
-LAYERS = {
-    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
-    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
-    "prBoundary": (189, 0),
-}
 
 PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
          "p1db", "p2", "p2b", "p2d", "p2db", "o1p", "o1n", "oa1p", "oa1n", "vdd", "vss"]
@@ -66,11 +59,8 @@ def pins_of(layout, cell):
 
 
 def draw(layout):
-    top = layout.create_cell("input_core")
-    layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(name, x1, y1, x2, y2):
-        top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    sheet = Sheet(layout, "input_core")
+    top = sheet.cell
 
     def vias(x0, x1, y0, y1):
         columns = max(1, int((x1 - x0 - 0.1) / 0.5))
@@ -79,7 +69,7 @@ def draw(layout):
             for j in range(rows):
                 x = round((x0 + (x1 - x0) * (i + 0.5) / columns) / GRID) * GRID
                 y = round((y0 + (y1 - y0) * (j + 0.5) / rows) / GRID) * GRID
-                box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                sheet.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     # sub-cells once each
     cells = {}
@@ -138,19 +128,19 @@ def draw(layout):
         ty = track_y[net]
         half = POWER / 2 if net in ("vdd", "vss") else WIRE / 2
         for x0, x1, edge in ends:
-            box("Metal3", x0, edge, x1, ty + (half if edge < ty else -half))
+            sheet.box("Metal3", x0, edge, x1, ty + (half if edge < ty else -half))
             vias(x0, x1, ty - half, ty + half)
         left = min([e[0] for e in ends], default=0.5) - 0.5
         right = max([e[1] for e in ends], default=2.5) + 0.5
         if net in ("vdd", "vss"):
             left, right = 0.0, width
-        box("Metal4", left, ty - half, right, ty + half)
+        sheet.box("Metal4", left, ty - half, right, ty + half)
         if net in PORTS:
-            box("Metal4.pin", left, ty - half, left + 1.0, ty + half)
-            top.shapes(layer["Metal4.text"]).insert(db.DText(net, db.DTrans(left + 0.5, ty)))
+            sheet.box("Metal4.pin", left, ty - half, left + 1.0, ty + half)
+            sheet.text("Metal4.text", net, left + 0.5, ty)
 
     depth = max(c.dbbox().height() for c in cells.values())
-    box("prBoundary", 0, -depth, width, channel + abox.height())
+    sheet.box("prBoundary", 0, -depth, width, channel + abox.height())
     return top
 
 

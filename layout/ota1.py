@@ -3,17 +3,9 @@ import os
 import statistics
 import sys
 
-import klayout.db as db
+from kit import LAYERS, Sheet, db, load_kit
 
 CELL = "ota1"
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "m3pin": (30, 2), "m3text": (30, 25),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0), "boundary": (189, 0),
-}
 
 UNIT_GAP = 0.7
 WELL_GAP = 2.6
@@ -39,14 +31,6 @@ QUIET = ("ia", "ib", "ta", "tb")
 def clearance(net):
     """Room that a net's column keeps on either side, beyond the usual spacing."""
     return CHOP_CLEARANCE if net in CHOP + QUIET else 0.0
-
-
-def load_kit():
-    if db.Library.library_by_name("SG13_dev") is not None:
-        return
-    root = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-    sys.path[:0] = [root, os.path.join(root, "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401
 
 
 # device lists
@@ -237,19 +221,7 @@ def rows():
 
 # drawing helpers
 
-class Canvas:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(
-            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
+class Canvas(Sheet):
     def cuts(self, layer, x, y, size, space, columns, rows):
         pitch = size + space
         for i in range(columns):
@@ -257,12 +229,9 @@ class Canvas:
                 self.square(layer, x + (i - (columns - 1) / 2) * pitch,
                             y + (j - (rows - 1) / 2) * pitch, size)
 
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
-
     def stack(self, x, y, top, size=1.0):
         """Via stack with pads from Metal1 up to the metal named by top."""
-        levels = [("m1", "via1"), ("m2", "via2"), ("m3", "via3"), ("m4", "via4"), ("m5", None)]
+        levels = [("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"), ("Metal5", None)]
         for metal, via in levels:
             self.square(metal, x, y, size)
             if metal == top:
@@ -306,11 +275,11 @@ def build_row(layout, kind, segments):
             if unit["kind"] in ("nmos", "pmos"):
                 cell = pcell(layout, unit["kind"], w=float(unit["w"]), l=float(unit["l"]),
                              ng=str(unit["ng"]))
-                strips = [box for box in unique_boxes(layout, cell, "m1") if box[1] >= -0.01]
+                strips = [box for box in unique_boxes(layout, cell, "Metal1") if box[1] >= -0.01]
                 assert len(strips) == unit["ng"] + 1, (unit, strips)
                 item["strips"] = [((b[0] + b[2]) / 2, b[3], net)
                                   for b, net in zip(strips, unit["nets"])]
-                item["fingers"] = [(b[0], b[2]) for b in unique_boxes(layout, cell, "poly")]
+                item["fingers"] = [(b[0], b[2]) for b in unique_boxes(layout, cell, "GatPoly")]
                 assert len(item["fingers"]) == unit["ng"]
             elif unit["kind"] == "tap":
                 name = "ntap1" if kind == "pmos" else "ptap1"
@@ -320,7 +289,7 @@ def build_row(layout, kind, segments):
                 cell = pcell(layout, "cmim", w=10.0, l=10.0)
                 top_x, bottom_x = (7.18, 2.82) if unit["mirrored"] else (2.82, 7.18)
                 item["strips"] = [(top_x, 12.1, unit["top"]), (bottom_x, 12.1, unit["bottom"])]
-            active = cell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
+            active = cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
             if unit["kind"] == "cmim":
                 active = db.DBox(0, 0, 10, 10)
             item["cell"] = cell
@@ -356,8 +325,8 @@ def pack(spans):
 
 def draw(layout):
     load_kit()
-    top = layout.create_cell(CELL)
-    canvas = Canvas(layout, top)
+    canvas = Canvas(layout, CELL)
+    top = canvas.cell
 
     specs = rows()
     built = [None if kind == "ptap" else build_row(layout, kind, segments)
@@ -492,12 +461,12 @@ def draw(layout):
         y0 = row["y"]
         if row["kind"] == "ptap":
             strip = pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0)
-            canvas.place(strip, ring_left + 0.5, y0)
-            canvas.box("m1", ring_left - 0.42, y0 + 0.18, ring_right + 0.42, y0 + 0.82)
+            canvas.insert(strip, ring_left + 0.5, y0)
+            canvas.box("Metal1", ring_left - 0.42, y0 + 0.18, ring_right + 0.42, y0 + 0.82)
             continue
         for item in row["units"]:
             x0 = row["x"] + item["x"]
-            canvas.place(item["cell"], x0, y0)
+            canvas.insert(item["cell"], x0, y0)
             kind = item["unit"]["kind"]
             if kind in ("nmos", "pmos"):
                 draw_gate(canvas, item, x0, y0, track_y(2 * number, item["unit"]["gate"]))
@@ -505,59 +474,59 @@ def draw(layout):
                 draw_cap_stacks(canvas, item, x0, y0)
             for x, top_y, net in item["strips"]:
                 level = track_y(2 * number + 1, net)
-                canvas.box("m1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, level + 0.15)
-                canvas.square("via1", x0 + x, level, 0.19)
+                canvas.box("Metal1", x0 + x - 0.15, y0 + top_y - 0.05, x0 + x + 0.15, level + 0.15)
+                canvas.square("Via1", x0 + x, level, 0.19)
         if row["kind"] == "pmos":
             for start, end in row["wells"]:
-                canvas.box("nwell", row["x"] + start - 0.31, y0 - 0.93,
+                canvas.box("NWell", row["x"] + start - 0.31, y0 - 0.93,
                            row["x"] + end + 0.31, y0 + row["height"] + 0.31)
 
     # tracks, power ties and columns
     for band, (spans, order, _) in enumerate(tracks):
         for net, (left, right) in spans.items():
             level = track_y(band, net)
-            canvas.box("m2", left - TRACK / 2, level - TRACK / 2, right + TRACK / 2, level + TRACK / 2)
+            canvas.box("Metal2", left - TRACK / 2, level - TRACK / 2, right + TRACK / 2, level + TRACK / 2)
             if net == "vss":
                 for x in (ring_left, ring_right):
-                    canvas.cuts("via1", x, level, 0.19, 0.22, 2, 1)
+                    canvas.cuts("Via1", x, level, 0.19, 0.22, 2, 1)
             elif net == "vdd":
                 for x in (rail_left, rail_right):
-                    canvas.cuts("via2", x, level, 0.19, 0.22, 3, 1)
+                    canvas.cuts("Via2", x, level, 0.19, 0.22, 3, 1)
             elif net in columns:
-                canvas.square("via2", columns[net], level, 0.19)
+                canvas.square("Via2", columns[net], level, 0.19)
     for net, x in columns.items():
         ys = [track_y(band, net) for band in range(len(bands)) if net in tracks[band][0]]
         high = cell_height if net in pins else max(ys) + TRACK / 2
-        canvas.box("m3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, high)
+        canvas.box("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, high)
 
     # guard ring, tied to vss
     ring_height = ring_top + 1.0 - (ring_bottom - 0.5)
     for x in (ring_left - 0.5, ring_right - 0.5):
-        canvas.place(pcell(layout, "ptap1", w=1.0, l=float(ring_height)), x, ring_bottom - 0.5)
+        canvas.insert(pcell(layout, "ptap1", w=1.0, l=float(ring_height)), x, ring_bottom - 0.5)
     for y in (ring_bottom - 0.5, ring_top):
-        canvas.place(pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0),
+        canvas.insert(pcell(layout, "ptap1", w=float(ring_right - ring_left - 1.0), l=1.0),
                      ring_left + 0.5, y)
     for x in (ring_left, ring_right):
-        canvas.box("m1", x - 0.42, ring_bottom - 0.42, x + 0.42, ring_top + 0.92)
+        canvas.box("Metal1", x - 0.42, ring_bottom - 0.42, x + 0.42, ring_top + 0.92)
     for y in (ring_bottom, ring_top + 0.5):
-        canvas.box("m1", ring_left - 0.42, y - 0.32, ring_right + 0.42, y + 0.32)
+        canvas.box("Metal1", ring_left - 0.42, y - 0.32, ring_right + 0.42, y + 0.32)
 
     # vdd rails and pins
     vdd_low = min(track_y(band, "vdd") for band in range(len(bands)) if "vdd" in tracks[band][0])
     for x in (rail_left, rail_right):
-        canvas.box("m3", x - 1.0, vdd_low - 0.5, x + 1.0, cell_height)
+        canvas.box("Metal3", x - 1.0, vdd_low - 0.5, x + 1.0, cell_height)
         add_pin(canvas, "vdd", x, cell_height, 2.0)
     for x in (x_rows + 1.0, x_end - 1.0):
-        canvas.cuts("via1", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
-        canvas.box("m2", x - 1.0, ring_top + 0.2, x + 1.0, ring_top + 0.8)
-        canvas.cuts("via2", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
-        canvas.box("m3", x - 1.0, ring_top + 0.2, x + 1.0, cell_height)
+        canvas.cuts("Via1", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
+        canvas.box("Metal2", x - 1.0, ring_top + 0.2, x + 1.0, ring_top + 0.8)
+        canvas.cuts("Via2", x, ring_top + 0.5, 0.19, 0.22, 4, 1)
+        canvas.box("Metal3", x - 1.0, ring_top + 0.2, x + 1.0, cell_height)
         add_pin(canvas, "vss", x, cell_height, 2.0)
     for net, x in pins.items():
-        canvas.box("m3", x - 0.3, cell_height - 1.5, x + 0.3, cell_height)
+        canvas.box("Metal3", x - 0.3, cell_height - 1.5, x + 0.3, cell_height)
         add_pin(canvas, net, x, cell_height, 0.6)
 
-    canvas.box("boundary", 0, 0, cell_width, cell_height)
+    canvas.box("prBoundary", 0, 0, cell_width, cell_height)
     return top
 
 
@@ -598,35 +567,34 @@ def draw_gate(canvas, item, x0, y0, track):
         middle = (left + right) / 2
         left, right = middle - GATE_BAR / 2, middle + GATE_BAR / 2
     for finger_left, finger_right in item["fingers"]:
-        canvas.box("poly", x0 + finger_left, y0 + bottom, x0 + finger_right, y0 - 0.17)
-    canvas.box("poly", left, y0 + bottom, right, y0 + top)
-    canvas.box("m1", left, y0 + bottom, right, y0 + top)
+        canvas.box("GatPoly", x0 + finger_left, y0 + bottom, x0 + finger_right, y0 - 0.17)
+    canvas.box("GatPoly", left, y0 + bottom, right, y0 + top)
+    canvas.box("Metal1", left, y0 + bottom, right, y0 + top)
     count = max(1, int((right - left - 0.30) / 0.36) + 1)
     span = (count - 1) * 0.36
     start = (left + right) / 2 - span / 2
     for i in range(count):
-        canvas.square("cont", round((start + i * 0.36) / 0.005) * 0.005, y0 - 0.46, 0.16)
+        canvas.square("Cont", round((start + i * 0.36) / 0.005) * 0.005, y0 - 0.46, 0.16)
     centre = round((left + right) / 2 / 0.005) * 0.005
-    canvas.box("m1", centre - 0.15, track - 0.15, centre + 0.15, y0 + bottom + 0.05)
-    canvas.square("via1", centre, track, 0.19)
+    canvas.box("Metal1", centre - 0.15, track - 0.15, centre + 0.15, y0 + bottom + 0.05)
+    canvas.square("Via1", centre, track, 0.19)
 
 
 def draw_cap_stacks(canvas, item, x0, y0):
     """Brings both plates of one MIM down to Metal1 pads above its top edge."""
     (top_x, _, _), (bottom_x, _, _) = item["strips"]
     top_x, bottom_x, pad_y = x0 + top_x, x0 + bottom_x, y0 + 11.95
-    canvas.box("tm1", top_x - 0.82, y0 + 9.9, top_x + 0.82, y0 + 12.6)
-    canvas.box("m5", top_x - 0.82, y0 + 11.3, top_x + 0.82, y0 + 12.6)
-    canvas.square("topvia1", top_x, pad_y, 0.42)
-    canvas.stack(top_x, pad_y, "m5")
-    canvas.box("m5", bottom_x - 0.82, y0 + 10.5, bottom_x + 0.82, y0 + 12.6)
-    canvas.stack(bottom_x, pad_y, "m5")
+    canvas.box("TopMetal1", top_x - 0.82, y0 + 9.9, top_x + 0.82, y0 + 12.6)
+    canvas.box("Metal5", top_x - 0.82, y0 + 11.3, top_x + 0.82, y0 + 12.6)
+    canvas.square("TopVia1", top_x, pad_y, 0.42)
+    canvas.stack(top_x, pad_y, "Metal5")
+    canvas.box("Metal5", bottom_x - 0.82, y0 + 10.5, bottom_x + 0.82, y0 + 12.6)
+    canvas.stack(bottom_x, pad_y, "Metal5")
 
 
 def add_pin(canvas, net, x, y_top, width):
-    canvas.box("m3pin", x - width / 2, y_top - 1.5, x + width / 2, y_top)
-    text = db.DText(net, db.DTrans(x, y_top - 0.75))
-    canvas.cell.shapes(canvas.index["m3text"]).insert(text)
+    canvas.box("Metal3.pin", x - width / 2, y_top - 1.5, x + width / 2, y_top)
+    canvas.text("Metal3.text", net, x, y_top - 0.75)
 
 
 def main(path):

@@ -3,9 +3,10 @@
 
     $PYTHON_EXE layout/render.py build/gds/input_core.gds doc/input_core_layout.png
 """
-import os
 import sys
 
+# kit ahead of klayout.lay, so that a missing klayout stops with its sentence
+from kit import kit_path
 import klayout.lay as lay
 
 WIDTH = 720
@@ -13,9 +14,10 @@ HEIGHT = 720
 
 
 def main(gds, png):
+    layers = kit_path("tech/sg13g2.lyp")
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
