@@ -1,7 +1,7 @@
 # Bootstrapped input switch, cell "bootstrap" of circuits/bootstrap.spice
 import sys
 
-from kit import Sheet, db, load_kit
+from kit import Sheet, db, load_kit, write
 
 
 def mim(sheet, x, y, size):
@@ -131,17 +131,10 @@ def draw(layout):
     sheet.pin("out", out_x, outside, height, 0.6)
 
     # outline one micron clear of everything but the pins
-    frame = sheet.cell.dbbox()
-    sheet.box("prBoundary", frame.left - 1.0, frame.bottom - 1.0, frame.right + 1.0, height)
-    sheet.cell.transform(db.DTrans(-(frame.left - 1.0), -(frame.bottom - 1.0)))
+    sheet.outline(height)
     sheet.check()
     return sheet.cell
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    cell = draw(layout)
-    options = db.SaveLayoutOptions()
-    options.add_cell(cell.cell_index())
-    layout.write(sys.argv[1], options)
+    write(draw, sys.argv[1])

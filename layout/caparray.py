@@ -1,7 +1,7 @@
 # Cs1 and Ci1 of the input core in one common-centroid array of 250 fF MIM units
 import sys
 
-from kit import Sheet, db, load_kit
+from kit import Sheet, load_kit, write
 
 # Unit geometry (um). 12.855 um gives 249.9 fF with the model's perimeter term.
 UNIT = 12.855
@@ -151,7 +151,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    layout.write(sys.argv[1])
+    write(draw, sys.argv[1])

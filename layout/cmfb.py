@@ -1,7 +1,7 @@
 # Switched-capacitor common-mode feedback, p half on the left, n half mirrored on the right
 import sys
 
-from kit import Sheet, db, load_kit
+from kit import Sheet, load_kit, write
 
 WIDTH = 36.0
 HEIGHT = 39.0
@@ -165,7 +165,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    layout.write(sys.argv[1])
+    write(draw, sys.argv[1])

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYERS, Sheet, db  # noqa: E402
+from kit import LAYERS, Sheet, db, write  # noqa: E402
 import bootstrap  # noqa: E402
 import caparray  # noqa: E402
 import cmfb  # noqa: E402
@@ -145,7 +145,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    layout.write(sys.argv[1])
+    write(draw, sys.argv[1])

@@ -44,6 +44,17 @@ def load_kit():
         import sg13g2_pycell_lib  # noqa: F401
 
 
+def write(draw, path):
+    """Draws one cell into a new layout and writes it with the cells below it."""
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    cell = draw(layout)
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    layout.write(path, options)
+
+
 class Sheet:
     def __init__(self, layout, name):
         self.layout = layout
@@ -184,6 +195,12 @@ class Sheet:
                     clashes.append(f"{layer}: {net} {shape} against {other} {other_shape}")
         if clashes:
             raise ValueError("\n".join(clashes))
+
+    def outline(self, top):
+        """prBoundary one micron clear of everything below `top`, with the cell moved onto the origin."""
+        frame = self.cell.dbbox()
+        self.box("prBoundary", frame.left - 1.0, frame.bottom - 1.0, frame.right + 1.0, top)
+        self.cell.transform(db.DTrans(-(frame.left - 1.0), -(frame.bottom - 1.0)))
 
     def pin(self, net, x, y0, y1, width):
         shape = db.DBox(x - width / 2, y0, x + width / 2, y1)

@@ -1,9 +1,8 @@
 """Layout of ota1: the folded-cascode core with its two cascode boosters."""
-import os
 import statistics
 import sys
 
-from kit import LAYERS, Sheet, db, load_kit
+from kit import LAYERS, Sheet, db, load_kit, write
 
 CELL = "ota1"
 
@@ -597,15 +596,5 @@ def add_pin(canvas, net, x, y_top, width):
     canvas.text("Metal3.text", net, x, y_top - 0.75)
 
 
-def main(path):
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    cell = draw(layout)
-    options = db.SaveLayoutOptions()
-    options.select_cell(cell.cell_index())
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path, options)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write(draw, sys.argv[1])

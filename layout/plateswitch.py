@@ -1,7 +1,7 @@
 # Switches on the right plates of Cs1, p half on the left, n half mirrored on the right
 import sys
 
-from kit import Sheet, db, load_kit
+from kit import Sheet, load_kit, write
 
 WIDTH = 17.2
 HEIGHT = 9.0
@@ -100,7 +100,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    draw(layout)
-    layout.write(sys.argv[1])
+    write(draw, sys.argv[1])
