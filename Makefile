@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 
 PYTHON_EXE ?= python3
 INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.spice \
-	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice
+	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice circuits/powerdown.spice
 
 .PHONY: sim bench test check signoff crossings unchopped-offset gds layout plots clean
 

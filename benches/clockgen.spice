@@ -3,7 +3,10 @@
 * Trapezoidal integration: against gear the same edges to 1 ps, in a fifth less time.
 .options method=trap reltol=1e-4
 
-xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss skodel
+* powered up
+vpd pd 0 0
+
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop pd dout vdd vss skodel
 
 * supply ramp and bias currents
 vdd vdd 0 pwl(0 0 1u {vdd})

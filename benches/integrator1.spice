@@ -41,10 +41,13 @@ vdb db_s vdd pulse(0 {-vdd} {tclk0+15n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {npulse/2
 rd d_s d 50
 rdb db_s db 50
 
-xclk clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
-xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
-xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+* powered up
+vpd pd 0 0
+
+xclk clk chop pd p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xint2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
+xcmp o2p o2n p1 p1b pd dcmp dbcmp dout vdd vss comparator
 cdout dout 0 20f
 
 * Trapezoidal integration: against gear at ss_cold the settling read 86.82 against 86.67 ns and

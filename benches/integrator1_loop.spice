@@ -38,8 +38,11 @@ vchb chb 0 {vdd}
 vd d 0 {vdd}
 vdb db 0 0
 
+* powered up
+vpd pd 0 0
+
 * first integrator, its OTA outputs joined to o1p/o1n through the probes
-xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss input_core
+xin inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss input_core
 
 * loop probes, OTA side first
 vprobep oa1p o1p dc 0 ac 0
@@ -48,13 +51,13 @@ iprobep 0 oa1p dc 0 ac 0
 iproben 0 oa1n dc 0 ac 0
 
 * second integrator as the load, at the same phases
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
+xint2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 
 * comparator, its decision held at 1 like d
 * With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
 * points, where the latch gain loads o2 through the input pair. Pulls of 1 kohm at the decided
 * levels (sn low in p1, reset high in p2, db low) pick the decided state and carry no current there.
-xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+xcmp o2p o2n p1 p1b pd dcmp dbcmp dout vdd vss comparator
 cdout dout vss 20f
 vdecide decide 0 0
 rdecide xcmp.sn decide 1k

@@ -36,8 +36,11 @@ ro1n o1n_s o1n 2.2k
 co1p o1p vss 40f
 co1n o1n vss 40f
 
+* powered up
+vpd pd 0 0
+
 * second integrator, its OTA outputs joined to o2p/o2n through the probes
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss integrator2
+xint2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss integrator2
 
 * loop probes, OTA side first
 vprobep oa2p o2p dc 0 ac 0
@@ -49,7 +52,7 @@ iproben 0 oa2n dc 0 ac 0
 * With equal inputs, .op would leave the StrongARM and the SR latch balanced at their metastable
 * points, where the latch gain loads o2 through the input pair. Pulls of 1 kohm at the decided
 * levels (sn low in p1, reset high in p2, db low) pick the decided state and carry no current there.
-xcmp o2p o2n p1 p1b dcmp dbcmp dout vdd vss comparator
+xcmp o2p o2n p1 p1b pd dcmp dbcmp dout vdd vss comparator
 cdout dout vss 20f
 vdecide decide 0 0
 rdecide xcmp.sn decide 1k

@@ -35,7 +35,10 @@ rchop chop_s chop 50
 vclk clk_s 0 pulse(0 {vdd} {1.5u} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
 
-xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss skodel
+* powered up
+vpd pd 0 0
+
+xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop pd dout vdd vss skodel
 cdout dout 0 20f
 
 * Trapezoidal integration: against gear it read the same density, headroom within 0.2 mV and

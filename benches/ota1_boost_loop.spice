@@ -12,10 +12,13 @@ ibias vdd ibias 10u
 * chop state held straight
 vch ch 0 0
 vchb chb 0 {vdd}
+* powered up
+vpd pd 0 0
+vpdb pdb vdd 0
 xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn_c gcp_c gpn_c gpp_c ota1_core
-xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
+xbn fb fa rfa gxb gxa ibias vbp pd vdd vss gainboost_n
 xgn gxa gxb gcn gcp ch chb vss vdd vss ota1_gatechop
-xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
+xbp tb ta rta gyb gya ibias vbp pdb vdd vss gainboost_p
 xgp gya gyb gpn gpp ch chb vdd vdd vss ota1_gatechop
 
 * loop probes, booster side first; one loop is opened at a time

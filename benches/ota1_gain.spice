@@ -24,7 +24,11 @@ bcm cmc 0 v=v(cmref)+0.3*tanh(333*((v(outp)+v(outn))/2-{vdd/2}))
 * chop state held straight
 vch ch 0 0
 vchb chb 0 {vdd}
-xota inp inn outp outn cmc cmref ibias ch chb vdd vss ota1
+* powered up
+vpd pd 0 0
+vpdb pdb vdd 0
+
+xota inp inn outp outn cmc cmref ibias ch chb pd pdb vdd vss ota1
 
 .control
 * Each analysis starts a new plot, so the constants are kept in a plot of their own.

@@ -33,12 +33,15 @@ rchop chop_s chop 50
 vclk clk_s 0 pulse(0 {vdd} 1.1u 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
 
+* powered up
+vpd pd 0 0
+
 * clock generator, input core and comparator
 * The second integrator is left out and the comparator closes a first-order loop on o1. The charge
 * on Cs1 in p1 does not depend on the load of o1, and the run costs about a third less.
-xclk clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
-xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
-xcmp o1p o1n p1 p1b d db dout vdd vss comparator
+xclk clk chop pd p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss clockgen
+xin inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xcmp o1p o1n p1 p1b pd d db dout vdd vss comparator
 cdout dout 0 20f
 
 * Trapezoidal integration: against gear at the same reltol it read the THD within 0.14 dB at

@@ -1,5 +1,5 @@
 * two-phase nonoverlapping clock generator with delayed phases
-.subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss
+.subckt clockgen clk chop pd p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss
 
 * input buffer
 XMi1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u
@@ -7,11 +7,42 @@ XMi1p ckb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMi2n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u
 XMi2p ck ckb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* power-down
+* pd stops both groups at once. Its fall is taken by a latch open while clk is low, so group 1
+* wakes in its idle half, and then by a latch open while clk is high, so group 2 wakes only
+* after a whole p1. Cs1 and Cs2 float in power-down, and that p1 sets both their plates first.
+XMw1n w1 ckb pd vss sg13_lv_nmos w=0.5u l=0.13u $ latch 1, open while clk is low
+XMw1p w1 ck pd vdd sg13_lv_pmos w=1u l=0.13u
+XMw2n w1b w1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMw2p w1b w1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMw3n pd1 w1b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMw3p pd1 w1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMw4n w1 ck pd1 vss sg13_lv_nmos w=0.5u l=0.13u
+XMw4p w1 ckb pd1 vdd sg13_lv_pmos w=1u l=0.13u
+XMx1n x1 ck pd1 vss sg13_lv_nmos w=0.5u l=0.13u $ latch 2, open while clk is high
+XMx1p x1 ckb pd1 vdd sg13_lv_pmos w=1u l=0.13u
+XMx2n x1b x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMx2p x1b x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMx3n pd2 x1b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMx3p pd2 x1b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMx4n x1 ckb pd2 vss sg13_lv_nmos w=0.5u l=0.13u
+XMx4p x1 ck pd2 vdd sg13_lv_pmos w=1u l=0.13u
+XMy1n run1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ run1 = NOR(pd, pd1)
+XMy2n run1 pd1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMy1p run1 pd y1 vdd sg13_lv_pmos w=1u l=0.13u
+XMy2p y1 pd1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMz1n run2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ run2 = NOR(pd, pd2)
+XMz2n run2 pd2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMz1p run2 pd z1 vdd sg13_lv_pmos w=1u l=0.13u
+XMz2p z1 pd2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * group 1 gate, clk high
 XMg1n1 n1 ck g1s vss sg13_lv_nmos w=1u l=0.13u
-XMg1n2 g1s enable1 vss vss sg13_lv_nmos w=1u l=0.13u
+XMg1n2 g1s enable1 g1r vss sg13_lv_nmos w=1u l=0.13u
+XMg1n3 g1r run1 vss vss sg13_lv_nmos w=1u l=0.13u
 XMg1p1 n1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMg1p2 n1 enable1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMg1p3 n1 run1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMa1n a1 n1 vss vss sg13_lv_nmos w=1u l=0.13u
 XMa1p a1 n1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -70,9 +101,11 @@ Cw1d p1d vss 20f
 
 * group 2 gate, clk low
 XMg2n1 n2 ckb g2s vss sg13_lv_nmos w=1u l=0.13u
-XMg2n2 g2s enable2 vss vss sg13_lv_nmos w=1u l=0.13u
+XMg2n2 g2s enable2 g2r vss sg13_lv_nmos w=1u l=0.13u
+XMg2n3 g2r run2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMg2p1 n2 ckb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMg2p2 n2 enable2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMg2p3 n2 run2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMa2n a2 n2 vss vss sg13_lv_nmos w=1u l=0.13u
 XMa2p a2 n2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -1,5 +1,5 @@
 * Switched-capacitor common-mode feedback
-.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b vdd vss
+.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b pd pdb vdd vss
 
 * sense capacitors, top plates on cmc
 XCsp cmc outp cap_cmim w=10u l=10u $ 150 fF, 3:1 over the cmc gate load
@@ -31,4 +31,14 @@ XMs3n rbn ph1 outn vss sg13_lv_nmos w=1u l=0.13u
 XMs3p rbn ph1b outn vdd sg13_lv_pmos w=2u l=0.13u
 XMs4n rtn ph1 cmc vss sg13_lv_nmos w=1u l=0.13u
 XMs4p rtn ph1b cmc vdd sg13_lv_pmos w=2u l=0.13u
+
+* power-down: cmc at vcmo and the refresh capacitors shorted
+* Every capacitor then holds no charge, close to its charge in operation, since cmc settles near
+* vcmo. The OTA's sources stay off through their cascodes, which the power-down also turns off.
+XMpn cmc pd vcmo vss sg13_lv_nmos w=0.5u l=0.13u $ a transmission gate, as vcmo sits mid-supply
+XMpp cmc pdb vcmo vdd sg13_lv_pmos w=1u l=0.13u
+XMqn rtp pd rbp vss sg13_lv_nmos w=0.5u l=0.13u
+XMqp rtp pdb rbp vdd sg13_lv_pmos w=1u l=0.13u
+XMqn2 rtn pd rbn vss sg13_lv_nmos w=0.5u l=0.13u
+XMqp2 rtn pdb rbn vdd sg13_lv_pmos w=1u l=0.13u
 .ends cmfb

@@ -1,5 +1,5 @@
 * StrongARM comparator with SR latch and output buffer
-.subckt comparator o2p o2n p1 p1b d db dout vdd vss
+.subckt comparator o2p o2n p1 p1b pd d db dout vdd vss
 
 * input pair and tail
 * NMOS pair, since a 0.6 V common mode leaves a PMOS pair only 0.48 V of Vsg at 1.08 V and -40 C.
@@ -38,6 +38,11 @@ XMbn1 db s vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMbn2 db d vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMbp1 bm s vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMbp2 db d bm vdd sg13_lv_pmos w=2u l=0.13u
+
+* power-down: d low, so db is high and dout low
+* The phases are low in power-down, so the StrongARM sits in reset with r and s low and the latch
+* flips without a fight once d is pulled under the NOR threshold. 2u overpowers the 2u PMOS stack.
+XMpd d pd vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output buffer, 20 fF pad load
 XMon dout db vss vss sg13_lv_nmos w=1u l=0.13u

@@ -5,7 +5,7 @@
 * near 10 to 20 MHz, well below the mirror and follower poles.
 
 * NMOS cascodes: senses near 0.25 V, gates near 0.5 to 0.7 V
-.subckt gainboost_n sensep sensen ref gatep gaten nbias pbias vdd vss
+.subckt gainboost_n sensep sensen ref gatep gaten nbias pbias pd vdd vss
 
 * level shift
 XMfr shiftr ref vss shiftr sg13_lv_pmos w=6u l=0.5u $ reference follower, own well; small load on fn
@@ -28,10 +28,17 @@ XMan gaten shiftn tailn vss sg13_lv_nmos w=4u l=2u $ as the p side
 XMbn loadn shiftr tailn vss sg13_lv_nmos w=4u l=2u $ as the p side
 XMln loadn loadn vdd vdd sg13_lv_pmos w=1u l=2u $ as the p side
 XMon gaten loadn vdd vdd sg13_lv_pmos w=1u l=2u $ as the p side
+
+* power-down: pairs off
+* With its output parked and its tail off, a pair still passes current backwards from the
+* output through its tail node to the mirror load, 0.4 uA at ss_hot. Its gates go to vss.
+XMpr shiftr pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ smallest device, only leakage to hold
+XMpp shiftp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpn shiftn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends gainboost_n
 
 * PMOS cascodes: senses near vdd - 0.25 V, gates near 0.25 to 0.6 V
-.subckt gainboost_p sensep sensen ref gatep gaten nbias pbias vdd vss
+.subckt gainboost_p sensep sensen ref gatep gaten nbias pbias pdb vdd vss
 
 * level shift
 XMfr vdd ref shiftr vss sg13_lv_nmos w=1u l=1u $ reference follower, moderate inversion for the shift
@@ -54,4 +61,9 @@ XMan gaten shiftn tailn vdd sg13_lv_pmos w=4u l=1u $ as the p side
 XMbn loadn shiftr tailn vdd sg13_lv_pmos w=4u l=1u $ as the p side
 XMln loadn loadn vss vss sg13_lv_nmos w=0.5u l=2u $ as the p side
 XMon gaten loadn vss vss sg13_lv_nmos w=0.5u l=2u $ as the p side
+
+* power-down: pairs off, gates to vdd, as in the NMOS booster
+XMpr shiftr pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ smallest device, only leakage to hold
+XMpp shiftp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpn shiftn pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends gainboost_p

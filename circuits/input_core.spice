@@ -1,5 +1,5 @@
 * First integrator with its bootstrapped input sampler
-.subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss
+.subckt input_core inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n oa1p oa1n vdd vss
 
 * input switches, boosted
 xswp inp lp p1d p1db vdd vss bootstrap
@@ -62,7 +62,10 @@ XCi1n_16 sp o1n cap_cmim w=12.855u l=12.855u
 
 * OTA1 and its common-mode loop
 * The OTA drives oa1p/oa1n, which the top joins to o1p/o1n, so the loop benches can open it there.
-xota sp sn oa1p oa1n cmc1 cmref1 ibias1 ch chb vdd vss ota1
-xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
+xota sp sn oa1p oa1n cmc1 cmref1 ibias1 ch chb pd pdb vdd vss ota1
+xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b pd pdb vdd vss cmfb
+
+* power-down: bias off, outputs and summing nodes parked
+xpd o1p o1n sp sn ibias1 vcmi vcmo pd pdb vdd vss powerdown
 
 .ends input_core

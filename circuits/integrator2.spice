@@ -1,5 +1,5 @@
 * Second integrator
-.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss
+.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n oa2p oa2n vdd vss
 
 * Cs2 left plates, o1 on p1d and vcmo on p2d
 * Transmission gates, NMOS 1u and PMOS 2u (twice for the hole mobility): about 1 to 2 kohm by
@@ -51,6 +51,9 @@ Cwon o2n vss 10f $ wire load, estimated
 
 * amplifier and common-mode feedback
 * The OTA drives oa2p/oa2n, which the top joins to o2p/o2n, so the loop bench can open it there.
-xota sp sn oa2p oa2n cmc cmref ibias2 vdd vss ota2
-xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
+xota sp sn oa2p oa2n cmc cmref ibias2 pdb vdd vss ota2
+xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b pd pdb vdd vss cmfb
+
+* power-down: bias off, outputs and summing nodes parked
+xpd o2p o2n sp sn ibias2 vcmi vcmo pd pdb vdd vss powerdown
 .ends integrator2

@@ -1,15 +1,29 @@
 * Folded-cascode OTA of the first integrator, with boosted cascodes
-.subckt ota1 inp inn outp outn cmc cmref ibias ch chb vdd vss
+.subckt ota1 inp inn outp outn cmc cmref ibias ch chb pd pdb vdd vss
 xcore inp inn outp outn cmc cmref ibias ch chb vdd vss vbp rfa rta fa fb ta tb gcn gcp gpn gpp ota1_core
 
 * Each booster holds a chopped node, the folding node fa or fb or the source drain ta or tb,
 * and drives the cascode that node feeds in the present chop state. A booster's offset then
 * moves a chopped current and leaves the band; held on the cascode sources, 5 mV of it read
 * as 0.46 mV at the input.
-xbn fb fa rfa gxb gxa ibias vbp vdd vss gainboost_n
+xbn fb fa rfa gxb gxa ibias vbp pd vdd vss gainboost_n
 xgn gxa gxb gcn gcp ch chb vss vdd vss ota1_gatechop
-xbp tb ta rta gyb gya ibias vbp vdd vss gainboost_p
+xbp tb ta rta gyb gya ibias vbp pdb vdd vss gainboost_p
 xgp gya gyb gpn gpp ch chb vdd vdd vss ota1_gatechop
+
+* power-down: cascodes off, so no branch conducts whatever cmc holds
+* The booster outputs reach these gates through the gate choppers, which stay on in a static
+* chop state, so the boosters' outputs and compensation capacitors are parked too. Each NMOS
+* cascode stacks with its sink, both off, against the output parked at vcmo.
+XMpk1 gcn pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ smallest device, only leakage to hold
+XMpk2 gcp pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMpk3 gpn pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMpk4 gpp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* power-down: PMOS mirrors off
+* With no current, the vbp diode settles a little below vdd and the 32 um tail above it carried
+* 0.4 uA at ff, 105 C and 1.32 V.
+XMpk5 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends ota1
 
 * booster outputs to the cascode gates, straight while ch is low

@@ -1,5 +1,5 @@
 * Folded-cascode OTA of the second integrator
-.subckt ota2 inp inn outp outn cmc cmref ibias vdd vss
+.subckt ota2 inp inn outp outn cmc cmref ibias pdb vdd vss
 
 * bias from ibias
 XMb1 ibias ibias vss vss sg13_lv_nmos w=2.6u l=2u ng=2 $ 5 uA diode, sink density
@@ -43,4 +43,8 @@ XM7 outn vcasp sn vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ 12.5 uA
 XM8 outp vcasp sp vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ 12.5 uA
 XM9 sn cmc vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5 $ 12.5 uA, Vdsat 0.17 V
 XM10 sp cmc vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5 $ 12.5 uA, Vdsat 0.17 V
+
+* power-down: PMOS cascodes and mirrors off, so no branch conducts whatever cmc holds
+XMpk vcasp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ smallest device, only leakage to hold
+XMpk2 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends ota2

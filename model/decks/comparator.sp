@@ -17,7 +17,10 @@ ro2n o2n_s o2n @resistance@
 vp1 p1 0 pwl(@p1@)
 vp1b p1b 0 pwl(@p1b@)
 
-xcmp o2p o2n p1 p1b d db dout vdd vss comparator
+* powered up
+vpd pd 0 0
+
+xcmp o2p o2n p1 p1b pd d db dout vdd vss comparator
 cdout dout 0 20f
 
 .save v(d)

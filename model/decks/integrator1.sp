@@ -27,7 +27,10 @@ rinn inn_s inn 50
 vclk clk_s 0 @clk@
 rclk clk_s clk 50
 vchop chop 0 {vdd}
-xclk clk chop p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
+* powered up
+vpd pd 0 0
+
+xclk clk chop pd p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
 
 * rest state
 * Until the handover, p2 and p2d are held closed and p1d open, and then released in that
@@ -59,10 +62,10 @@ xhold_p1db p1db cg_p1db rest_p1db handover rest_hold
 vd d 0 pwl(@d@)
 vdb db 0 pwl(@db@)
 
-xin inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
+xin inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db o1p o1n o1p o1n vdd vss input_core
 
 * o1 loaded by the second integrator, as in the modulator
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
+xint2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 
 .save v(o1p) v(o1n)
 .control

@@ -24,7 +24,10 @@ vo1n o1n 0 pwl(@o1n@)
 vclk clk_s 0 @clk@
 rclk clk_s clk 50
 vchop chop 0 {vdd}
-xclk clk chop p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
+* powered up
+vpd pd 0 0
+
+xclk clk chop pd p1 p1b cg_p1d cg_p1db cg_p2 cg_p2b cg_p2d cg_p2db ch chb vdd vss clockgen
 
 * rest state, released and handed to the clock generator as for the first integrator
 .subckt rest_hold phase generated rest control
@@ -50,7 +53,7 @@ xhold_p1db p1db cg_p1db rest_p1db handover rest_hold
 vd d 0 pwl(@d@)
 vdb db 0 pwl(@db@)
 
-xint2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
+xint2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db o2p o2n o2p o2n vdd vss integrator2
 
 .save v(o2p) v(o2n)
 .control

@@ -19,7 +19,10 @@ vsig inp inph dc 0 ac 1
 * output common mode held at vcmo through cmc
 bcm cmc 0 v=v(cmref)+0.3*tanh(333*((v(outp)+v(outn))/2-{vdd/2}))
 
-xota inp inn outp outn cmc cmref ibias vdd vss ota2
+* powered up
+vpdb pdb vdd 0
+
+xota inp inn outp outn cmc cmref ibias pdb vdd vss ota2
 
 * p2 load, each side
 cloadp outp 0 @load@
