@@ -5,18 +5,37 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 PYTHON_EXE ?= python3
+KIT := ihp-sg13g2
+NEED = PYTHON_EXE="$(PYTHON_EXE)" bash tools/need.sh
 INPUT_CORE := circuits/input_core.spice circuits/bootstrap.spice circuits/dacsw.spice \
 	circuits/ota1.spice circuits/gainboost.spice circuits/cmfb.spice
+BENCHES = $(shell awk '/^\[\[/ {table = $$1} table == "[[bench]]" && $$1 == "name" \
+	{gsub(/"/, "", $$3); printf "%s ", $$3}' $(CONFIG))
 
 .PHONY: sim bench test check signoff crossings unchopped-offset gds layout plots clean
 
-# whole modulator at the typical corner
+# whole modulator at the typical corner, then its results table
+# signoff's own lines go to build/sim.log, since they call every figure schematic.
 sim: layout
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
+	@$(NEED) signoff ngspice kit=$(KIT)
+	@status=0; \
+	signoff sim $(CONFIG) modulator --corner $(CORNER) -j $(JOBS) --out build/sim \
+		> build/sim.log 2>&1 || { status=1; cat build/sim.log; }; \
+	python3 tools/sim_table.py build/sim || status=1; \
+	echo "signoff's own output: build/sim.log"; \
+	exit $$status
 
 # one bench, e.g. make bench BENCH=sampler CORNER=ss_hot
+ifeq ($(strip $(BENCH)),)
+bench:
+	@echo "usage: make bench BENCH=NAME [CORNER=tt], for example make bench BENCH=sampler CORNER=ss_hot"
+	@echo "benches of $(CONFIG): $(BENCHES)"
+	@exit 2
+else
 bench: layout
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	@$(NEED) signoff ngspice $(if $(filter decimator,$(BENCH)),iverilog) kit=$(KIT)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
+endif
 
 test:
 	python3 -m pytest -q tests
@@ -26,14 +45,17 @@ gds: build/gds/input_core.gds
 layout: build/extracted/input_core.folded.spice
 
 build/gds/input_core.gds: $(wildcard layout/*.py)
+	@$(NEED) klayout kit=$(KIT)
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/input_core.py $@
 
 build/extracted/input_core.folded.spice: build/gds/input_core.gds layout/fold.py $(INPUT_CORE)
+	@$(NEED) signoff kit=$(KIT)
 	signoff extract -D folded= signoff/input_core.toml input_core
 	python3 layout/fold.py build/extracted/input_core.spice $@
 
 signoff: layout
+	@$(NEED) signoff ngspice iverilog kit=$(KIT)
 	@bash -c 'TIMEFORMAT="sign-off CPU time: %U s user, %S s system, %R s wall"; status=0; \
 	time signoff run -j $(JOBS) signoff/input_core.toml || status=1; \
 	time signoff run -j $(JOBS) $(CONFIG) || status=1; exit $$status'
@@ -45,6 +67,7 @@ CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain ota1_bo
 CROSSINGS := signoff sim crossings/skodel_crossings.toml $(CROSSING_BENCHES) \
 	--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0 -j $(JOBS) --out build/crossings
 crossings: layout
+	@$(NEED) signoff ngspice kit=$(KIT)
 	-$(CROSSINGS)
 	python3 crossings/report.py build/crossings "$(subst -j $(JOBS) ,,$(CROSSINGS))" > build/crossings.md
 	mv build/crossings.md doc/crossings.md
@@ -55,6 +78,7 @@ build/integrator1_unchopped.spice: benches/integrator1.spice
 	sed 's/^vchop chop_s 0 pwl(0 0 {tramp} {vdd})$$/vchop chop_s 0 0/' $< > $@
 	grep -q '^vchop chop_s 0 0$$' $@
 unchopped-offset: layout build/integrator1_unchopped.spice
+	@$(NEED) signoff ngspice kit=$(KIT)
 	signoff sim records/unchopped.toml integrator1_unchopped --corner tt -j $(JOBS) --out build/unchopped
 
 clean:
