@@ -119,6 +119,19 @@ Attempts on the way:
   millivolts. The sense ties of that bench now follow the stage's cmref through a smooth-clamped
   servo inside .op, and o1 sits within 5.6 mV of vcmo at every corner.
 
+## Bootstrap first cut
+
+Three faults shaped the first switch (commit 520120b), each seen on a development deck of the
+switch:
+
+- With cb free from the start of the on phase, the charge that gate takes from Cb pulled cb
+  0.5 V below vss. XMcb now holds cb at vss until hold falls, so gate first charges to about vdd
+  with cb tied, and at 4u it keeps cb within 0.1 V of vss meanwhile.
+- At turn-off XMg opens with on, and at ss_cold XM8 let go of gate while it stood 1.2 V over cb.
+  XMg2, driven by gate, keeps g8 at cb until gate has come down with ct.
+- With XMdis driven by onb, np fell ahead of cb and gate at ss_cold and Vds of XMpr reached
+  1.44 V. XMdis is driven by hold, so the stack opens together with XMcb.
+
 ## Bootstrap stress margin at ff_cold
 
 The sampler bench read 1.431 V of device stress at ff_cold, and 1.446 V once the stress list
@@ -128,13 +141,16 @@ that gap XMnp was already off and XMdis not yet on, np floated, and the channel 
 released lifted it. Doubling XMnp doubled that charge, which is why it made things worse. np is
 now a NAND of onb and hold (XMnp and XMnp2 pulling up, XMdis and XMdis2 in series pulling down),
 so it never floats. XMdis2 also ends a loss of gate charge through XMpr in the first step of the
-turn-on, which raises the boost from 0.89 to 0.94 vdd and lowers Ron by about 7 %.
+turn-on, which raises the boost from 0.89 to 0.94 vdd and lowers Ron by about 7 %. At 2u each,
+XMdis and XMdis2 bring gate down within 0.55 ns of p1d at ff_cold.
 
 Mending np uncovered three more faults:
 
 - XM12, driven by on, kicked g8 0.10 V over the supply at turn-on (1.42 V on XMg), and at
   turn-off fed current through XMg2 into cb while only the weak XM9 held it, lifting cb 0.08 V
-  over in. XM12 is now driven by np, which stays high until hold has risen.
+  over in. XM12 is now driven by np, which stays high until hold has risen. At 0.3u/0.13u in
+  place of 0.15u/0.35u it lifts g8 against XMg2 as gate comes down, so XM8 lets go of ct early
+  and the turn-off ends 0.13 ns sooner.
 - With the higher boost, gate less cb reached 1.41 V as cb fell at turn-off. XM8 was doubled to
   6u so that gate follows ct. Halving XMhp also worked but slowed the turn-off by up to 0.5 ns at
   ss_cold.
@@ -145,9 +161,10 @@ Two trials were dropped. Driving XMnp from hold alone left np low through the fi
 drained the gate (boost 1.10 V at ff_cold). Two PMOS in series for XM12 let the rising gate pump
 their middle node to 1.57 V.
 
-The sampler bench now reads 1.379 V at ff_cold, the worst corner, against 1.45 V, and the
-crossings are in doc/crossings.md. Ron at 0.8 V input fell from 95.4 to 88.8 ohm at ss_hot and from
-62.6 to 58.0 ohm at tt (a development deck with the switch alone, 100 uA forced through it).
+The sampler bench then read 1.379 V at ff_cold, the worst corner, on the schematic with the
+switch of commit fc7d2b0, against 1.45 V. Ron at 0.8 V input fell from 95.4 to 88.8 ohm at ss_hot
+and from 62.6 to 58.0 ohm at tt (a development deck with the switch alone, 100 uA forced through
+it). At 0.4 V input the same deck read 77 ohm at ss_hot.
 
 ## Pin change broke the first-integrator loop bench
 
