@@ -1,17 +1,4 @@
-"""The modulator's difference equations, with the errors and noise measured at one corner.
-
-Voltages are differential. Each integrator is delaying and its equation is a charge balance on
-its summing node. With the OTA's error e(y) (the differential input that holds the output at y),
-y + (1 + cp) e(y) is kept through p1, and in p2
-
-    y1' + (1 + a1 + cp1) e1(y1') = y1 + (1 + cp1) e1(y1) + S(u) - dac1 v
-    y2' + (1 + a2 + b2 + cp2) e2(y2') = y2 + (1 + cp2) e2(y2) + a2 y1 + offset2 - dac2 v
-
-where S is the sampler's charge per cycle, dac = b Vref, cp is the summing node's own
-capacitance over Ci, and v = +1 when y2 is above the comparator's threshold. The first
-integrator's output then settles toward y1' within p2, slewing first if the step is large.
-OTA1 is chopped: its offset adds to e1 with a sign that flips before each p1.
-"""
+"""The modulator's difference equations, with the errors and noise measured at one corner."""
 import math
 from dataclasses import dataclass, fields
 

@@ -7,15 +7,17 @@ runs and runs the loop without noise for `model_density_gap`.
 
 ## Equations
 
-Both integrators are delaying, and each step is a charge balance on the summing node
-(model/loop.py). With e(y) the OTA's differential input that holds its output at y, and cp the
-summing node's own capacitance over Ci,
+Voltages are differential. Both integrators are delaying, and each step is a charge balance on
+the summing node (model/loop.py). With e(y) the OTA's differential input that holds its output
+at y, and cp the summing node's own capacitance over Ci, the summing node keeps
+y + (1 + cp) e(y) through p1, and in p2
 
     y1' + (1 + a1 + cp1) e1(y1') = y1 + (1 + cp1) e1(y1) + S(u) + f (u' - u) - a1 Vref v
     y2' + (1 + a2 + b2 + cp2) e2(y2') = y2 + (1 + cp2) e2(y2) + a2 y1 + c2 - b2 Vref v
 
 and v is +1 when y2 lies above the comparator's threshold. S is the charge of one input sample,
 f the feedthrough of the input's move between samples, and c2 the second integrator's offset.
+In model/loop.py the DAC steps a1 Vref and b2 Vref are dac1 and dac2, and c2 is offset2.
 The first integrator's output then settles toward y1' within p2. The p2d edge first kicks it the
 wrong way, it slews while the remaining travel exceeds the slew rate times tau, and then settles
 with tau. Both outputs clip 0.25 V from either rail.
