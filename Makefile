@@ -15,9 +15,11 @@ BENCHES = $(shell awk '/^\[\[/ {table = $$1} table == "[[bench]]" && $$1 == "nam
 .PHONY: sim bench test check signoff crossings unchopped-offset gds layout plots clean
 
 # whole modulator at the typical corner, then its results table
-# signoff's own lines go to build/sim.log, since they call every figure schematic.
+# signoff's own lines go to build/sim.log, since they mark every row as met on the schematic
+# while the input core is extracted.
 sim: layout
 	@$(NEED) signoff ngspice kit=$(KIT)
+	rm -rf build/sim
 	@status=0; \
 	signoff sim $(CONFIG) modulator --corner $(CORNER) -j $(JOBS) --out build/sim \
 		> build/sim.log 2>&1 || { status=1; cat build/sim.log; }; \

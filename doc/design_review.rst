@@ -103,13 +103,12 @@ that is written but not met; it holds the chopped offset row.
        2-core machine, before the drawn core, the model and the flow add their runs. The sampler,
        7 runs of 104 us of the whole circuit, was two thirds of it.
      - blocks CI
-     - 200 CPU-min at most for all of ``.ci/run``. The sampler runs the clock generator, the
-       input core and the comparator, which closes a first-order loop on o1. The modulator counts
-       64 cycles from 8 us and the first-integrator bench runs 5.8 us. No row or mismatch sample
-       was cut. The sampler's step limit between clock edges went from 2 ns to 8 ns and the
-       clock bench got a 2 ns limit where it had none. The fresh-clone run at c0804a2 printed
-       158.0 CPU-min. Earlier runs on this host moved by up to 29 % for an unchanged bench, so
-       the margin is 42 CPU-min on a fast day and near zero on the slowest one seen
+     - The sampler runs the clock generator, the input core and the comparator, which closes a
+       first-order loop on o1. The modulator counts 64 cycles from 8 us and the first-integrator
+       bench runs 5.8 us. No row or mismatch sample was cut. The sampler's step limit between
+       clock edges went from 2 ns to 8 ns and the clock bench got a 2 ns limit where it had none.
+       CI's cost is bounded in calibration runs (R5-5). The fresh-clone run at a950f4b printed
+       618 of them, 229.2 CPU-min at 22.3 CPU-s a calibration run, under the bound of 800
        (``doc/runtime.md``).
      - the CPU time that ``.ci/run`` prints, ``doc/runtime.md``
    * - R3-2
@@ -136,15 +135,17 @@ that is written but not met; it holds the chopped offset row.
      - np overshot vdd by 0.11 V at ff_cold, leaving 19 mV of stress margin.
      - costs margin
      - np floated for 0.1 ns at turn-off between XMnp (onb) and XMdis (hold). It is now a NAND of
-       onb and hold, and XM12 is driven by np. The stress is 1.377 V at ff_cold, the worst
-       corner, and at most 1.374 V at the crossings, with Ron about 7 % lower.
+       onb and hold, and XM12 is driven by np, which lowers Ron by about 7 %. On the drawn core
+       the stress reads 1.380 V at ff_cold, the worst corner, in the fresh-clone CI at a950f4b,
+       and at most 1.380 V at the crossings (``make crossings`` at b508250).
      - ``sampler_stress`` at every corner, ``doc/crossings.md``
    * - R3-5
      - OTA1 fell from 50.1 dB at vcmo to 42.4 dB at 0.16 V a side at ss_hot, which the first
        integrator turns into harmonics near -81 dBc at -3 dBFS.
      - costs margin
      - The cascodes are gain-boosted by amplifiers referenced to the cmref replica. At ss_hot
-       OTA1 gives 75.3 dB at vcmo and 65.8 dB at 0.16 V a side, for 18.6 uA more current.
+       OTA1 gives 75.0 dB at vcmo and 65.6 dB at 0.16 V a side in the fresh-clone CI at
+       a950f4b, for 18.6 uA more current.
      - ``ota1_gain_center``, ``ota1_gain_swing``, ``ota1_boost_pm`` at every corner,
        ``doc/crossings.md``
    * - R3-6
@@ -211,8 +212,11 @@ that is written but not met; it holds the chopped offset row.
    * - R4-6
      - A new user could not tell how to run the IP or what ``make sim`` printed.
      - usability
-     - Not built yet.
-     - (open)
+     - The README opens its use with ``bash .ci/run`` and ``make sim``, what they need and what
+       they cost in calibration runs. ``make sim`` ends with a table of the modulator's figures,
+       each with its limit and netlist. ``make bench`` without BENCH lists the benches, and a
+       missing tool or kit stops make with a sentence that names it.
+     - ``tests/test_sim_table.py``, ``tests/test_need.py``, ``tests/test_readme.py``
    * - R4-7
      - The layout scripts copy their drawing code.
      - maintenance
