@@ -25,6 +25,68 @@ DC-coupled channel. The datasheet is doc/datasheet.md.
 | integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB |
 | comparator | circuits/comparator.spice | StrongARM latch, SR latch, dout buffer |
 
+## Running
+
+Two commands cover the IP:
+
+```
+bash .ci/run      # installs the Python packages, runs the tests and both sign-offs
+make sim          # the whole modulator at the typical corner, ending with its results table
+```
+
+Both need the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2, a Python named by $PYTHON_EXE that can import
+KLayout's module (klayout.db), and the `signoff` command and ngspice on PATH. `bash .ci/run` also
+needs Icarus Verilog (iverilog and vvp) for the decimator bench, and installs numpy, scipy and
+pytest with pip. `make sim` needs numpy and scipy for the model in its post step. Each first draws
+and extracts the input core (`make layout`, a few seconds). When a tool or the kit is missing, make
+stops with a sentence that names it and says what to set (tools/need.sh).
+
+Machines differ in speed by more than two, so run times are given in calibration runs. One
+calibration run is one `signoff sim signoff/skodel.toml clockgen --corner tt --samples 0`, the
+clock bench at tt alone, which `.ci/run` times before anything else.
+
+| Command | Cost | Run |
+|---|---|---|
+| `bash .ci/run` | 618 calibration runs (229.2 CPU-min), 41 minutes on 8 cores | fresh-clone CI at a950f4b, 22.3 CPU-s a calibration run |
+| `make sim` | about 50 calibration runs (1,226 CPU-s), 10 minutes with JOBS=2 | commit 1146b3c (the circuit and GDS of a950f4b), calibration runs of 22.3 and 25.3 CPU-s timed before and after it, other simulations beside it |
+
+`make sim` runs `signoff sim signoff/skodel.toml modulator --corner tt` at +0.5 and -0.5 of full
+scale into build/sim, and ends with a table of the figures that the deck and its post step printed
+(the deck's intermediate measures are left out): its value at both inputs, its unit, the limit of
+its row where it has one, whether the row is met, and the netlist it was simulated on. The input
+core is its extracted layout (build/extracted/input_core.folded.spice), since signoff/skodel.toml
+gives it one, while the clock generator, the second integrator and the comparator are schematics.
+The figures named model_ come from the model in the bench's post step. The full table of the rows
+is left in build/sim/spec/table.md and build/sim/spec/values.csv, and signoff's own output in
+build/sim.log. `make sim CORNER=ss_hot` runs another corner. `make sim` is not a sign-off. Only
+`signoff run`, which `bash .ci/run` and `make check` call, signs off, and only when it ends with
+SIGNOFF PASS.
+
+`make check` runs the tests, builds the layout and runs `signoff run` on signoff/input_core.toml
+and signoff/skodel.toml. `make bench BENCH=sampler CORNER=ss_hot` runs one bench at one corner,
+and `make bench` alone lists the benches. `make crossings` runs each block's shortest bench at the
+three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md. JOBS sets
+the number of simulations run at a time (all cores by default).
+
+`.ci/run` states the CPU time of all it ran as a multiple of its calibration run. It fails above
+800 calibration runs, since a CI machine may have only 2 cores and a CI run stops at 120 minutes.
+Below 390 a slow 2-core machine finishes with room to spare. It also prints the time of the
+sign-off's simulations by bench, and doc/runtime.md has the figures.
+
+### Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the IHP SG13G2 models | every bench |
+| signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
+| Python 3 with numpy, scipy and pytest | the THD fit, the model and the tests of every bench measurement |
+| Icarus Verilog 13 | the decimator bench |
+| GNU make, patch | targets and the planted faults |
+| KLayout's Python module (in $PYTHON_EXE) with IHP's PCells | the input core's layout and its picture |
+| Magic and netgen, through `signoff extract` | extraction and LVS of the drawn core |
+
+## Design
+
 The top, circuits/skodel.spice, only wires the four cells. Sub-blocks (bootstrap, ota1, gainboost,
 ota2, cmfb, dacsw) sit in their own files. Each integrator brings its OTA's outputs out on their
 own pins (oa1p/oa1n, oa2p/oa2n), which the top joins to o1p/o1n and o2p/o2n, so that the loop
@@ -65,7 +127,7 @@ a chopper clock into one half of OTA1 read as tenths of a millivolt of offset. T
 chopped nodes (the pair's gates ia and ib, and the PMOS sources ta and tb) keep the same room:
 o1 and the summing nodes step at fs/2, the chop frequency, so a coupling into one side of a
 chopped pair alone is demodulated into offset (doc/failures.md). The core is 284 um by 293 um
-(83,141 um2, the sign-off's area figure).
+(83,141 um2, the area figure of the sign-off at a950f4b).
 
 `make layout` writes build/gds/input_core.gds, extracts it with `signoff extract` (capacitance
 only) and folds Magic's gate fingers back into multi-finger devices (layout/fold.py), which keeps
@@ -119,11 +181,13 @@ Rows of the project's own, in the same run:
 With chop held low, the same eight samples read -5.50 to 5.37 mV at 3 sigma (`make
 unchopped-offset` at commit fba8baf, extracted core, outside CI). The chopped offset's spread
 comes from what the chopper leaves: charge injection and couplings that differ between the two
-halves. With no mismatch the drawn core reads -0.002 mV.
+halves. With no mismatch the drawn core reads -0.002 mV (`signoff sim signoff/skodel.toml
+integrator1 --corner tt` at commit a662516).
 
-The first drawn bootstrap read 1.425 V of stress at ff_cold, 25 mV of the 50 mV margin that the
-design review asks for. Its hold node was kicked 0.1 V past the rails by its track beside p1d;
-with the tracks reordered it reads 1.381 V (doc/failures.md). The OTA1
+The first drawn bootstrap read 1.425 V of stress at ff_cold in the first CI run with the drawn
+core, 25 mV of the 50 mV margin that the design review asks for. Its hold node was kicked 0.1 V
+past the rails by its track beside p1d. The tracks were reordered at commit a8bbb37, and the
+stress reads 1.380 V in the fresh-clone CI at a950f4b (doc/failures.md). The OTA1
 gain and booster benches instance OTA1 on its own, so they read the schematic. On the extracted
 core the first integrator's loop crosses over at about half the schematic's frequency, from the
 capacitor array's coupling between the two sides and OTA1's output coupling, which the margins
@@ -170,6 +234,8 @@ DC-coupled. The `model` bench prints the peak SNDR of a coherent tone near 1 kHz
 -1 dBFS, the mean of three seeds a level with their spread, harmonics 2 to 5 as distortion, and
 a line for each term.
 
+In the fresh-clone CI at a950f4b, on the extracted core:
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | model peak SNDR, from 1 Hz | 74 dB min (80 stretch) | 80.43 dB | 80.78 dB | 79.94 dB | 81.31 dB |
@@ -200,42 +266,11 @@ place, and unknown_outputs, which counts the clock edges after reset where word 
 holds x or z. Each
 stream is checked after a second reset asserted in the middle of a phase, and bit_in stays
 unknown until the first bit is due. Both figures are 0 (`signoff sim signoff/skodel.toml
-decimator`).
+decimator`, and in the fresh-clone CI at a950f4b).
 
 flow/run.py takes rtl/sinc3.sv through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk,
 flow/constraint.sdc) to detailed routing, with the slow and fast corners and a 5 % derate, and
 prints the worst slacks and the routing violations. On a 216 um by 219 um die it read 19.6 ns of
 setup slack (set by the 20 ns bound on the reset input), 0.11 ns of hold slack and no violation,
-in 3.6 CPU-min (`signoff sim signoff/skodel.toml decimator_flow`, 2 cores).
-
-## Running
-
-On a fresh machine of this project's kind:
-
-```
-bash .ci/run      # installs the Python packages, runs the tests and the sign-off
-make sim          # the whole modulator at the typical corner, with its figures
-```
-
-`make check` runs the tests, builds the layout (`make layout`, with $PYTHON_EXE holding KLayout's
-Python module) and runs `signoff run` on signoff/input_core.toml and signoff/skodel.toml.
-`make bench BENCH=sampler CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each block's shortest bench at
-the three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md.
-
-Machines differ in speed by more than two, so .ci/run first times one run of the clock bench at
-tt alone (the calibration run) and states the CPU time of all it ran as a multiple of it. It fails
-above 800 calibration runs, since a CI machine may have only 2 cores and a CI run stops at 120
-minutes; below 390 a slow 2-core machine finishes with room to spare. It also prints the time of
-the sign-off's simulations by bench, and doc/runtime.md has the figures.
-
-## Tools
-
-| Tool | Use |
-|---|---|
-| ngspice 45 with the IHP SG13G2 models | every bench |
-| signoff | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
-| Python 3 with numpy, scipy and pytest | the THD fit, the model and the tests of every bench measurement |
-| Icarus Verilog 13 | the decimator bench |
-| GNU make, patch | targets and the planted faults |
-| KLayout's Python module (in $PYTHON_EXE) with IHP's PCells | the input core's layout and its picture |
-| Magic and netgen, through `signoff extract` | extraction and LVS of the drawn core |
+in 3.6 CPU-min (`signoff sim signoff/skodel.toml decimator_flow` at commit a3ab630, 2 cores).
+The RTL and the flow have not changed since.
