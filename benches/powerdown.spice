@@ -3,7 +3,7 @@
 
 .param tclk=390.625n
 .param tramp=1u
-.param tpd=3.05u
+.param tpd=3.1125u
 .param vin_diff=0.2
 
 * supply and references, ramped together
@@ -37,7 +37,7 @@ vchop chop_s 0 pwl(0 0 {tramp} {vdd})
 rchop chop_s chop 50
 
 * The clock runs through the power-down, the harder case for its current. pd falls 50 ns
-* into a high half period, away from both clock edges.
+* into a high half period, when group 2 would wake first without the clock generator's latches.
 vclk clk_s 0 pulse(0 {vdd} {1.5u} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
 
@@ -50,10 +50,11 @@ cdout dout 0 20f
 
 .control
 let tclk = 390.625e-9
-let tpd = 3.05e-6
-let tstop = tpd + 10e-6
+let tpd = 3.1125e-6
+let tstop = tpd + 8e-6
 tran 0.5n $&tstop 0 2n
 meas tran vdd_v find v(vdd) at=$&tpd
+let half = vdd_v/2
 
 * current in power-down, vdd with both bias sources, over the two cycles before pd falls
 let t_a = tpd - 2*tclk
@@ -73,6 +74,12 @@ let pd_dout_mv = dout_max*1e3
 echo "pd_phase_mv = $&pd_phase_mv"
 echo "pd_delayed_phase_mv = $&pd_delayed_phase_mv"
 echo "pd_dout_mv = $&pd_dout_mv"
+
+* first phases after pd falls: p1 must end before p2 first rises
+meas tran p1_fall when v(xdut.p1)=$&half fall=1 from=$&tpd
+meas tran p2_rise when v(xdut.p2)=$&half rise=1 from=$&tpd
+let wake_p1_first_ns = (p2_rise - p1_fall)*1e9
+echo "wake_p1_first_ns = $&wake_p1_first_ns"
 
 * wake-up from the fall of pd: last time either output common mode is outside 20 mV of vcmo or
 * any integrator output is within 0.25 V of a rail, read at the end of every half period

@@ -399,3 +399,16 @@ renumbered netlist sent Newton from 0 V along another path to a second solution.
 .nodeset starts both integrators' outputs at vdd/2. The p1 state then reads 0.05 mV off vcmo and
 76.2 deg at ff_cold, and the worst margin is 70.2 deg at ss_cold (`signoff sim
 signoff/input_core.toml integrator1_loop` at the four corners).
+
+## Power-down current through the boosters and the OTA1 tail
+
+The first power-down parked the NMOS cascode gates at vss and left the boosters' pairs and the
+vbp diode as they fell. In `signoff sim signoff/skodel.toml powerdown --schematic` at 8570f8d,
+ss_hot drew 0.86 uA, and a static operating point with pd high drew 1.66 uA at ss_hot and about
+2 uA at ff, 105 C and 1.32 V. A per-device listing of that operating point showed two paths. With
+its output held at vss and its tail off, each NMOS booster still passed 0.4 uA from vdd through
+its mirror load, its reference device, the tail node and its sense device backwards into the
+parked output. The vbp diode, with no current, settled a little below vdd, so the 32 um tail of
+OTA1 carried 0.4 uA at ff, 105 C and 1.32 V. The boosters' pairs now have their gates parked
+(NMOS to vss, PMOS to vdd), and vbp of both OTAs is pulled to vdd. The same operating point then
+drew 0.06 uA at ss_hot, and the bench read 0.13 uA at most over the four corners.
