@@ -65,13 +65,19 @@ signoff: layout
 check: test signoff
 
 # each block's shortest bench once at the corner crossings, outside CI; writes doc/crossings.md
-CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain ota1_boost_loop integrator1 sampler modulator
+CROSSING_BENCHES := clockgen integrator1_loop integrator2_loop ota1_gain ota1_boost_loop integrator1 sampler \
+	modulator powerdown
 CROSSINGS := signoff sim crossings/skodel_crossings.toml $(CROSSING_BENCHES) \
 	--corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0 -j $(JOBS) --out build/crossings
+# power-down leakage where it peaks
+CROSSINGS_PD := signoff sim crossings/skodel_crossings.toml powerdown \
+	--corner ff_hot_high --samples 0 --out build/crossings_pd
 crossings: layout
 	@$(NEED) signoff ngspice kit=$(KIT)
 	-$(CROSSINGS)
-	python3 crossings/report.py build/crossings "$(subst -j $(JOBS) ,,$(CROSSINGS))" > build/crossings.md
+	-$(CROSSINGS_PD)
+	python3 crossings/report.py build/crossings "$(subst -j $(JOBS) ,,$(CROSSINGS))" \
+		build/crossings_pd "$(CROSSINGS_PD)" > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 
 # the first integrator's offset with chop held low, once, outside CI

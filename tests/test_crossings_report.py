@@ -24,7 +24,7 @@ def test_values_land_in_their_columns(tmp_path):
     out = run(tmp_path)
     assert out.returncode == 0, out.stderr
     line = next(s for s in out.stdout.splitlines() if s.startswith("| Delayed phase"))
-    assert line.endswith("| min 0 | ns | 0.74 | not run | 0.41 |")
+    assert line.endswith("| min 0 | ns | 0.74 | not run | 0.41 | not run |")
 
 
 def test_missing_file_fails(tmp_path):
@@ -50,3 +50,29 @@ def test_names_the_extracted_cells(tmp_path):
     assert out.returncode == 0, out.stderr
     assert "holds input_core simulates its extracted layout" in out.stdout
     assert "Every figure is from the schematic" not in out.stdout
+
+
+def test_second_run_adds_its_corner(tmp_path):
+    first, second = tmp_path / "a", tmp_path / "b"
+    write(first, "row,where,value,unit,netlist\npd_current,ff_hot_low,0.2,uA,schematic\n")
+    write(second, "row,where,value,unit,netlist\npd_current,ff_hot_high,0.9,uA,schematic\n")
+    out = subprocess.run([sys.executable, str(SCRIPT), str(first), "make a", str(second), "make b"],
+                         capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    line = next(s for s in out.stdout.splitlines() if s.startswith("| Current of vdd"))
+    assert line.endswith("| 0.2 | not run | not run | 0.9 |")
+    assert "Run: `make a`" in out.stdout and "Run: `make b`" in out.stdout
+
+
+def test_second_run_missing_fails(tmp_path):
+    write(tmp_path, "row,where,value,unit,netlist\npd_current,ff_hot_low,0.2,uA,schematic\n")
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "make a",
+                          str(tmp_path / "none"), "make b"], capture_output=True, text=True)
+    assert out.returncode != 0 and "cannot read" in out.stderr
+
+
+def test_odd_arguments_fail(tmp_path):
+    write(tmp_path, "row,where,value,unit,netlist\npd_current,ff_hot_low,0.2,uA,schematic\n")
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "make a", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert out.returncode == 2
