@@ -5,8 +5,11 @@ runs on all that they measure, as for the SNDR, without noise. It is compared wi
 density held by the first integrator's charge balance (ones_density_fine); the count alone
 moves in steps of 1/64.
 """
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
 import resource
 import sys
@@ -53,6 +56,34 @@ def measured(log, name):
     return value
 
 
+def shared_measure(corner, header, netlist, store):
+    """Block runs of the corner, made once for every input of the bench at that corner.
+
+    The runs do not depend on the input, so the runs at one corner share them: the first
+    makes them under a lock and the others read its result. The key holds the header without
+    its input_fs line and the whole netlist, so another corner, sample or netlist never shares.
+    Returns the parameters and whether they were read from another run.
+    """
+    kept = [line for line in header.splitlines()
+            if not re.match(r"\s*\.param\s+input_fs\s*=", line, re.I)]
+    key = hashlib.sha256(("\n".join(kept) + "\n" + netlist).encode()).hexdigest()[:20]
+    store.mkdir(parents=True, exist_ok=True)
+    saved = store / f"{key}.pickle"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            try:
+                params = pickle.loads(saved.read_bytes())
+            except Exception as e:
+                raise blocks.BlockError(f"{saved}: unreadable block results ({e})")
+            if not isinstance(params, blocks.Parameters):
+                raise blocks.BlockError(f"{saved}: holds no block results")
+            return params, True
+        params = blocks.measure(corner)
+        saved.write_bytes(pickle.dumps(params))
+        return params, False
+
+
 def gap(params, input_fs, balance):
     """The model's ones density at a DC input, and its distance from the bench's."""
     model = loop.ones_density(params, input_fs)
@@ -81,7 +112,11 @@ def main():
                                temp=temp, header=header, netlist=folder / "cells.spice",
                                folder=work)
         start = cpu_seconds()
-        params = blocks.measure(corner)
+        params, shared = shared_measure(corner, text, (folder / "cells.spice").read_text(),
+                                        folder.parent / "model_blocks")
+    except OSError as e:
+        print(f"density: {e}", file=sys.stderr)
+        return 1
     except blocks.BlockError as e:
         print(f"density: {e}", file=sys.stderr)
         print("density: a block run failed, no figure", file=sys.stderr)
@@ -91,6 +126,7 @@ def main():
     print(f"model_ones_density = {model:.5f}")
     print(f"model_count_gap = {abs(count - model):.5f}")
     print(f"model_density_cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"model_blocks_shared = {int(shared)}")
     print(f"model_density_gap = {difference:.5f}")
     return 0
 

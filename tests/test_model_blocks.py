@@ -337,3 +337,40 @@ def test_density_gap_without_a_measured_density_fails(tmp_path, monkeypatch, cap
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert density.main() != 0
     assert "model_density_gap" not in capsys.readouterr().out
+
+
+def test_block_runs_are_shared_between_inputs_only(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_measure(corner):
+        calls.append(corner.name)
+        return blocks.Parameters.__new__(blocks.Parameters)
+
+    monkeypatch.setattr(blocks, "measure", fake_measure)
+    store = tmp_path / "store"
+    corner = blocks.Corner(name="tt", vdd=1.2, temp=27, header=None, netlist=None, folder=tmp_path)
+    header = "* run at tt\n.temp 27\n.param vdd=1.2\n.param input_fs=0.5\n"
+    _, shared = density.shared_measure(corner, header, "* cells\n", store)
+    assert not shared and calls == ["tt"]
+    _, shared = density.shared_measure(corner, header.replace("0.5", "-0.5"), "* cells\n", store)
+    assert shared and calls == ["tt"]
+    _, shared = density.shared_measure(corner, header.replace("27", "105"), "* cells\n", store)
+    assert not shared and len(calls) == 2
+    _, shared = density.shared_measure(corner, header, "* other cells\n", store)
+    assert not shared and len(calls) == 3
+
+
+def test_garbled_shared_block_runs_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "measure", lambda corner: blocks.Parameters.__new__(blocks.Parameters))
+    store = tmp_path / "store"
+    corner = blocks.Corner(name="tt", vdd=1.2, temp=27, header=None, netlist=None, folder=tmp_path)
+    header = ".param vdd=1.2\n.param input_fs=0.5\n"
+    density.shared_measure(corner, header, "* cells\n", store)
+    for saved in store.glob("*.pickle"):
+        saved.write_bytes(b"not a pickle")
+    with pytest.raises(BlockError, match="unreadable"):
+        density.shared_measure(corner, header, "* cells\n", store)
+    for saved in store.glob("*.pickle"):
+        saved.write_bytes(__import__("pickle").dumps({"gain": 1}))
+    with pytest.raises(BlockError, match="no block results"):
+        density.shared_measure(corner, header, "* cells\n", store)
