@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "benches" / "decimator_tb.sv"
-SUMMARY = re.compile(r"^checked (\d+) words, (\d+) failing, (\d+) unknown outputs$", re.M)
+SUMMARY = re.compile(r"^checked (\d+) words, (\d+) failing, (\d+) on power-down bits, "
+                     r"(\d+) unknown outputs$", re.M)
 
 
 def fail(message):
@@ -48,7 +49,7 @@ def main():
         fail(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
 
     # one run a stream
-    failures = unknown_outputs = 0
+    failures = powerdown_words = unknown_outputs = 0
     for stream in streams:
         words = stream.with_suffix(".words")
         result = run(["vvp", "-n", str(program), f"+bits={stream.resolve()}",
@@ -61,12 +62,15 @@ def main():
 
         for line in log[:summary.start()].splitlines():
             print(f"{stream.stem}: {line}")
-        checked, failing, unknown = (int(group) for group in summary.groups())
-        print(f"{stream.stem}: {checked} words checked, {failing} failing, {unknown} unknown outputs")
+        checked, failing, powerdown, unknown = (int(group) for group in summary.groups())
+        print(f"{stream.stem}: {checked} words checked, {failing} failing, {powerdown} on "
+              f"power-down bits, {unknown} unknown outputs")
         failures += failing
+        powerdown_words += powerdown
         unknown_outputs += unknown
 
     print(f"failures = {failures}")
+    print(f"powerdown_words = {powerdown_words}")
     print(f"unknown_outputs = {unknown_outputs}")
 
 

@@ -18,8 +18,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Core on the site grid, about 60% filled by the synthesised cells
-export DIE_AREA = 0 0 216.00 219.24
-export CORE_AREA = 17.76 18.90 198.24 200.34
+export DIE_AREA = 0 0 231.84 234.36
+export CORE_AREA = 17.76 18.90 214.08 215.46
 export PLACE_DENSITY = 0.70
 
 # Clock tree under the Liberty fanout limit of 8

@@ -20,6 +20,11 @@ set_input_delay -clock clk -min 2.0 [get_ports bit_in]
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# pd and osr are asynchronous too and meet only their synchronisers' first flops, so they get
+# the same bound.
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports {pd osr[*]}]
+set_false_path -hold -from [get_ports {pd osr[*]}]
+
 # The word goes to a register on clk elsewhere on the chip
 set_output_delay -clock clk -max 100.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

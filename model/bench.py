@@ -4,12 +4,13 @@ import math
 import os
 import resource
 import sys
+import time
 from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, loop, spectrum
+from . import blocks, loop, sinc3, spectrum
 from .blocks import VREF
 
 LENGTH = 2 ** 16
@@ -104,6 +105,33 @@ def terms(params, level_dbfs, runs):
     return found, dbc(ideal.distortion, signal), change
 
 
+def mode_figures(records, below):
+    """Peak SNDR of each decimator setting over the records of each level, {level: [(run,
+    reading)]}, as the mean over a level's seeds: on the bitstream over half the output rate,
+    and on the sinc3 words over their whole band. below is the noise power under the first
+    counted bin, added to both as in the peak."""
+    if not records or not all(records.values()):
+        raise ValueError("no record to read the settings on")
+    for runs in records.values():
+        for run, _ in runs:
+            if len(run.bits) != LENGTH or not np.all(np.isfinite(run.bits)):
+                raise ValueError(f"a record needs {LENGTH} finite samples, not {len(run.bits)}")
+    k = spectrum.tone_bin(TONE, LENGTH)
+    found = {}
+    for ratio in sinc3.SETTINGS:
+        band = spectrum.FS / ratio / 2
+        on_bits = on_words = -math.inf
+        for runs in records.values():
+            bits = [spectrum.read(run.bits * VREF, k, band=band, below=below).sndr_db
+                    for run, _ in runs]
+            words = [spectrum.read_words(run.bits * VREF, k, ratio, below=below).sndr_db
+                     for run, _ in runs]
+            on_bits = max(on_bits, float(np.mean(bits)))
+            on_words = max(on_words, float(np.mean(words)))
+        found[ratio] = (on_bits, on_words)
+    return found
+
+
 def report(params):
     lines = []
 
@@ -188,8 +216,10 @@ def main():
     save(params, Path(os.environ["SIGNOFF_DIR"]) / "parameters.json")
 
     best = None
+    records = {}
     for level in LEVELS_DBFS:
         mean, spread, runs = read_level(params, level)
+        records[level] = runs
         print(f"sndr_m{-level}_db = {mean:.2f}")
         clipped = sum(run.clipped for run, _ in runs)
         if clipped:
@@ -214,6 +244,14 @@ def main():
             print(f"term_{name}_dbc = {value:.2f}")
     print(f"chop_offset_change_db = {change:.3f}")
     print(f"harmonics_floor_dbc = {floor:.2f}")
+
+    # decimator settings, on the records already made
+    start = time.process_time()
+    below = scale(params) * loop.below_band(params, loop.Effects(), LENGTH)
+    for ratio, (on_bits, on_words) in mode_figures(records, below).items():
+        print(f"sndr_bits_osr{ratio}_db = {on_bits:.2f}")
+        print(f"sndr_words_osr{ratio}_db = {on_words:.2f}")
+    print(f"modes_cpu_s = {time.process_time() - start:.2f}")
 
     cpu = sum(u.ru_utime + u.ru_stime for u in (resource.getrusage(resource.RUSAGE_SELF),
                                                resource.getrusage(resource.RUSAGE_CHILDREN)))

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.signal import get_window
 
+from . import sinc3
+
 FS = 2.56e6
 BAND = 10e3
 HARMONICS = 5
@@ -85,6 +87,14 @@ def read(x, tone, fs=FS, band=BAND, harmonics=HARMONICS, below=0.0):
     distortion = sum(found.values())
     return Reading(sndr_db=10 * math.log10(signal / (noise + distortion)), signal=signal,
                    noise=noise, harmonics=found)
+
+
+def read_words(x, tone, ratio, fs=FS, below=0.0):
+    """SNDR of a record after the decimator's sinc3 at one ratio, over the whole band of its
+    words; the tone's bin is the same in both records, since the words keep the record's time."""
+    words = sinc3.record_words(x, ratio)
+    rate = fs / ratio
+    return read(words, tone, fs=rate, band=rate / 2, below=below)
 
 
 def band_power(x, fs=FS, band=BAND):
