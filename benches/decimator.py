@@ -1,4 +1,4 @@
-"""Decimator bench: rtl/sinc3.sv in Icarus on every stored stream, against the stored words."""
+"""Decimator bench: rtl/sinc3.sv in Icarus on every stored case, against the stored words."""
 import argparse
 import os
 import re

@@ -1,5 +1,9 @@
 """Filter figures and latencies of the decimator's settings, as the datasheet's table of modes."""
+import argparse
 import math
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -81,20 +85,58 @@ def rows(fs=FS):
     return found
 
 
-def table(fs=FS):
-    lines = ["| osr[1:0] | R | Output rate | -3 dB | Droop at 10 kHz | First alias band | "
-             "Alias rejection | First word after reset / pd / osr |",
+def model_figures(text):
+    """{ratio: (words dB, bitstream dB)} from the printed figures of one model bench run."""
+    found = {}
+    for ratio in sinc3.SETTINGS:
+        pair = []
+        for kind in ("words", "bits"):
+            values = re.findall(rf"^sndr_{kind}_osr{ratio}_db = (\S+)$", text, re.M)
+            if len(values) != 1:
+                raise ValueError(f"the run prints sndr_{kind}_osr{ratio}_db {len(values)} times")
+            try:
+                pair.append(float(values[0]))
+            except ValueError:
+                raise ValueError(f"sndr_{kind}_osr{ratio}_db reads {values[0]!r}") from None
+        found[ratio] = tuple(pair)
+    return found
+
+
+def table(sndr=None, fs=FS):
+    """The datasheet's table; sndr is what model_figures read, or None for a run not made."""
+    lines = ["| osr[1:0] | Ratio | Output rate | -3 dB | Droop at 10 kHz | First-alias rejection | "
+             "Peak SNDR, words (bitstream) | First word after reset / pd / osr |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows(fs):
         low, high = row["alias_khz"]
         droop = "null" if math.isinf(row["droop_db"]) else f"{row['droop_db']:.2f} dB"
+        if sndr is None:
+            reading = "not run"
+        else:
+            words, bits = sndr[row["ratio"]]
+            reading = f"{words:.2f} dB ({bits:.2f} dB)"
         cycles = [row[f"latency_{event}"] for event in ("reset", "pd", "osr")]
-        times = " / ".join(f"{count} ({count / fs * 1e6:.1f} us)" for count in cycles)
+        times = " / ".join(f"{count / fs * 1e6:.1f}" for count in cycles)
         lines.append(f"| {row['code']} | {row['ratio']} | {row['rate_ksps']:g} kS/s | "
                      f"{row['corner_khz']:.2f} kHz | {droop} | "
-                     f"{low:.2f} to {high:.2f} kHz | {row['alias_db']:.2f} dB | {times} |")
+                     f"{row['alias_db']:.1f} dB, {low:.1f} to {high:.1f} kHz | {reading} | "
+                     f"{times} us |")
     return "\n".join(lines)
 
 
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", nargs="?", type=Path,
+                        help="printed figures of a model bench run, for the SNDR column")
+    args = parser.parse_args(argv)
+    try:
+        sndr = model_figures(args.log.read_text()) if args.log else None
+    except (OSError, ValueError) as error:
+        print(f"model.modes: {error}", file=sys.stderr)
+        return 1
+    print(table(sndr))
+    return 0
+
+
 if __name__ == "__main__":
-    print(table())
+    sys.exit(main(sys.argv[1:]))

@@ -140,3 +140,42 @@ def test_garbled_records_fail(bits):
     records = {} if bits is None else {-3: [(SimpleNamespace(bits=bits), None)]}
     with pytest.raises(ValueError):
         bench.mode_figures(records, below=0.0)
+
+
+# the datasheet's table from a run's figures
+
+LOG = """\
+peak_level_dbfs = -2
+sndr_bits_osr64_db = 70.54
+sndr_words_osr64_db = 74.56
+sndr_bits_osr128_db = 80.43
+sndr_words_osr128_db = 83.40
+sndr_bits_osr256_db = 85.13
+sndr_words_osr256_db = 87.23
+peak_sndr_db = 80.43
+"""
+
+
+def test_run_figures_are_read_words_first():
+    assert modes.model_figures(LOG) == {64: (74.56, 70.54), 128: (83.40, 80.43),
+                                        256: (87.23, 85.13)}
+
+
+@pytest.mark.parametrize("text", [LOG.replace("sndr_words_osr256_db = 87.23\n", ""),
+                                  LOG.replace("83.40", "83.4.0"),
+                                  LOG + "sndr_bits_osr64_db = 71.00\n", ""])
+def test_garbled_run_figures_fail(text):
+    with pytest.raises(ValueError):
+        modes.model_figures(text)
+
+
+def test_table_names_a_missing_run_and_fills_a_given_one():
+    assert modes.table().count("not run") == 3
+    filled = modes.table(modes.model_figures(LOG))
+    assert "| 83.40 dB (80.43 dB) |" in filled
+    assert "| 10.48 kHz | 2.74 dB |" in filled
+
+
+def test_script_fails_on_a_missing_log(tmp_path, capsys):
+    assert modes.main([str(tmp_path / "missing.log")]) == 1
+    assert capsys.readouterr().out == ""

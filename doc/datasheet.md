@@ -138,3 +138,62 @@ CI run at a950f4b, at tt and ss_hot.
 The input core is 284 um by 293 um.
 
 ![input core layout](input_core_layout.png)
+
+## Decimator modes
+
+The decimator has two mode inputs, pd and osr[1:0], and its word is 25 bits wide. With a
+decimation ratio R, the word is unsigned from 0 to R^3. A ones density of 0.5 reads R^3/2 and an
+overload of all ones reads exactly R^3, so no setting wraps. At R = 64 the word uses bits 18 to 0
+and at R = 128 bits 21 to 0, as before.
+
+| Port | Direction | Function |
+|---|---|---|
+| pd | in | 1 = modulator powered down, asynchronous |
+| osr[1:0] | in | decimation ratio: 01 gives 64, 00 and 11 give 128, 10 gives 256, asynchronous |
+| word[24:0] | out | sinc3 output, 0 to R^3 |
+| word_valid | out | one-cycle strobe, two clk cycles after the last bit of the word's frame |
+
+Both mode inputs pass two flops on the falling edge of clk. Whenever the filter restarts it is
+cleared, word reads 0 and word_valid stays low until the filter has filled for three frames, as
+after reset. A word is loaded at the falling edge that takes the last bit of its frame and
+flagged two edges later. While pd is high and for 64 cycles after it falls (the modulator's
+wake-up bound is 20 us, 51 cycles), the filter is held in restart. A word whose last bit is
+taken within the two cycles before pd reaches the filter is dropped, because its last bits may
+already be the low dout of a power-down. A pd shorter than two clk periods may be missed. A new
+osr code restarts the filter once it has passed the synchroniser, and a word that would be
+flagged after that is dropped. If the two bits of osr change on different edges, the filter
+can restart twice.
+
+The first word_valid comes at the falling edge of clk numbered 3R + 4 after rst_n rises,
+3R + 68 after pd falls and 3R + 5 after osr changes, counting the first falling edge after the
+event as 1. The table gives these times at 2.56 MHz.
+
+The filter is a sinc3 alone, without droop compensation. Its first alias band is the band that
+folds onto the pass band up to the -3 dB frequency, from the output rate minus the -3 dB
+frequency to the output rate plus it. The rejection is the least attenuation in that band,
+found at its lower edge. Note that the sinc3 passes an input above half the output rate at a
+level that the bitstream's SNDR does not show. At 40 kS/s, for example, a 25 kHz input folds onto
+15 kHz only 13.3 dB under a real 15 kHz input.
+
+| osr[1:0] | Ratio | Output rate | -3 dB | Droop at 10 kHz | First-alias rejection | Peak SNDR, words (bitstream) | First word after reset / pd / osr |
+|---|---|---|---|---|---|---|---|
+| 01 | 64 | 40 kS/s | 10.48 kHz | 2.74 dB | 30.0 dB, 29.5 to 50.5 kHz | 74.56 dB (70.54 dB) | 76.6 / 101.6 / 77.0 us |
+| 00, 11 | 128 | 20 kS/s | 5.24 kHz | 11.77 dB | 30.0 dB, 14.8 to 25.2 kHz | 83.40 dB (80.43 dB) | 151.6 / 176.6 / 152.0 us |
+| 10 | 256 | 10 kS/s | 2.62 kHz | null | 30.0 dB, 7.4 to 12.6 kHz | 87.23 dB (85.13 dB) | 301.6 / 326.6 / 302.0 us |
+
+The filter figures and times come from `python3 -m model.modes`, which computes them from the
+sinc3's response and the decimator's restart timing, given the printed figures of a model run.
+The SNDR column is the model's peak at tt from `signoff sim signoff/skodel.toml model --corner
+tt --samples 0` at commit e107902 (extracted input core, OTA1 chopped, tone near 1 kHz, noise
+from 1 Hz). The words are read over their whole band up to half the output rate, and the
+bitstream in brackets over the same band. The words read higher, since the sinc3's droop takes
+away part of the shaped noise near the band edge, while the 1 kHz tone loses 0.5 dB or less.
+The other corners have not yet been run for these figures.
+
+The decimator bench (`python3 benches/decimator.py` at e107902) checked 457 words over 17 cases
+against the reference, with no failure, no word flagged from power-down bits and no unknown
+output. Its cases cover every code, osr changes in mid-stream and during a fill, pd rising at
+each cycle around a word's last bit, pd through reset and during a wake-up, and tones at each
+setting's -3 dB frequency and at the lower edge of its first alias band. The flow at the same
+commit gave 19.63 ns of setup slack and 0.104 ns of hold slack over the slow and fast corners
+with the 5 % derate, and no routing violation, on a die of 231.84 um by 234.36 um.

@@ -217,6 +217,16 @@ distortion terms are read in the harmonic bins of a run with that error alone, a
 loop's own quantisation noise puts about -92 to -93 dBc there, so a term near that floor is below
 what the model resolves. The sampler's own THD bench reads -109 to -118 dBc.
 
+### Decimator settings
+
+The bench also reads the peak of each decimator setting on the records it has already made, so
+no loop run is added (modes_cpu_s, 0.19 CPU-s at tt). sndr_bits_osr64_db and its siblings read
+the bitstream over half the setting's output rate (20, 10 and 5 kHz). sndr_words_osr64_db and
+its siblings read the sinc3's words of that ratio over their whole band, with the record taken
+as one period, so that the tone stays coherent in the words. Both add the noise under the first
+counted bin as the peak does, and sndr_bits_osr128_db is the same reading as peak_sndr_db. The
+figures at tt are in the datasheet's table of decimator modes.
+
 ## Density against the transistors
 
 The modulator bench's post step (model/density.py) takes the corner's header from the first
