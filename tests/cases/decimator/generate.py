@@ -162,7 +162,7 @@ def cases():
     # a change during the fill
     case.add(source(OSR_START - 1), code=0b10).until_counted(2 * 256 + 100, source)
     case.add(source(OSR_START - 1), code=0b11).until_counted(5 * 128, source)
-    # changes one and two cycles before a word's last bit, which drop the word
+    # changes one cycle before a word's last bit and at it, which drop the word
     for early in (1, 0):
         case.until_counted(6 * 128 - 1 - early, source)
         case.add(source(OSR_START - 1), code=0b00 if case.code == 0b11 else 0b11)
