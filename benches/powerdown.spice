@@ -76,10 +76,15 @@ echo "pd_delayed_phase_mv = $&pd_delayed_phase_mv"
 echo "pd_dout_mv = $&pd_dout_mv"
 
 * first phases after pd falls: p1 must end before p2 first rises
+* A measure that fails keeps the value set ahead of it, so a missing edge gives no figure.
+let p1_fall = 0
+let p2_rise = 0
 meas tran p1_fall when v(xdut.p1)=$&half fall=1 from=$&tpd
 meas tran p2_rise when v(xdut.p2)=$&half rise=1 from=$&tpd
-let wake_p1_first_ns = (p2_rise - p1_fall)*1e9
-echo "wake_p1_first_ns = $&wake_p1_first_ns"
+if p1_fall gt 0 and p2_rise gt 0
+  let wake_p1_first_ns = (p2_rise - p1_fall)*1e9
+  echo "wake_p1_first_ns = $&wake_p1_first_ns"
+end
 
 * wake-up from the fall of pd: last time either output common mode is outside 20 mV of vcmo or
 * any integrator output is within 0.25 V of a rail, read at the end of every half period

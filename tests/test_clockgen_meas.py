@@ -33,7 +33,7 @@ def run_bench(tmp_path, p1, p1d, p2, p2d, ch, chb, **edges):
     assert inc in text, "the clock bench no longer includes the top as expected"
     standin = "\n".join([
         ".param vdd=1.2",
-        ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss",
+        ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop pd dout vdd vss",
         f"vp1 p1 0 {p1}",
         f"vp1d p1d 0 {p1d}",
         f"vp2 p2 0 {p2}",

@@ -34,27 +34,27 @@ def run_bench(tmp_path, tau=10e-9, drift=0.5e-3, step=0.2, p2_alive=True):
     p2 = f"bp2 p2 vss v={VDD}-v(clk)" if p2_alive else "rp2 p2 vss 1k"
     cells = "\n".join([
         f".param vdd={VDD}",
-        ".subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
+        ".subckt clockgen clk chop pd p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
         p2, "rc1 clk vss 1meg",
         *[f"rq{i} {n} vss 1meg"
           for i, n in enumerate(["p1", "p1b", "p1d", "p1db", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
-        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d "
+        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n oa1p oa1n vdd vss",
         f"vsrc s vss {src}", f"rs s o1p {tau / 1e-12}", "cs o1p vss 1p",
         "vo1n o1n vss 0.6",
         "rl1 inp inn 1k", "rl2 refp refn 1k", "rl3 ibias1 vss 1k", "rl4 d db 1k",
         ".ends input_core",
-        ".subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d "
+        ".subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d "
         "p2db o2p o2n oa2p oa2n vdd vss",
         "rl1 ibias2 vss 1k", "rl2 o2p vss 1k", "rl3 o2n vss 1k",
         ".ends integrator2",
-        ".subckt comparator o2p o2n p1 p1b d db dout vdd vss",
+        ".subckt comparator o2p o2n p1 p1b pd d db dout vdd vss",
         "rl1 dout vss 1k", "rl2 d vss 1k", "rl3 db vss 1k",
         ".ends comparator",
     ])
     text = BENCH.read_text()
-    marker = "xclk clk chop p1"
+    marker = "xclk clk chop pd p1"
     assert marker in text, "the integrator bench no longer instances clockgen as expected"
     deck = text.replace(marker, cells + "\n" + marker, 1)
     return run_deck(tmp_path, "integrator1.spice", deck, timeout=300)

@@ -24,7 +24,7 @@ CS2 = 0.6e-12          # sampling capacitor of the integrator2 stand-in
 # The sense capacitors feed cmc, whose DC level comes from the bench's tie, so the bench's servo
 # sets the output common mode as it does on the real cells.
 CMFB = f"""
-.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b vdd vss
+.subckt cmfb outp outn cmc cmref vcmo ph1 ph1b ph2 ph2b pd pdb vdd vss
 csp cmc outp {SENSE}
 csn cmc outn {SENSE}
 vr cmref vss 0.5
@@ -32,7 +32,7 @@ vr cmref vss 0.5
 """
 
 COMPARATOR = """
-.subckt comparator o2p o2n p1 p1b d db dout vdd vss
+.subckt comparator o2p o2n p1 p1b pd d db dout vdd vss
 rsn sn vss 1meg
 rl1 dout vss 1k
 rl2 d vss 1k
@@ -43,7 +43,7 @@ rl3 db vss 1k
 # Both cells sample in one phase and dump into the summing nodes in the other. The tests run
 # them as drawn (sample on p1) and with the phases swapped, so either state can be the worse.
 INPUT_CORE = """
-.subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt input_core inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d p2db
 + o1p o1n oa1p oa1n vdd vss
 XMip inp {sample}d lp vss sg13_lv_nmos
 XMin inn {sample}d ln vss sg13_lv_nmos
@@ -63,13 +63,13 @@ cwsp sp vss 20f
 cwsn sn vss 20f
 cwop o1p vss 30f
 cwon o1n vss 30f
-xota sp sn oa1p oa1n cmc1 cmref1 ibias1 ch chb vdd vss ota1
-xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b vdd vss cmfb
+xota sp sn oa1p oa1n cmc1 cmref1 ibias1 ch chb pd pdb vdd vss ota1
+xcm o1p o1n cmc1 cmref1 vcmo p1 p1b p2 p2b pd pdb vdd vss cmfb
 .ends input_core
 """
 
 INTEGRATOR2 = f"""
-.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 d db p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt integrator2 o1p o1n refp refn vcmi vcmo ibias2 pd d db p1 p1b p1d p1db p2 p2b p2d p2db
 + o2p o2n oa2p oa2n vdd vss
 XMap o1p {{sample}}d lp vss sg13_lv_nmos
 XMan o1n {{sample}}d ln vss sg13_lv_nmos
@@ -87,8 +87,8 @@ cwsp sp vss 20f
 cwsn sn vss 20f
 cwop o2p vss 10f
 cwon o2n vss 10f
-xota sp sn oa2p oa2n cmc cmref ibias2 vdd vss ota2
-xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b vdd vss cmfb
+xota sp sn oa2p oa2n cmc cmref ibias2 pdb vdd vss ota2
+xcm o2p o2n cmc cmref vcmo p1 p1b p2 p2b pd pdb vdd vss cmfb
 .ends integrator2
 """
 
@@ -120,7 +120,7 @@ c{tag}2 {out} 0 {1 / (2 * np.pi * 1e3 * f2)}
 def ota(name, a0, f1, f2, acm0, fc1, fc2, inputs="inp inn", floor=0.0):
     """Stand-in OTA: a differential and a common-mode path of two poles each, behind ROUT.
     The output common mode cannot fall below `floor`."""
-    chop = " ch chb" if name == "ota1" else ""
+    chop = " ch chb pd pdb" if name == "ota1" else " pdb"
     return f"""
 .subckt {name} inp inn outp outn cmc cmref ibias{chop} vdd vss
 {two_pole("d", *inputs.split(), "a2", a0, f1, f2)}ep xp cmo a2 0 0.5

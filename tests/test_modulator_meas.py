@@ -47,7 +47,7 @@ def run_bench(tmp_path, input_fs=0.5, ones=3, period=4, a1=0.3, a2=0.2, cm_off=0
     standin = "\n".join([
         f".param vdd={VDD}",
         f".param input_fs={input_fs}",
-        ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop dout vdd vss",
+        ".subckt skodel inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop pd dout vdd vss",
         dout,
         *pair("1", a1, cm_off, dev0, t_settle, ramp),
         *pair("2", a2, cm_off, dev0, t_settle),

@@ -61,8 +61,9 @@ c{tag}2 {out} 0 {1 / (2 * np.pi * 1e3 * f2)}
 
 def boosters(n=(30, 1e6, 50e6), p=(30, 1e6, 25e6), n_sign=1, p_sign=1):
     text = []
-    for name, (a0, f1, f2), sign in (("gainboost_n", n, n_sign), ("gainboost_p", p, p_sign)):
-        text.append(f".subckt {name} sensep sensen ref gatep gaten nbias pbias vdd vss")
+    for name, (a0, f1, f2), sign, off in (("gainboost_n", n, n_sign, "pd"),
+                                          ("gainboost_p", p, p_sign, "pdb")):
+        text.append(f".subckt {name} sensep sensen ref gatep gaten nbias pbias {off} vdd vss")
         text.append(booster_half("hp", "sensep", "ref", "gatep", a0, f1, f2, sign))
         text.append(booster_half("hn", "sensen", "ref", "gaten", a0, f1, f2, sign))
         text.append("rb1 nbias vss 1meg\nrb2 pbias vss 1meg")

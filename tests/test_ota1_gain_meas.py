@@ -29,7 +29,7 @@ def standin(a0, k1, sign=1, clip=None, balance=0.0):
     g = f"(v(od) + {k1 / 2}*v(od)*v(od) + {K2 / 3}*v(od)*v(od)*v(od))/{a0}"
     out = "v(od)/2" if clip is None else f"{clip}*tanh(v(od)/2/{clip})"
     return "\n".join([
-        ".subckt ota1 inp inn outp outn cmc cmref ibias ch chb vdd vss",
+        ".subckt ota1 inp inn outp outn cmc cmref ibias ch chb pd pdb vdd vss",
         f"bod 0 od i=1e-3*({sign}*v(inp,inn) - {g})",
         "rod od 0 1e12",
         "vref cmref 0 0.5",

@@ -44,11 +44,11 @@ def bootstrap(prefix, inp, out, pulses, missing=()):
 def run_bench(tmp_path, pulses_p=None, pulses_n=None, missing=()):
     cells = [
         f".param vdd={VDD}",
-        ".subckt clockgen clk chop p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
+        ".subckt clockgen clk chop pd p1 p1b p1d p1db p2 p2b p2d p2db ch chb vdd vss",
         "bp1d p1d vss v=v(clk)", "bp1db p1db vss v=v(vdd)-v(clk)",
         *[f"rq{i} {n} vss 1meg" for i, n in enumerate(["p1", "p1b", "p2", "p2b", "p2d", "p2db"])],
         ".ends clockgen",
-        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 d db ch chb p1 p1b p1d p1db p2 p2b p2d "
+        ".subckt input_core inp inn refp refn vcmi vcmo ibias1 pd d db ch chb p1 p1b p1d p1db p2 p2b p2d "
         "p2db o1p o1n oa1p oa1n vdd vss",
         *bootstrap("xswp", "inp", "lp", pulses_p or {}, missing),
         *bootstrap("xswn", "inn", "ln", pulses_n or {}),
@@ -56,12 +56,12 @@ def run_bench(tmp_path, pulses_p=None, pulses_n=None, missing=()):
         "rinp inp vss 1meg", "rinn inn vss 1meg",
         "rl1 refp refn 1k", "rl2 ibias1 vss 1k", "rl3 o1p o1n 1k", "rl4 o1p vss 1meg",
         ".ends input_core",
-        ".subckt comparator o2p o2n p1 p1b d db dout vdd vss",
+        ".subckt comparator o2p o2n p1 p1b pd d db dout vdd vss",
         "rl1 dout vss 1k", "rl2 d vss 1k", "rl3 db vss 1k",
         ".ends comparator",
     ]
     text = BENCH.read_text()
-    marker = "xclk clk chop p1"
+    marker = "xclk clk chop pd p1"
     assert marker in text, "the sampler bench no longer instances clockgen as expected"
     deck = text.replace(marker, "\n".join(cells) + "\n" + marker, 1)
     return run_deck(tmp_path, "sampler.spice", deck, timeout=600)
