@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any circuit was drawn. Each finding below was
 shown with a concrete failing case, and the plan was changed where it failed. No limit was eased.
 The last column names the row or run that now covers the case. ``signoff/pending`` lists any row
-that is written but not met; it holds the chopped offset row.
+that is written but not met; it is empty.
 
 .. list-table::
    :header-rows: 1
@@ -220,23 +220,35 @@ that is written but not met; it holds the chopped offset row.
    * - R4-7
      - The layout scripts copy their drawing code.
      - maintenance
-     - Not built yet.
-     - (open)
+     - ``layout/kit.py`` holds the layer table, the kit loading with its one-line stops, and the
+       box, via and device primitives. Every device and wire is still placed by its cell's own
+       script. The rebuilt GDS compared identical to the old one under KLayout's LayoutDiff.
+     - ``make layout``, DRC and LVS of ``signoff/input_core.toml``, ``tests/test_layout_kit.py``
    * - R5-1
      - The bandwidth modes would not pass the bands they name.
      - a mode's claim
-     - Not built yet; the decimator has one setting.
-     - (open)
+     - The decimator takes osr[1:0] for ratios of 64, 128 and 256 with 25-bit words. The
+       datasheet states each setting's output rate, -3 dB frequency, droop at 10 kHz, first-alias
+       rejection and latency, from ``model/modes.py``, and the model prints each setting's SNDR
+       on the bitstream and on the words.
+     - decimator bench cases at each -3 dB frequency and in each first alias band, the model's
+       ``sndr_words_*`` figures
    * - R5-2
      - Power-down would leave the decimator flagging wrong words valid.
      - a functional fault
-     - Not built yet; there is no power-down.
-     - (open)
+     - pd, synchronised to clk, holds the decimator in restart during pd and for 64 cycles
+       after it, then three fill frames.
+     - the decimator bench's power-down cases, ``powerdown_words``
    * - R5-3
      - The power-down rows could pass a channel that draws 15 uA or wakes railed.
      - misses two rows
-     - Not built yet.
-     - (open)
+     - The bench's bias sources follow pd and draw from vdd, so the row counts them. pd parks the
+       integrators' outputs and summing nodes, cmc and the CMFB refresh capacitors, and the
+       booster gates and pairs. The bench wakes from a power-up in power-down and reads both
+       common modes and all four outputs' distance from the rails. ``make crossings`` runs the
+       bench once at ff, 105 C and 1.32 V.
+     - ``pd_current``, ``wake_up``, ``wake_phase_order``, the power-down fault,
+       ``doc/crossings.md``
    * - R5-4
      - Drawing clockgen and integrator2 would disarm two planted faults.
      - blocks CI once drawn
