@@ -16,13 +16,14 @@ DC-coupled channel. The datasheet is doc/datasheet.md.
             ▲ refp/refn DAC on p2d                      ▲ refp/refn DAC on p2d                          d, db
  clk ── clockgen ── p1 p1d p2 p2d and complements
  chop ─┘        └──── ch chb to OTA1's choppers, toggled after each p2
+ pd ── every cell: biases off, nodes parked, phases held low, dout low
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard, chop divider |
-| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1 chopped with boosted cascodes, Ci1, SC CMFB |
-| integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB |
+| clockgen | circuits/clockgen.spice | nonoverlapping phases, delayed phases from a later tap with an OR guard, chop divider, power-down latches |
+| input_core | circuits/input_core.spice | bootstrapped switches, Cs1, DAC switches, OTA1 chopped with boosted cascodes, Ci1, SC CMFB, power-down switches |
+| integrator2 | circuits/integrator2.spice | Cs2, Cd2, DAC switches, OTA2, Ci2, SC CMFB, power-down switches |
 | comparator | circuits/comparator.spice | StrongARM latch, SR latch, dout buffer |
 
 ## Running
@@ -88,7 +89,7 @@ sign-off's simulations by bench, and doc/runtime.md has the figures.
 ## Design
 
 The top, circuits/skodel.spice, only wires the four cells. Sub-blocks (bootstrap, ota1, gainboost,
-ota2, cmfb, dacsw) sit in their own files. Each integrator brings its OTA's outputs out on their
+ota2, cmfb, dacsw, powerdown) sit in their own files. Each integrator brings its OTA's outputs out on their
 own pins (oa1p/oa1n, oa2p/oa2n), which the top joins to o1p/o1n and o2p/o2n, so that the loop
 benches open both loops on the cell itself.
 
@@ -107,6 +108,18 @@ comes from a static divide-by-two in the clock generator, clocked from the fall 
 changes while Cs1 is away from the summing nodes and o1 has 195 ns to settle before Cs2 samples
 it. The top pin chop selects the mode (1 = chopping, 0 = ch held low), and every bench runs
 chopped. `make unchopped-offset` runs the first-integrator bench once with chop held low.
+
+The top pin pd (1 = off) powers the modulator down. The phases stop low, so the comparator sits
+in reset, its latch is pulled to d = 0 and dout reads low. The bias inputs are pulled to vss and
+both OTAs' PMOS mirrors and cascodes are turned off, so no branch conducts even if the bias
+generator outside keeps running. Every node that would otherwise float for the length of a
+power-down is parked: the integrators' outputs at vcmo and their summing nodes at vcmi, so Ci1
+and Ci2 keep their quiescent charge; cmc at vcmo with the CMFB refresh capacitors shorted; and
+OTA1's cascode gates, booster outputs and booster pairs at a rail. Cs1 and Cs2 float, so the clock
+generator takes the fall of pd through two latches, one open while clk is low and one while it is
+high, and the first phase after a wake is a whole p1, which sets both plates of every sampling
+capacitor before anything is integrated. circuits/powerdown.spice holds each integrator's
+switches; the others sit in the cells they park.
 
 ## Layout
 
@@ -252,12 +265,17 @@ densities (doc/model.md).
 
 ## Decimator
 
-rtl/sinc3.sv is a third-order CIC filter that turns dout into 22-bit words at 20 kS/s. Its
-registers change on the falling edge of clk, half a period after dout has moved. The words are
-unsigned, 0 for all zeros, 2^20 at a ones density of 0.5 and 2^21 for all ones, so a positive
-overload never wraps. After reset word reads 0, and the first strobe of word_valid comes with
-the last bit of the third frame of 128 bits. model/sinc3.py holds the same filter written as
-three moving sums of 128 bits, for the bench's stored words and for the model of the modulator.
+rtl/sinc3.sv is a third-order CIC filter that turns dout into 25-bit words. Its mode input
+osr[1:0] sets the decimation ratio R to 64, 128 or 256 (40, 20 or 10 kS/s), with 128 when both
+bits are low. The registers change on the falling edge of clk, half a period after dout has
+moved. The words are unsigned, 0 for all zeros, R^3/2 at a ones density of 0.5 and R^3 for all
+ones, so an overload never wraps at any ratio. After reset word reads 0, and word_valid first
+strobes two cycles after the last bit of the third frame. pd and osr pass two flops on clk. The
+filter restarts while pd is high and for 64 cycles after it falls, and on every change of osr,
+and then fills for three frames again, so no word built from the low dout of a power-down is
+flagged valid. model/sinc3.py holds the same filter written as three moving sums of R bits, for
+the bench's stored words and for the model of the modulator. The datasheet's "Decimator modes"
+gives each setting's band, droop, alias rejection and latency.
 
 The decimator bench (benches/decimator.py with benches/decimator_tb.sv) runs the RTL in Icarus
 Verilog on each stream in tests/cases/decimator/, which generate.py there writes from a fixed
