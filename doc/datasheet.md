@@ -3,7 +3,8 @@
 Skodel is a second-order, single-bit, switched-capacitor delta-sigma modulator for IHP SG13G2 at
 1.2 V. It samples a differential input of 0.8 Vpp full scale at 2.56 MHz and resolves a 10 kHz
 band at an oversampling ratio of 128, for the current- and bridge-sensor channel of an industrial
-drive. A sinc3 decimator in SystemVerilog turns the bitstream into 22-bit words at 20 kS/s.
+drive. A sinc3 decimator in SystemVerilog turns the bitstream into 25-bit words at 40, 20 or
+10 kS/s, and a power-down pin turns the modulator off between uses.
 
 ## Operating conditions
 
@@ -29,13 +30,15 @@ drive. A sinc3 decimator in SystemVerilog turns the bitstream into 22-bit words 
 | ibias1, ibias2 | in | bias currents of OTA1 and OTA2 |
 | clk | in | sampling clock |
 | chop | in | 1 = OTA1 chopped at fs/2 (normal operation), 0 = chopper held straight |
+| pd | in | 1 = powered down, asynchronous to clk |
 | dout | out | bitstream, 1 = positive, changes within 20 ns of the p1 rise |
 | vdd, vss | supply | |
 
-The decimator (rtl/sinc3.sv) takes dout on the falling edge of clk and gives word[21:0] with a
-one-cycle word_valid strobe every 128 bits. The word is unsigned: 0 for an all-zeros stream,
-2^20 at a ones density of 0.5, and 2^21 at positive overload, which never wraps. The first word
-comes after three full frames.
+The decimator (rtl/sinc3.sv) takes dout on the falling edge of clk and gives word[24:0] with a
+one-cycle word_valid strobe every R bits, where osr[1:0] sets R to 64, 128 or 256. The word is
+unsigned: 0 for an all-zeros stream, R^3/2 at a ones density of 0.5, and R^3 at positive
+overload, which never wraps. The first word comes after three full frames ("Decimator modes"
+below).
 
 ## Changes from the published 2-2-2 cascade
 
