@@ -45,7 +45,7 @@ xdut inp inn refp refn vcmi vcmo ibias1 ibias2 clk chop pd dout vdd vss skodel
 cdout dout 0 20f
 
 .options method=trap reltol=1e-4
-.save v(vdd) v(pd) v(dout) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo)
+.save v(vdd) v(pd) v(dout) i(vsup) i(vrefp) i(vrefn) i(vvcmi) i(vvcmo) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(vcmo)
 + v(xdut.p1) v(xdut.p1d) v(xdut.p2) v(xdut.p2d)
 
 .control
@@ -56,11 +56,19 @@ tran 0.5n $&tstop 0 2n
 meas tran vdd_v find v(vdd) at=$&tpd
 let half = vdd_v/2
 
-* current in power-down, vdd with both bias sources, over the two cycles before pd falls
+* current in power-down over the two cycles before pd falls: vdd with both bias sources, and
+* whatever the parked nodes draw from or push into the four references
 let t_a = tpd - 2*tclk
 meas tran i_pd avg i(vsup) from=$&t_a to=$&tpd
-let pd_current_ua = -i_pd*1e6
+meas tran i_refp avg i(vrefp) from=$&t_a to=$&tpd
+meas tran i_refn avg i(vrefn) from=$&t_a to=$&tpd
+meas tran i_vcmi avg i(vvcmi) from=$&t_a to=$&tpd
+meas tran i_vcmo avg i(vvcmo) from=$&t_a to=$&tpd
+let i_refs = abs(i_refp) + abs(i_refn) + abs(i_vcmi) + abs(i_vcmo)
+let pd_current_ua = (-i_pd + i_refs)*1e6
+let pd_reference_ua = i_refs*1e6
 echo "pd_current_ua = $&pd_current_ua"
+echo "pd_reference_ua = $&pd_reference_ua"
 
 * phases and dout in power-down, highest level over the same cycles
 let phases = (v(xdut.p1) + v(xdut.p2) + abs(v(xdut.p1) - v(xdut.p2)))/2

@@ -17,7 +17,7 @@ TPD = 3.1125e-6
 HALF = 390.625e-9 / 2
 
 
-def run_bench(tmp_path, r_supply=2.4e6, p1_start=0.15e-6, p2_start=0.15e-6 + HALF + 3e-9,
+def run_bench(tmp_path, r_supply=2.4e6, r_vcmo=1e9, r_refp=None, p1_start=0.15e-6, p2_start=0.15e-6 + HALF + 3e-9,
               settle1=2e-6, settle2=3e-6, dev0=0.1, rail1=None, p2_alive=True):
     text = BENCH.read_text()
     inc = ".include ../circuits/skodel.spice"
@@ -39,8 +39,9 @@ def run_bench(tmp_path, r_supply=2.4e6, p1_start=0.15e-6, p2_start=0.15e-6 + HAL
         f"vo2n o2n vss pwl(0 {VDD / 2 + dev0} {t2} {VDD / 2 + dev0} {t2 + 1e-9} {VDD / 2 - 0.05})",
         f"rsup vdd vss {r_supply}",
         "rdout dout vss 1meg",
-        "rl1 inp inn 1k", "rl2 refp refn 1k", "rl3 vcmi vss 1meg", "rl4 ibias1 vss 1k",
-        "rl5 ibias2 vss 1k", "rl6 clk vss 1k", "rl7 vcmo vss 1g", "rl8 pd vss 1meg",
+        "rl1 inp inn 1k", "rl2 refn vss 1g", "rl3 vcmi vss 1g", "rl4 ibias1 vss 1k",
+        "rl5 ibias2 vss 1k", "rl6 clk vss 1k", f"rl7 vcmo vss {r_vcmo}", "rl8 pd vss 1meg",
+        f"rl10 vdd refp {r_refp}" if r_refp else "rl10 refp vss 1g",
         "rl9 chop vss 1meg",
         ".ends skodel",
     ])
@@ -60,6 +61,14 @@ def test_known_figures(tmp_path):
 def test_current_factor_of_two(tmp_path):
     log = run_bench(tmp_path, r_supply=1.2e6)
     assert figure(log, "pd_current_ua") == pytest.approx(1.0, rel=0.01)
+
+
+def test_reference_currents_count_either_way(tmp_path):
+    # 0.6 V of vcmo into 1.2 Mohm is drawn from the reference; 0.4 V from vdd into refp through
+    # 0.8 Mohm is pushed into it
+    log = run_bench(tmp_path, r_vcmo=1.2e6, r_refp=0.8e6)
+    assert figure(log, "pd_reference_ua") == pytest.approx(1.0, rel=0.02)
+    assert figure(log, "pd_current_ua") == pytest.approx(0.5 + 1.0 + 0.5, rel=0.02)
 
 
 @pytest.mark.parametrize("settle1, settle2", [(2e-6, 4e-6), (4e-6, 2e-6)])
