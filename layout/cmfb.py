@@ -9,6 +9,7 @@ CENTRE = WIDTH / 2
 
 # Rows (um from the bottom)
 PTAP = 22.0
+PD = 23.35
 PH2 = 24.0
 PH1 = 24.8
 NMOS = 26.0
@@ -17,6 +18,7 @@ PAD = 28.4
 PMOS = 29.0
 PH1B = 32.6
 PH2B = 33.4
+PDB = 34.05
 NTAP = 34.4
 VCMO = 36.6
 CMREF = 37.4
@@ -30,6 +32,11 @@ SWITCHES = [
 ]
 MIRROR = {"outp": "outn", "rbp": "rbn", "rtp": "rtn"}
 
+# Power-down switches, as above: the refresh capacitor shorted on each half, and cmc to vcmo
+# at the centre, its vcmo side taken up to the vcmo bus on a riser of its own
+SHORTS = [(-7.0, "rbp", "rtp")]
+PARK = (-1.25, "vcmo", "cmc")
+
 # Vertical Metal3 per net, offset from the centre, left half
 RISERS = {"outp": -11.3, "rbp": -9.2, "rtp": -3.9, "cmc": 0.0}
 
@@ -40,6 +47,8 @@ def draw(layout):
 
     nmos = sheet.device("nmos", w="1u", l="0.13u", ng="1")
     pmos = sheet.device("pmos", w="2u", l="0.13u", ng="1")
+    small_nmos = sheet.device("nmos", w="0.5u", l="0.13u", ng="1")
+    small_pmos = sheet.device("pmos", w="1u", l="0.13u", ng="1")
 
     # both halves
     switches = []
@@ -47,38 +56,56 @@ def draw(layout):
         switches.append((CENTRE + offset, gate, gate_bar, left, right))
         switches.append((CENTRE - offset - 0.81, gate, gate_bar,
                          MIRROR.get(right, right), MIRROR.get(left, left)))
+    for offset, left, right in SHORTS:
+        switches.append((CENTRE + offset, "pd", "pdb", left, right))
+        switches.append((CENTRE - offset - 0.81, "pd", "pdb", MIRROR[right], MIRROR[left]))
+    offset, left, right = PARK
+    switches.append((CENTRE + offset, "pd", "pdb", left, right))
     risers = {}
     for net, offset in RISERS.items():
         risers[net] = CENTRE + offset
         risers[MIRROR.get(net, net)] = CENTRE - offset
 
     # transmission gates
+    # The power-down switches are half as wide, their PMOS top-aligned with the others.
+    buses = {"ph1": PH1, "ph2": PH2, "pd": PD, "ph1b": PH1B, "ph2b": PH2B, "pdb": PDB}
     nodes = {}
+    vcmo_riser = None
     for x, gate, gate_bar, left, right in switches:
-        sheet.insert(nmos, x, NMOS)
-        sheet.insert(pmos, x, PMOS)
+        small = gate == "pd"
+        sheet.insert(small_nmos if small else nmos, x, NMOS)
+        sheet.insert(small_pmos if small else pmos, x, PMOS + (1.0 if small else 0.0))
         gx = x + 0.405
 
         sheet.box("GatPoly", gx - 0.065, NMOS - 0.5, gx + 0.065, NMOS)
         sheet.box("GatPoly", gx - 0.16, NMOS - 0.72, gx + 0.16, NMOS - 0.4)
         sheet.square("Cont", gx, NMOS - 0.56, 0.16)
-        bus = PH1 if gate == "ph1" else PH2
+        bus = buses[gate]
         sheet.box("Metal1", gx - 0.13, bus - 0.15, gx + 0.13, NMOS - 0.43)
         sheet.square("Via1", gx, bus, 0.19)
 
         sheet.box("GatPoly", gx - 0.065, PMOS + 2.0, gx + 0.065, PMOS + 2.5)
         sheet.box("GatPoly", gx - 0.16, PMOS + 2.4, gx + 0.16, PMOS + 2.72)
         sheet.square("Cont", gx, PMOS + 2.56, 0.16)
-        bus = PH1B if gate_bar == "ph1b" else PH2B
+        bus = buses[gate_bar]
         sheet.box("Metal1", gx - 0.13, PMOS + 2.43, gx + 0.13, bus + 0.15)
         sheet.square("Via1", gx, bus, 0.19)
 
         for dx, net in ((0.15, left), (0.66, right)):
-            sheet.box("Metal1", x + dx - 0.13, NMOS + 0.9, x + dx + 0.13, PMOS + 0.1)
+            if small:
+                sheet.box("Metal1", x + dx - 0.13, NMOS + 0.3, x + dx + 0.13, PMOS + 1.1)
+            else:
+                sheet.box("Metal1", x + dx - 0.13, NMOS + 0.9, x + dx + 0.13, PMOS + 0.1)
+            if small and net == "vcmo":
+                vcmo_riser = x + dx
+                continue
             nodes.setdefault(net, []).append(x + dx)
 
     # gate buses
     for y, reach in ((PH1, 13.85), (PH2, 13.85), (PH1B, 10.85), (PH2B, 10.85)):
+        sheet.box("Metal2", CENTRE - reach, y - 0.2, CENTRE + reach, y + 0.2)
+    reach = -SHORTS[0][0] - 0.405 + 0.2
+    for y in (PD, PDB):
         sheet.box("Metal2", CENTRE - reach, y - 0.2, CENTRE + reach, y + 0.2)
 
     # switch nodes joined between the rows
@@ -150,6 +177,17 @@ def draw(layout):
     for net, x, y in (("ph1", -13.6, PH1), ("ph2", 13.6, PH2), ("ph1b", -2.0, PH1B), ("ph2b", 2.0, PH2B)):
         sheet.square("Via2", CENTRE + x, y, 0.19)
         pin(net, CENTRE + x, y - 0.2, 0.25)
+
+    # pd and pdb over the gates of the refresh shorts, and the parked cmc's vcmo riser
+    shorts = SHORTS[0][0] + 0.405
+    for net, x, y in (("pd", shorts, PD), ("pdb", -shorts, PDB)):
+        sheet.square("Via2", CENTRE + x, y, 0.19)
+        pin(net, CENTRE + x, y - 0.2, 0.25)
+    sheet.square("Via1", vcmo_riser, PAD, 0.19)
+    sheet.box("Metal2", vcmo_riser - 0.2, PAD - 0.2, vcmo_riser + 0.2, PAD + 0.2)
+    sheet.square("Via2", vcmo_riser, PAD, 0.19)
+    sheet.box("Metal3", vcmo_riser - 0.25, PAD - 0.2, vcmo_riser + 0.25, VCMO + 0.25)
+    sheet.square("Via2", vcmo_riser, VCMO, 0.19)
     for net, offset, y in (("vdd", 9.6, NTAP + 0.5), ("vss", 16.0, PTAP + 0.5)):
         for x in (CENTRE - offset, CENTRE + offset):
             for dx in (-0.5, 0.5):

@@ -10,8 +10,9 @@ import cmfb  # noqa: E402
 import dacsw  # noqa: E402
 import ota1  # noqa: E402
 import plateswitch  # noqa: E402
+import powerdown  # noqa: E402
 
-PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
+PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "pd", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
          "p1db", "p2", "p2b", "p2d", "p2db", "o1p", "o1n", "oa1p", "oa1n", "vdd", "vss"]
 
 # Lower row, left to right: instance, module, mirrored, cell port to core net
@@ -21,6 +22,7 @@ ROW = [
     ("xplate", plateswitch, False, {}),
     ("xota", ota1, False, {"inp": "sp", "inn": "sn", "outp": "oa1p", "outn": "oa1n",
                            "cmc": "cmc1", "cmref": "cmref1", "ibias": "ibias1"}),
+    ("xpd", powerdown, False, {"outp": "o1p", "outn": "o1n", "sump": "sp", "sumn": "sn", "ibias": "ibias1"}),
     ("xcm", cmfb, False, {"outp": "o1p", "outn": "o1n", "cmc": "cmc1", "cmref": "cmref1",
                           "ph1": "p1", "ph1b": "p1b", "ph2": "p2", "ph2b": "p2b"}),
     ("xdacn", dacsw, False, {"plate": "ln", "d": "db", "db": "d", "ph": "p2d"}),
@@ -30,14 +32,14 @@ GAP = 2.0
 
 # Channel tracks from the bottom. Nets that reach the array sit at the top, so that the array's
 # pins drop only past their own group.
-TRACKS = ["vdd", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
+TRACKS = ["vdd", "pd", "pdb", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
           "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
           "rp", "rn", "lp", "ln", "sn", "sp", "o1p", "o1n", "vss"]
 PITCH = 1.0
 WIRE = 0.4
 POWER = 2.0
 MARGIN = 1.5
-ARRAY_SHIFT = 9.5
+ARRAY_SHIFT = -3.0
 GRID = 0.005
 
 
@@ -129,11 +131,22 @@ def draw(layout):
         half = POWER / 2 if net in ("vdd", "vss") else WIRE / 2
         for x0, x1, edge in ends:
             sheet.box("Metal3", x0, edge, x1, ty + (half if edge < ty else -half))
+
+        # A pin from above may land on one from below, so their vias go in once over both.
+        spans = []
+        for x0, x1, _ in sorted(ends):
+            if spans and x0 <= spans[-1][1]:
+                spans[-1][1] = max(spans[-1][1], x1)
+            else:
+                spans.append([x0, x1])
+        for x0, x1 in spans:
             vias(x0, x1, ty - half, ty + half)
         left = min([e[0] for e in ends], default=0.5) - 0.5
         right = max([e[1] for e in ends], default=2.5) + 0.5
         if net in ("vdd", "vss"):
             left, right = 0.0, width
+        if net == "pd":
+            left = 0.0
         sheet.box("Metal4", left, ty - half, right, ty + half)
         if net in PORTS:
             sheet.box("Metal4.pin", left, ty - half, left + 1.0, ty + half)

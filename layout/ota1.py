@@ -54,6 +54,11 @@ def pair(kind, a, b, w, l, pattern):
     return units + [dummy(kind, w, l)]
 
 
+def park(net, gate):
+    kind = "nmos" if gate == "pd" else "pmos"
+    return fet(kind, net, gate, rail(kind), 0.5, 0.13)
+
+
 def tap(net):
     return {"kind": "tap", "net": net}
 
@@ -126,6 +131,12 @@ def rows():
         fet("nmos", "gxa", "n_shiftn", "n_tailn", 4, 2),
         fet("nmos", "n_tailn", "ibias", "vss", 1.3, 2),
     ]
+
+    # power-down: the NMOS cascode gates and the n-side booster's pairs to vss, the PMOS
+    # cascode gates, the mirrors and the p-side booster's pairs to vdd
+    bias_n = [park("gcn", "pd")] + bias_n + [park(net, "pd") for net in ("n_shiftp", "n_shiftr", "n_shiftn", "gcp")]
+    parks_p = [tap("vdd")] + [park(net, "pdb") for net in ("vbp", "gpn", "gpp", "p_shiftn", "p_shiftp", "p_shiftr")]
+    parks_p += [tap("vdd")]
 
     booster_p_n = [
         fet("nmos", "vdd", "tb", "p_shiftp", 1, 1),
@@ -209,6 +220,7 @@ def rows():
         ("nmos", [bias_n], "centre"),
         ("nmos", [booster_p_n], "centre"),
         ("cmim", [capacitors], "centre"),
+        ("pmos", [parks_p], "centre"),
         ("pmos", [bias_p] + followers, "centre"),
         ("pmos", [output_p], "centre"),
         ("pmos", [chopper_p], "centre"),
@@ -533,11 +545,14 @@ def pin_plan(reach, x_rows, x_end, input_right, stacks):
     """Pins sit in order along the top edge, the outputs clear of the input rows.
 
     A pin's column runs down through every row, so it steps right past the capacitors' via
-    stacks."""
-    order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp", "ch", "chb"]
+    stacks. The power-down pins follow the inputs, as close as the inputs' room allows, since
+    their parks reach both sides of the cell and would otherwise push the rest off its edge."""
+    order = ["ibias", "cmref", "inp", "inn", "pd", "pdb", "cmc", "outn", "outp", "ch", "chb"]
     preferred = {net: statistics.median(reach[net][2]) for net in order}
     for net in ("outn", "outp"):
         preferred[net] = max(preferred[net], input_right + 4.0)
+    for net in ("pd", "pdb"):
+        preferred[net] = 0.0
     left, right = x_rows + 3.0, x_end - 3.0
 
     def clear(x):
@@ -547,7 +562,8 @@ def pin_plan(reach, x_rows, x_end, input_right, stacks):
     for net in order:
         x = min(max(preferred[net], left), right)
         if xs:
-            x = max(x, xs[-1] + PIN_PITCH + (CHOP_CLEARANCE if net == CHOP[0] else 0.0))
+            room = CHOP_CLEARANCE if net == CHOP[0] or order[len(xs) - 1] == "inn" else 0.0
+            x = max(x, xs[-1] + PIN_PITCH + room)
         x = x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
         while not clear(x):
             x += COLUMN_PITCH
