@@ -20,9 +20,9 @@ ROW = [
     ("xswp", bootstrap, True, {"in": "inp", "out": "lp", "on": "p1d", "onb": "p1db"}),
     ("xdacp", dacsw, False, {"plate": "lp", "d": "d", "db": "db", "ph": "p2d"}),
     ("xplate", plateswitch, False, {}),
+    ("xpd", powerdown, False, {"outp": "o1p", "outn": "o1n", "sump": "sp", "sumn": "sn", "ibias": "ibias1"}),
     ("xota", ota1, False, {"inp": "sp", "inn": "sn", "outp": "oa1p", "outn": "oa1n",
                            "cmc": "cmc1", "cmref": "cmref1", "ibias": "ibias1"}),
-    ("xpd", powerdown, False, {"outp": "o1p", "outn": "o1n", "sump": "sp", "sumn": "sn", "ibias": "ibias1"}),
     ("xcm", cmfb, False, {"outp": "o1p", "outn": "o1n", "cmc": "cmc1", "cmref": "cmref1",
                           "ph1": "p1", "ph1b": "p1b", "ph2": "p2", "ph2b": "p2b"}),
     ("xdacn", dacsw, False, {"plate": "ln", "d": "db", "db": "d", "ph": "p2d"}),
@@ -32,8 +32,8 @@ GAP = 2.0
 
 # Channel tracks from the bottom. Nets that reach the array sit at the top, so that the array's
 # pins drop only past their own group.
-TRACKS = ["vdd", "pd", "pdb", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
-          "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
+TRACKS = ["vdd", "pd", "pdb", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db",
+          "p2d", "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
           "rp", "rn", "lp", "ln", "sn", "sp", "o1p", "o1n", "vss"]
 PITCH = 1.0
 WIRE = 0.4
