@@ -47,10 +47,7 @@ def draw(layout):
     bactives, btaps = sheet.row(boosted, left, edge)
     sactives, staps = sheet.row(supplied, bactives[-1].right + 2.6, edge)
     for group in (bactives, sactives):
-        well = db.DBox()
-        for active in group:
-            well += active
-        sheet.box("NWell", well.left - 0.31, well.bottom - 0.31, well.right + 0.31, edge + 0.6)
+        sheet.well(group, edge + 0.6)
 
     # NMOS row
     nmos = [

@@ -1,7 +1,7 @@
 # DAC switch pair, cell "dacsw" of circuits/dacsw.spice
 import sys
 
-from kit import Sheet, db, load_kit, write
+from kit import Sheet, load_kit, write
 
 
 def draw(layout):
@@ -35,10 +35,7 @@ def draw(layout):
     ]
     nactives, ntaps = sheet.row(nmos, 1.0, 0.0)
     pactives, ptaps = sheet.row(pmos, nactives[-1].right + 0.3, 0.0)
-    well = db.DBox()
-    for active in pactives:
-        well += active
-    sheet.box("NWell", well.left - 0.31, well.bottom - 0.31, well.right + 0.31, 0.6)
+    sheet.well(pactives, 0.6)
 
     # channel above the row
     order = ["na1", "nb1", "enp", "enpb", "enn", "ennb", "d", "db", "ph", "vss", "vdd", "refp", "plate", "refn"]
@@ -52,9 +49,7 @@ def draw(layout):
     for net, nth in (("d", 0), ("ph", 0), ("db", 0), ("vss", 3), ("refp", 0), ("plate", 1),
                      ("refn", 1), ("vdd", 0)):
         x = sorted(x for name, x, y in taps if name == net)[nth]
-        sheet.vwire("Metal2", x, tracks[net], height - 1.05, net)
-        sheet.via(x, height - 1.05, 2, 3, net)
-        sheet.pin(net, x, height - 1.2, height, 2.0 if net in ("vss", "vdd") else 0.6)
+        sheet.rise(net, x, tracks[net], height, 2.0 if net in ("vss", "vdd") else 0.6)
 
     # outline one micron clear of everything but the pins
     sheet.outline(height)

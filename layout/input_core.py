@@ -39,7 +39,9 @@ PITCH = 1.0
 WIRE = 0.4
 POWER = 2.0
 MARGIN = 1.5
-ARRAY_SHIFT = -3.0
+# The array keeps its place over the cells left of the power-down cell, as near as its pins
+# allow to clear the stubs rising from the row.
+ARRAY_SHIFT = -3.5
 GRID = 0.005
 
 
@@ -113,7 +115,8 @@ def draw(layout):
     for port, x0, x1, _ in pins_of(layout, array):
         terminals.append((port, x0 + ax, x1 + ax, channel, "down"))
 
-    # a stub from each pin that drops or rises to its net's track must not meet another one
+    # a stub from each pin that drops or rises to its net's track must not meet another net's,
+    # and two of one net overlap or keep clear, since a notch between them fails DRC
     spans = []
     for net, x0, x1, edge, way in terminals:
         if net not in track_y:
@@ -121,8 +124,11 @@ def draw(layout):
         spans.append((net, x0, x1, min(edge, track_y[net]), max(edge, track_y[net])))
     for i, (n1, a0, a1, b0, b1) in enumerate(spans):
         for n2, c0, c1, d0, d1 in spans[i + 1:]:
-            if n1 != n2 and a0 < c1 + 0.3 and c0 < a1 + 0.3 and b0 < d1 + 0.3 and d0 < b1 + 0.3:
-                raise RuntimeError(f"stubs of {n1} and {n2} meet near x = {a0:.2f}")
+            if a0 < c1 + 0.3 and c0 < a1 + 0.3 and b0 < d1 + 0.3 and d0 < b1 + 0.3:
+                if n1 != n2:
+                    raise RuntimeError(f"stubs of {n1} and {n2} meet near x = {a0:.2f}")
+                if a0 > c1 or c0 > a1:
+                    raise RuntimeError(f"stubs of {n1} leave a notch near x = {a0:.2f}")
 
     # stubs, vias and trunks net by net
     for net in TRACKS:

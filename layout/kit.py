@@ -170,6 +170,19 @@ class Sheet:
             x = active.right + 0.3
         return actives, taps
 
+    def well(self, actives, top):
+        """NWell over a group of PMOS actives, from just below them up to `top`."""
+        box = db.DBox()
+        for active in actives:
+            box += active
+        self.box("NWell", box.left - 0.31, box.bottom - 0.31, box.right + 0.31, top)
+
+    def rise(self, net, x, y, height, width):
+        """A net's Metal2 from its track at y up to a Metal3 pin on the top edge at `height`."""
+        self.vwire("Metal2", x, y, height - 1.05, net)
+        self.via(x, height - 1.05, 2, 3, net)
+        self.pin(net, x, height - 1.2, height, width)
+
     def channel(self, taps, tracks, risers=None):
         reach = {}
         for net, x, y in taps:

@@ -56,7 +56,7 @@ def pair(kind, a, b, w, l, pattern):
 
 def park(net, gate):
     kind = "nmos" if gate == "pd" else "pmos"
-    return fet(kind, net, gate, rail(kind), 0.5, 0.13)
+    return {**fet(kind, net, gate, rail(kind), 0.5, 0.13), "park": True}
 
 
 def tap(net):
@@ -134,9 +134,12 @@ def rows():
 
     # power-down: the NMOS cascode gates and the n-side booster's pairs to vss, the PMOS
     # cascode gates, the mirrors and the p-side booster's pairs to vdd
-    bias_n = [park("gcn", "pd")] + bias_n + [park(net, "pd") for net in ("n_shiftp", "n_shiftr", "n_shiftn", "gcp")]
-    parks_p = [tap("vdd")] + [park(net, "pdb") for net in ("vbp", "gpn", "gpp", "p_shiftn", "p_shiftp", "p_shiftr")]
-    parks_p += [tap("vdd")]
+    # The parks take two rows of their own above the capacitors, through which their nets'
+    # columns pass anyway, so that pd and pdb start above the capacitors and no row moves.
+    # Each park sits with its own tap under its net's column (spread()), so that its drain
+    # takes no long track beside another booster node.
+    parks_n = [[tap("vss"), park(net, "pd")] for net in ("gcn", "n_shiftp", "n_shiftr", "n_shiftn", "gcp")]
+    parks_p = [[tap("vdd"), park(net, "pdb")] for net in ("vbp", "gpn", "gpp", "p_shiftn", "p_shiftp", "p_shiftr")]
 
     booster_p_n = [
         fet("nmos", "vdd", "tb", "p_shiftp", 1, 1),
@@ -220,7 +223,8 @@ def rows():
         ("nmos", [bias_n], "centre"),
         ("nmos", [booster_p_n], "centre"),
         ("cmim", [capacitors], "centre"),
-        ("pmos", [parks_p], "centre"),
+        ("nmos", parks_n, "parks"),
+        ("pmos", parks_p, "parks"),
         ("pmos", [bias_p] + followers, "centre"),
         ("pmos", [output_p], "centre"),
         ("pmos", [chopper_p], "centre"),
@@ -314,6 +318,38 @@ def build_row(layout, kind, segments):
     return {"kind": kind, "units": placed, "wells": wells, "width": end, "height": height}
 
 
+def spread(row, columns, x_rows, width):
+    """Moves each tap and park pair of a row so that the park's drain stands under its column."""
+    gap = WELL_GAP if row["kind"] == "pmos" else UNIT_GAP
+    pairs = []
+    for i in range(0, len(row["units"]), 2):
+        tap_item, park_item = row["units"][i:i + 2]
+        offset = tap_item["width"] + UNIT_GAP
+        size = offset + park_item["width"]
+        x, _, net = park_item["strips"][1]
+        target = min(max(columns[net] - x_rows - offset - x, 0.0), width - size)
+        pairs.append((target, size, offset, tap_item, park_item))
+    pairs.sort(key=lambda pair: pair[0])
+
+    # left to right at their targets, then back from the right edge where they ran over
+    starts = []
+    for target, *_ in pairs:
+        starts.append(max(target, starts[-1] + pairs[len(starts) - 1][1] + gap) if starts else target)
+    end = width
+    for i in reversed(range(len(pairs))):
+        starts[i] = min(starts[i], end - pairs[i][1])
+        end = starts[i] - gap
+
+    row["units"], row["wells"] = [], []
+    for start, (_, size, offset, tap_item, park_item) in zip(starts, pairs):
+        start = round(start / 0.005) * 0.005
+        tap_item["x"], park_item["x"] = start, start + offset
+        row["units"] += [tap_item, park_item]
+        row["wells"].append((start, start + size))
+    row["x"] = x_rows
+    row["width"] = width
+
+
 def tap_row(width):
     return {"kind": "ptap", "units": [], "wells": [], "width": width, "height": 1.0}
 
@@ -358,17 +394,26 @@ def draw(layout):
     input_right = max(row["x"] + row["width"] for row, spec in zip(built, specs) if spec[2] == "left")
 
     # connection points per band: band 2r is below row r (gates), 2r + 1 above (drains and sources)
-    bands = [dict() for _ in range(2 * len(built))]
-    for number, row in enumerate(built):
-        for item in row["units"]:
-            x0 = row["x"] + item["x"]
-            for x, _, net in item["strips"]:
-                bands[2 * number + 1].setdefault(net, []).append(x0 + x)
-            if item["unit"]["kind"] in ("nmos", "pmos"):
-                fingers = item["fingers"]
-                item["bar"] = (x0 + fingers[0][0], x0 + fingers[-1][1])
-                centre = round((item["bar"][0] + item["bar"][1]) / 2 / 0.005) * 0.005
-                bands[2 * number].setdefault(item["unit"]["gate"], []).append(centre)
+    # The parks' points leave the columns where the amplifier's own devices put them.
+    def collect():
+        bands = [dict() for _ in range(2 * len(built))]
+        parked = set()
+        for number, row in enumerate(built):
+            for item in row["units"]:
+                x0 = row["x"] + item["x"]
+                points = [(2 * number + 1, net, x0 + x) for x, _, net in item["strips"]]
+                if item["unit"]["kind"] in ("nmos", "pmos"):
+                    fingers = item["fingers"]
+                    item["bar"] = (x0 + fingers[0][0], x0 + fingers[-1][1])
+                    centre = round((item["bar"][0] + item["bar"][1]) / 2 / 0.005) * 0.005
+                    points.append((2 * number, item["unit"]["gate"], centre))
+                for band, net, x in points:
+                    bands[band].setdefault(net, []).append(x)
+                    if item["unit"].get("park"):
+                        parked.add((band, net, x))
+        return bands, parked
+
+    bands, parked = collect()
 
     # columns in Metal3 join one net's tracks across bands
     power = ("vdd", "vss")
@@ -378,7 +423,7 @@ def draw(layout):
             if net in power:
                 continue
             low, high, points = reach.get(net, (band, band, []))
-            reach[net] = (min(low, band), max(high, band), points + xs)
+            reach[net] = (min(low, band), max(high, band), points + [x for x in xs if (band, net, x) not in parked])
     top_band = len(bands) + 10
     columns = {}
     taken = []
@@ -399,7 +444,7 @@ def draw(layout):
                     x = row["x"] + item["x"] + x
                     taken.append((x - 0.5, x + 0.5, 2 * number, 2 * number + 1))
 
-    stacks = [(left, right) for left, right, _, _ in taken]
+    stacks = [(left, right, low) for left, right, low, _ in taken]
     pins = pin_plan(reach, x_rows, x_end, input_right, stacks)
     for net, x in pins.items():
         columns[net] = x
@@ -420,6 +465,12 @@ def draw(layout):
                 break
         else:
             raise RuntimeError(f"no column for {net}")
+
+    # parks under their columns, then the points again
+    for row, (_, _, align) in zip(built, specs):
+        if align == "parks":
+            spread(row, columns, x_rows, width)
+    bands, _ = collect()
 
     # tracks in Metal2 along each band
     tracks = []
@@ -545,32 +596,42 @@ def pin_plan(reach, x_rows, x_end, input_right, stacks):
     """Pins sit in order along the top edge, the outputs clear of the input rows.
 
     A pin's column runs down through every row, so it steps right past the capacitors' via
-    stacks. The power-down pins follow the inputs, as close as the inputs' room allows, since
-    their parks reach both sides of the cell and would otherwise push the rest off its edge."""
-    order = ["ibias", "cmref", "inp", "inn", "pd", "pdb", "cmc", "outn", "outp", "ch", "chb"]
+    stacks. The static power-down pins start above the capacitors, so they take slots that
+    the stacks close to longer columns, pd at the pitch beside the summing nodes' pins as the
+    static cmref is on their other side."""
+    order = ["ibias", "cmref", "inp", "inn", "cmc", "outn", "outp", "ch", "chb"]
     preferred = {net: statistics.median(reach[net][2]) for net in order}
     for net in ("outn", "outp"):
         preferred[net] = max(preferred[net], input_right + 4.0)
-    for net in ("pd", "pdb"):
-        preferred[net] = 0.0
     left, right = x_rows + 3.0, x_end - 3.0
 
     def clear(x):
-        return all(x + TRACK / 2 + 0.5 <= a or x - TRACK / 2 - 0.5 >= b for a, b in stacks)
+        return all(x + TRACK / 2 + 0.5 <= a or x - TRACK / 2 - 0.5 >= b for a, b, _ in stacks)
 
     xs = []
     for net in order:
         x = min(max(preferred[net], left), right)
         if xs:
-            room = CHOP_CLEARANCE if net == CHOP[0] or order[len(xs) - 1] == "inn" else 0.0
-            x = max(x, xs[-1] + PIN_PITCH + room)
+            x = max(x, xs[-1] + PIN_PITCH + (CHOP_CLEARANCE if net == CHOP[0] else 0.0))
         x = x_rows + round((x - x_rows) / COLUMN_PITCH) * COLUMN_PITCH
         while not clear(x):
             x += COLUMN_PITCH
         xs.append(x)
     if xs[-1] > right:
         raise RuntimeError(f"pins run {xs[-1] - right:.2f} um past the cell's right edge")
-    return {net: round(x / 0.005) * 0.005 for net, x in zip(order, xs)}
+    pins = dict(zip(order, xs))
+
+    above = max(low for _, _, low in stacks) + 1
+    x = pins["inn"]
+    for net in ("pd", "pdb"):
+        if reach[net][0] <= above:
+            raise RuntimeError(f"{net} reaches down to the capacitors")
+        while clear(x) or any(abs(x - other) < PIN_PITCH - 1e-6 for other in pins.values()):
+            x += COLUMN_PITCH
+            if x > pins["cmc"]:
+                raise RuntimeError(f"no slot for the {net} pin")
+        pins[net] = x
+    return {net: round(x / 0.005) * 0.005 for net, x in pins.items()}
 
 
 def draw_gate(canvas, item, x0, y0, track):

@@ -8,7 +8,7 @@ import pytest
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
 PYTHON = os.environ.get("PYTHON_EXE", "python3")
 SCRIPTS = ["input_core.py", "bootstrap.py", "caparray.py", "cmfb.py", "dacsw.py", "ota1.py", "plateswitch.py",
-           "render.py"]
+           "powerdown.py", "render.py"]
 
 
 def arguments(script, folder):

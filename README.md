@@ -50,9 +50,11 @@ chopped. `make unchopped-offset` runs the first-integrator bench once with chop 
 
 The input core is drawn by layout/input_core.py with klayout.db and IHP's PCells. Its sub-cells
 sit in one row under the capacitor array: the two bootstrap switches (mirrored), the two DAC
-switches, the right-plate switches, OTA1 with its boosters and guard ring, and the CMFB. Each
-sub-cell has its own script in layout/ and brings its pins to one edge on Metal3. The top script
-joins them net by net across one channel, a Metal4 track a net, with no general router.
+switches, the right-plate switches, the power-down switches, OTA1 with its boosters and guard
+ring, and the CMFB. Each sub-cell has its own script in layout/ and brings its pins to one edge
+on Metal3. The top script joins them net by net across one channel, a Metal4 track a net, with
+no general router. The pd track runs to the core's left edge, where its pin sits, and pdb comes
+from the power-down cell's inverter.
 
 ![input core layout](doc/input_core_layout.png)
 
@@ -64,8 +66,13 @@ and the columns and gate tracks of ch and chb keep 2 um clear of other nets, bec
 a chopper clock into one half of OTA1 read as tenths of a millivolt of offset. The columns of the
 chopped nodes (the pair's gates ia and ib, and the PMOS sources ta and tb) keep the same room:
 o1 and the summing nodes step at fs/2, the chop frequency, so a coupling into one side of a
-chopped pair alone is demodulated into offset (doc/failures.md). The core is 284 um by 293 um
-(83,141 um2, the sign-off's area figure).
+chopped pair alone is demodulated into offset (doc/failures.md). OTA1's power-down parks take
+two rows of their own above the compensation capacitors, each park under its net's column, so
+that OTA1's columns keep the places that its own devices give them. The power-down cell puts the
+summing nodes' pins at its two ends, clear of its static pins, because a femtofarad more static
+load on one summing node than on the other moves the chopped offset by about 0.03 mV. The CMFB's
+shorts take the gaps between its switches. The core is 309 um by 304 um (93,937 um2, the
+sign-off's area figure).
 
 `make layout` writes build/gds/input_core.gds, extracts it with `signoff extract` (capacitance
 only) and folds Magic's gate fingers back into multi-finger devices (layout/fold.py), which keeps

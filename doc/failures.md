@@ -382,3 +382,41 @@ renumbered netlist sent Newton from 0 V along another path to a second solution.
 .nodeset starts both integrators' outputs at vdd/2. The p1 state then reads 0.05 mV off vcmo and
 76.2 deg at ff_cold, and the worst margin is 70.2 deg at ss_cold (`signoff sim
 signoff/input_core.toml integrator1_loop` at the four corners).
+
+## Pin vias laid twice where two stubs of one net met
+
+Once the power-down cell widened the lower row, one of the array's vss pins landed 0.8 um into
+the CMFB's vss pin. The input core drew a Via3 array under each stub on its own, so the two arrays
+overlapped and DRC found merged cuts wider than 0.19 um (V3.a). The stub check let stubs of one
+net meet, so nothing stopped it before DRC. Fix: the vias of a track go in once over each run of
+overlapping stubs, and two stubs of one net closer than 0.3 um without overlapping stop the
+script, since the notch between them fails M3.b. The old row draws the same GDS with this code.
+
+## Metal2 notches at the power-down cell's pin risers
+
+The power-down cell's pins rise on Metal2 from their tracks at spots that its script chooses.
+A riser 0.46 um from a tap of its own net put two via pads on one track 0.17 um apart, which DRC
+reads as a notch (M2.b), and the script's own spacing check skips shapes of one net. Fix: a riser
+stands on a tap of its own net or 0.5 um from them. DRC passes (`signoff run
+signoff/input_core.toml --only drc,lvs`).
+
+## Chopped offset moved with the power-down devices
+
+The first drawn core with the power-down devices read -0.144 mV of offset at tt with no mismatch,
+against +0.011 mV on the schematic and +0.045 mV for the previous drawn core run with the new clock
+generator and bench. Removing groups of extracted couplings in copies of the nominal deck found
+two causes. First, the NMOS parks at the ends of OTA1's bias row moved that row, and the parks'
+own points pulled their nets' columns, so the column plan reshuffled: a booster output took the
+slot between the summing nodes' pins, and booster nodes went right of the chopper clocks' columns,
+where chb took 0.45 fF from one of them against 0.11 fF from ch. Removing ch's and chb's couplings
+into OTA1 gave +0.012 mV. Fix: the parks take two rows of their own above the compensation
+capacitors, each under its net's column, their points stay out of the column plan, and pd and pdb
+take slots that the capacitors' via stacks close to longer columns. Every other column keeps its
+place, and the offset read -0.104 mV. Second, the summing nodes' own couplings in the channel.
+Over six placements of the array and the cell it read -0.066 to -0.173 mV. In the best, the
+summing nodes' stubs ran 0.45 um from static pins of the power-down cell, which left sn about
+2 fF more static load than sp, and removing those couplings gave -0.017 mV, about 0.03 mV per fF
+of difference. Fix: the summing nodes' pins take the two ends of the cell with 2 um of room, on a
+top track of their own with an empty one below. The offset reads -0.046 mV (`signoff sim
+signoff/skodel.toml integrator1 --corner tt --samples 0`). It stays this sensitive to the channel:
+before the empty track, moving the array 0.5 um to the right took it from -0.054 to -0.064 mV.
