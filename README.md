@@ -126,7 +126,9 @@ Rows of the project's own, in the same run:
 With chop held low, the same eight samples read -5.50 to 5.37 mV at 3 sigma (`make
 unchopped-offset` at commit fba8baf, extracted core, outside CI). The chopped offset's spread
 comes from what the chopper leaves: charge injection and couplings that differ between the two
-halves. With no mismatch the drawn core reads -0.002 mV.
+halves. With no mismatch the drawn core reads -0.046 mV at tt (`signoff sim signoff/skodel.toml
+integrator1 --corner tt --samples 0` at commit 292e37c, with the power-down devices drawn); the
+samples above are from the core before them.
 
 The first drawn bootstrap read 1.425 V of stress at ff_cold, 25 mV of the 50 mV margin that the
 design review asks for. Its hold node was kicked 0.1 V past the rails by its track beside p1d;

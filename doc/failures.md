@@ -418,5 +418,5 @@ summing nodes' stubs ran 0.45 um from static pins of the power-down cell, which 
 2 fF more static load than sp, and removing those couplings gave -0.017 mV, about 0.03 mV per fF
 of difference. Fix: the summing nodes' pins take the two ends of the cell with 2 um of room, on a
 top track of their own with an empty one below. The offset reads -0.046 mV (`signoff sim
-signoff/skodel.toml integrator1 --corner tt --samples 0`). It stays this sensitive to the channel:
+signoff/skodel.toml integrator1 --corner tt --samples 0` at commit 292e37c). It stays this sensitive to the channel:
 before the empty track, moving the array 0.5 um to the right took it from -0.054 to -0.064 mV.
