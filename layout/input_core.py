@@ -10,8 +10,9 @@ import cmfb  # noqa: E402
 import dacsw  # noqa: E402
 import ota1  # noqa: E402
 import plateswitch  # noqa: E402
+import powerdown  # noqa: E402
 
-PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
+PORTS = ["inp", "inn", "refp", "refn", "vcmi", "vcmo", "ibias1", "pd", "d", "db", "ch", "chb", "p1", "p1b", "p1d",
          "p1db", "p2", "p2b", "p2d", "p2db", "o1p", "o1n", "oa1p", "oa1n", "vdd", "vss"]
 
 # Lower row, left to right: instance, module, mirrored, cell port to core net
@@ -19,6 +20,7 @@ ROW = [
     ("xswp", bootstrap, True, {"in": "inp", "out": "lp", "on": "p1d", "onb": "p1db"}),
     ("xdacp", dacsw, False, {"plate": "lp", "d": "d", "db": "db", "ph": "p2d"}),
     ("xplate", plateswitch, False, {}),
+    ("xpd", powerdown, False, {"outp": "o1p", "outn": "o1n", "sump": "sp", "sumn": "sn", "ibias": "ibias1"}),
     ("xota", ota1, False, {"inp": "sp", "inn": "sn", "outp": "oa1p", "outn": "oa1n",
                            "cmc": "cmc1", "cmref": "cmref1", "ibias": "ibias1"}),
     ("xcm", cmfb, False, {"outp": "o1p", "outn": "o1n", "cmc": "cmc1", "cmref": "cmref1",
@@ -30,14 +32,16 @@ GAP = 2.0
 
 # Channel tracks from the bottom. Nets that reach the array sit at the top, so that the array's
 # pins drop only past their own group.
-TRACKS = ["vdd", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db", "p2d",
-          "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
+TRACKS = ["vdd", "pd", "pdb", "ch", "chb", "ibias1", "cmref1", "cmc1", "vcmo", "p1b", "p2b", "p1", "p2", "p1d", "p1db",
+          "p2d", "d", "db", "refp", "refn", "inp", "inn", "vcmi", "oa1p", "oa1n", "p2db",
           "rp", "rn", "lp", "ln", "sn", "sp", "o1p", "o1n", "vss"]
 PITCH = 1.0
 WIRE = 0.4
 POWER = 2.0
 MARGIN = 1.5
-ARRAY_SHIFT = 9.5
+# The array keeps its place over the cells left of the power-down cell, as near as its pins
+# allow to clear the stubs rising from the row.
+ARRAY_SHIFT = -3.5
 GRID = 0.005
 
 
@@ -111,7 +115,8 @@ def draw(layout):
     for port, x0, x1, _ in pins_of(layout, array):
         terminals.append((port, x0 + ax, x1 + ax, channel, "down"))
 
-    # a stub from each pin that drops or rises to its net's track must not meet another one
+    # a stub from each pin that drops or rises to its net's track must not meet another net's,
+    # and two of one net overlap or keep clear, since a notch between them fails DRC
     spans = []
     for net, x0, x1, edge, way in terminals:
         if net not in track_y:
@@ -119,8 +124,11 @@ def draw(layout):
         spans.append((net, x0, x1, min(edge, track_y[net]), max(edge, track_y[net])))
     for i, (n1, a0, a1, b0, b1) in enumerate(spans):
         for n2, c0, c1, d0, d1 in spans[i + 1:]:
-            if n1 != n2 and a0 < c1 + 0.3 and c0 < a1 + 0.3 and b0 < d1 + 0.3 and d0 < b1 + 0.3:
-                raise RuntimeError(f"stubs of {n1} and {n2} meet near x = {a0:.2f}")
+            if a0 < c1 + 0.3 and c0 < a1 + 0.3 and b0 < d1 + 0.3 and d0 < b1 + 0.3:
+                if n1 != n2:
+                    raise RuntimeError(f"stubs of {n1} and {n2} meet near x = {a0:.2f}")
+                if a0 > c1 or c0 > a1:
+                    raise RuntimeError(f"stubs of {n1} leave a notch near x = {a0:.2f}")
 
     # stubs, vias and trunks net by net
     for net in TRACKS:
@@ -129,11 +137,22 @@ def draw(layout):
         half = POWER / 2 if net in ("vdd", "vss") else WIRE / 2
         for x0, x1, edge in ends:
             sheet.box("Metal3", x0, edge, x1, ty + (half if edge < ty else -half))
+
+        # A pin from above may land on one from below, so their vias go in once over both.
+        spans = []
+        for x0, x1, _ in sorted(ends):
+            if spans and x0 <= spans[-1][1]:
+                spans[-1][1] = max(spans[-1][1], x1)
+            else:
+                spans.append([x0, x1])
+        for x0, x1 in spans:
             vias(x0, x1, ty - half, ty + half)
         left = min([e[0] for e in ends], default=0.5) - 0.5
         right = max([e[1] for e in ends], default=2.5) + 0.5
         if net in ("vdd", "vss"):
             left, right = 0.0, width
+        if net == "pd":
+            left = 0.0
         sheet.box("Metal4", left, ty - half, right, ty + half)
         if net in PORTS:
             sheet.box("Metal4.pin", left, ty - half, left + 1.0, ty + half)
