@@ -3,7 +3,10 @@
 The model in model/ runs the loop's difference equations with what short block runs measure at
 the same corner, and reads the peak SNDR of a coherent tone near 1 kHz. It is the `model` command
 bench of signoff/skodel.toml and runs at every corner. The modulator bench makes the same block
-runs and runs the loop without noise for `model_density_gap`.
+runs and runs the loop without noise for `model_density_gap`. Its two inputs at a corner share
+one set of block runs: the first run's post step makes them under a lock and the second reads
+them (`model_blocks_shared = 1`), keyed by the deck's header without its input and by the whole
+netlist, so another corner or netlist never reads them.
 
 ## Equations
 
