@@ -66,7 +66,8 @@ SIGNOFF PASS.
 `make check` runs the tests, builds the layout and runs `signoff run` on signoff/input_core.toml
 and signoff/skodel.toml. `make bench BENCH=sampler CORNER=ss_hot` runs one bench at one corner,
 and `make bench` alone lists the benches. `make crossings` runs each block's shortest bench at the
-three crossing corners of crossings/skodel_crossings.toml and writes doc/crossings.md. JOBS sets
+three crossing corners of crossings/skodel_crossings.toml, and the power-down bench once more at
+fast transistors, 105 C and 1.32 V, where leakage peaks, and writes doc/crossings.md. JOBS sets
 the number of simulations run at a time (all cores by default).
 
 `.ci/run` states the CPU time of all it ran as a multiple of its calibration run. It fails above
