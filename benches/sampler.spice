@@ -45,8 +45,10 @@ xcmp o1p o1n p1 p1b pd d db dout vdd vss comparator
 cdout dout 0 20f
 
 * Trapezoidal integration: against gear at the same reltol it read the THD within 0.14 dB at
-* ff_cold and ss_cold, with about a quarter fewer Newton iterations.
-.options method=trap reltol=1e-4
+* ff_cold and ss_cold, with about a quarter fewer Newton iterations. A 1 Tohm shunt on every
+* node keeps the supply ramp from stalling: without it, at ff, -40 C and 1.32 V with wcs
+* passives, the step collapsed at 0.42 us with the supply at 0.56 V.
+.options method=trap reltol=1e-4 rshunt=1e12
 * the Cs1 plates and p1d for the samples; every bootstrap node for the stress
 .save v(vdd) v(vss) v(inp) v(inn) v(p1d) v(p1db)
 .save v(xin.lp) v(xin.ln) v(xin.rp) v(xin.rn)

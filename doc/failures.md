@@ -450,3 +450,13 @@ of difference. Fix: the summing nodes' pins take the two ends of the cell with 2
 top track of their own with an empty one below. The offset reads -0.046 mV (`signoff sim
 signoff/skodel.toml integrator1 --corner tt --samples 0` at commit 292e37c). It stays this sensitive to the channel:
 before the empty track, moving the array 0.5 um to the right took it from -0.054 to -0.064 mV.
+
+## Sampler bench stalled in the supply ramp at ff with wcs passives
+
+`make crossings` at 24b0ac1 gave no sampler figure at ff, -40 C, 1.32 V with wcs passives:
+ngspice stopped at 0.42 us, with the supply at 0.56 V, on "timestep too small" at refp. The
+same deck got past the ramp with the gear method or with a 1 Tohm shunt on every node, and at
+ff_cold with bcs passives it passed unchanged, so the trapezoidal method rang on a node that
+the half-powered comparator latch and DAC gating left nearly undriven. The bench now runs with
+`rshunt=1e12`, which moves a sampled charge of 0.4 pC by about 1e-16 C over a whole input
+period.
