@@ -113,7 +113,7 @@ def main():
                                folder=work)
         start = cpu_seconds()
         params, shared = shared_measure(corner, text, (folder / "cells.spice").read_text(),
-                                        folder.parent / "model_blocks")
+                                        folder.parents[2] / "model_blocks")
     except OSError as e:
         print(f"density: {e}", file=sys.stderr)
         return 1
