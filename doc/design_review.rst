@@ -107,8 +107,8 @@ that is written but not met; it is empty.
        first-order loop on o1. The modulator counts 64 cycles from 8 us and the first-integrator
        bench runs 5.8 us. No row or mismatch sample was cut. The sampler's step limit between
        clock edges went from 2 ns to 8 ns and the clock bench got a 2 ns limit where it had none.
-       CI's cost is bounded in calibration runs (R5-5). The fresh-clone run at a950f4b printed
-       618 of them, 229.2 CPU-min at 22.3 CPU-s a calibration run, under the bound of 800
+       CI's cost is bounded in calibration runs (R5-5). The fresh-clone run at 0a316bf printed
+       666 of them, 266.4 CPU-min at 24.0 CPU-s a calibration run, under the bound of 800
        (``doc/runtime.md``).
      - the CPU time that ``.ci/run`` prints, ``doc/runtime.md``
    * - R3-2
@@ -259,6 +259,6 @@ that is written but not met; it is empty.
        the top would be refused.
      - blocks CI
      - ``.ci/run`` times one clock bench at tt alone first and fails when CI costs more than 800
-       of it; the fresh-clone run at a950f4b cost 618. The top's own configuration is not built
+       of it; the fresh-clone run at 0a316bf cost 666. The top's own configuration is not built
        yet.
      - ``.ci/cost.py``, the cost that ``.ci/run`` prints, ``doc/runtime.md``

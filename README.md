@@ -162,42 +162,52 @@ picture is made by `make doc/input_core_layout.png`.
 The input core is simulated from its extracted layout in every bench that holds it (marked
 "extracted" below); the clock generator, the second integrator and the comparator are
 schematics. OTA1 runs chopped in every bench. The figures over the corners are from `bash .ci/run`
-in a fresh clone at commit a950f4b (2026-12-23), which printed SIGNOFF PASS for both
+in a fresh clone at commit 0a316bf (2026-12-24), which printed SIGNOFF PASS for both
 signoff/input_core.toml and signoff/skodel.toml; its cost in calibration runs is in
 doc/runtime.md.
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|
-| density error at +-0.5 FS | 0.03 max | extracted | 0 | 0 | every corner |
-| first integrator headroom | 0.25 V min | extracted | 0.463 V | 0.412 V | ss_hot |
-| second integrator headroom | 0.25 V min | extracted | 0.500 V | 0.444 V | ss_hot |
-| start-up from t = 0 | 20 us max | extracted | 3.06 us | 4.23 us | ff_cold |
+| density error at +-0.5 FS | 0.03 max | extracted | 0 | 0.0156 (one count in 64) | ss_hot, +0.5 FS |
+| first integrator headroom | 0.25 V min | extracted | 0.464 V | 0.388 V | ss_hot |
+| second integrator headroom | 0.25 V min | extracted | 0.508 V | 0.424 V | ss_cold |
+| start-up from t = 0 | 20 us max | extracted | 3.45 us | 4.62 us | ff_cold |
 | supply power (tt only) | 0.7 mW max | extracted | 0.248 mW | | |
-| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -110.4 dBc | -109.3 dBc | ff_cold |
-| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -109.2 dBc | tt |
-| first integrator settling to 0.1% | 150 ns max | extracted | 58.4 ns | 90.1 ns | ss_cold |
-| integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 80.6 deg (CM 97.2) | 70.2 deg (CM 83.6) | ss_cold |
-| integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.2 deg (CM 77.3) | 75.4 deg (CM 77.3) | ff_cold (CM tt) |
-| clock order | 0 ns min | extracted load | 0.598 ns | 0.402 ns | ff_cold |
-| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.596 ns | tt |
-| clock nonoverlap | 0.5 ns min | extracted load | 1.565 ns | 1.026 ns | ff_cold |
-| offset, mean and 3 sigma of 8 samples | reported | extracted | | -0.32 to 0.32 mV | tt |
-| model peak SNDR, counted from 1 Hz | 74 dB min (80 stretch) | model | 80.43 dB | 79.94 dB | ss_hot |
-| model against transistors, density at +-0.5 FS | 0.01 max | model and extracted | 0.00007 | 0.00007 | tt and ss_hot, -0.5 FS |
+| sampler THD, 0.8 Vpp at 9.8 kHz | -78 dBc max (-84 stretch) | extracted | -118.4 dBc | -110.0 dBc | ss_cold |
+| sampler THD, 3 mismatch samples | -78 dBc max | extracted | | -111.5 dBc | tt |
+| first integrator settling to 0.1% | 150 ns max | extracted | 59.3 ns | 90.9 ns | ss_cold |
+| integrator1 loop phase margin | 60 deg min (CM 45) | extracted | 80.9 deg (CM 96.7) | 71.4 deg (CM 85.0) | ss_cold |
+| integrator2 loop phase margin | 60 deg min (CM 45) | schematic | 78.3 deg (CM 78.0) | 75.5 deg (CM 78.0) | ff_cold (CM tt) |
+| clock order | 0 ns min | extracted load | 0.588 ns | 0.395 ns | ff_cold |
+| clock order, 5 mismatch samples | 0 ns min | extracted load | | 0.582 ns | tt |
+| clock nonoverlap | 0.5 ns min | extracted load | 1.591 ns | 1.044 ns | ff_cold |
+| offset, mean and 3 sigma of 8 samples | reported | extracted | | -0.40 to 0.19 mV | tt |
+| model peak SNDR, counted from 1 Hz | 74 dB min (80 stretch) | model | 79.94 dB | 79.60 dB | ss_hot |
+| model against transistors, density at +-0.5 FS | 0.01 max | model and extracted | 0.00006 | 0.00006 | tt, -0.5 FS |
 
 Rows of the project's own, in the same run:
 
 | Row | Limit | Netlist | tt | Worst | Worst corner |
 |---|---|---|---|---|---|
-| chopped offset, 3 sigma of 8 samples | +-0.5 mV | extracted | | -0.32 to 0.32 mV | tt |
-| chop state changes after p2 is off | 0 ns min | extracted load | 0.536 ns | 0.356 ns | ff_cold |
-| the same, 5 mismatch samples | 0 ns min | extracted load | | 0.528 ns | tt |
+| chopped offset, 3 sigma of 8 samples | +-0.5 mV | extracted | | -0.40 to 0.19 mV | tt |
+| chop state changes after p2 is off | 0 ns min | extracted load | 0.534 ns | 0.355 ns | ff_cold |
+| the same, 5 mismatch samples | 0 ns min | extracted load | | 0.535 ns | tt |
 | chop state settled before p1d falls | 150 ns min | extracted load | 195.4 ns | 195.2 ns | ss_cold |
-| bootstrap device stress | 1.45 V max | extracted | 1.258 V | 1.380 V | ff_cold |
+| power-down current, vdd, bias pins and references | 1 uA max | extracted | 0.10 uA | 0.38 uA | ss_cold |
+| wake-up after pd falls | 20 us max | extracted | 3.27 us | 4.05 us | ff_cold |
+| first p2 after a wake comes after the first p1 | 0 ns min | extracted | 2.55 ns | 1.70 ns | ff_cold |
+| bootstrap device stress | 1.45 V max | extracted | 1.257 V | 1.379 V | ff_cold |
 | OTA1 gain, outputs at vcmo | 50 dB min | schematic | 80.3 dB | 75.0 dB | ss_hot |
 | OTA1 gain, worse of +-0.16 V a side | 46 dB min | schematic | 79.9 dB | 65.6 dB | ss_hot |
-| OTA1 booster loops, worst phase margin | 60 deg min | schematic | 74.8 deg | 71.3 deg | ff_cold |
-| integrator1 phase margin, input core alone | 60 deg min | extracted | 80.6 deg | 70.2 deg | ss_cold |
+| OTA1 booster loops, worst phase margin | 60 deg min | schematic | 74.7 deg | 71.3 deg | ff_cold |
+| integrator1 phase margin, input core alone | 60 deg min | extracted | 80.9 deg | 71.4 deg | ss_cold |
+
+The chopped offset's margin shrank with the power-down devices: at a950f4b the same row read
+-0.32 to 0.32 mV. The nominal drawn core moved from -0.002 to -0.046 mV, and the eight samples'
+mean from about 0 to -0.11 mV. The power-down current at ss_cold is mostly charge still moving
+between vcmo and vcmi through the parked nodes 2 us after the supply ramp (doc/datasheet.md,
+"Power-down"). At fast transistors and 105 C leakage exceeds the 1 uA row (1.45 uA at 1.08 V and
+1.64 uA at 1.32 V, `make crossings` at 24b0ac1), which signoff/pending lists.
 
 With chop held low, the same eight samples read -5.50 to 5.37 mV at 3 sigma (`make
 unchopped-offset` at commit fba8baf, extracted core, outside CI). The chopped offset's spread
@@ -209,14 +219,14 @@ samples above are from the core before them.
 The first drawn bootstrap read 1.425 V of stress at ff_cold in the first CI run with the drawn
 core, 25 mV of the 50 mV margin that the design review asks for. Its hold node was kicked 0.1 V
 past the rails by its track beside p1d. The tracks were reordered at commit a8bbb37, and the
-stress reads 1.380 V in the fresh-clone CI at a950f4b (doc/failures.md). The OTA1
+stress reads 1.379 V in the fresh-clone CI at 0a316bf (doc/failures.md). The OTA1
 gain and booster benches instance OTA1 on its own, so they read the schematic. On the extracted
 core the first integrator's loop crosses over at about half the schematic's frequency, from the
 capacitor array's coupling between the two sides and OTA1's output coupling, which the margins
 and the settling absorb (doc/failures.md).
 
 The output common modes show edge glitches inside a phase (cm_glitch_mv of the modulator bench),
-36 mV at tt and up to 50 mV at ff_cold in the fresh-clone CI at a950f4b. Before the chopper, at
+36 mV at tt and up to 48 mV at ff_cold in the fresh-clone CI at 0a316bf. Before the chopper, at
 d5b338c, the trapezoidal method read 39 and 50 mV, where the gear method had read 52 and 67 mV
 for the same peaks, while every figure with a limit agreed between the methods; the glitch is
 printed and has no limit. The start-up figure reads the common modes at the end of
@@ -238,12 +248,16 @@ of the design review.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges (fast
 transistors at 105 C and 1.08 V, slow ones with the smallest passives, fast ones with the
-largest), outside CI, with `make crossings` at commit b508250 (the circuit of a950f4b), on the
-extracted input core with OTA1 chopped. The figures are in doc/crossings.md, and every row is met
-there: the sampler THD is at most -110.65 dBc (ff at 105 C and 1.08 V), the stress at most
-1.380 V (ff with wcs passives), the booster loops keep 73.5 deg, the settling is at most 73.9 ns
-(ss with bcs passives), OTA1 keeps 65.3 dB at 0.16 V a side, and the chop state changes 0.356 ns
-after p2 at the earliest.
+largest), outside CI, with `make crossings` at commit 24b0ac1, on the extracted input core with
+OTA1 chopped and the power-down devices drawn; the power-down bench ran once more at fast
+transistors, 105 C and 1.32 V. The figures are in doc/crossings.md. Every row of the
+specification that gave a figure is met there: the settling is at most 75.0 ns (ss with bcs
+passives), the booster loops keep 73.5 deg, OTA1 keeps 65.3 dB at 0.16 V a side, and the chop
+state changes 0.355 ns after p2 at the earliest. The sampler read -111.3 and -116.2 dBc and at
+most 1.133 V of stress at the two hot crossings but stalled in its supply ramp at fast
+transistors with the largest passives, so the record holds no sampler row; the bench now runs
+with a 1 Tohm shunt on every node (doc/failures.md), and the crossings' sampler runs were not
+repeated. The power-down current misses its 1 uA at the two hot fast crossings, as above.
 
 ## Model
 
@@ -256,19 +270,25 @@ DC-coupled. The `model` bench prints the peak SNDR of a coherent tone near 1 kHz
 -1 dBFS, the mean of three seeds a level with their spread, harmonics 2 to 5 as distortion, and
 a line for each term.
 
-In the fresh-clone CI at a950f4b, on the extracted core:
+In the fresh-clone CI at 0a316bf, on the extracted core:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| model peak SNDR, from 1 Hz | 74 dB min (80 stretch) | 80.43 dB | 80.78 dB | 79.94 dB | 81.31 dB |
+| model peak SNDR, from 1 Hz | 74 dB min (80 stretch) | 79.94 dB | 80.97 dB | 79.60 dB | 80.91 dB |
 
 With OTA1 chopped, quantisation, kT/C and OTA1's thermal noise set the figure, within 2 dB of
-each other (-83.1, -85.0 and -84.4 dBc at ss_hot); the chopped flicker lies near -105 dBc. The
+each other (-84.1, -85.0 and -84.4 dBc at ss_hot); the chopped flicker lies near -105 dBc. The
 same block runs with the chopper off put OTA1's flicker at -73.7 dBc at ss_hot, which alone
-would pull the SNDR under the 74 dB row. The 80 dB stretch is met at tt, ss_cold and ff_cold and
-missed by 0.06 dB at ss_hot. Meeting it there would take Cs1 up toward 1.25 pF with Ci1 scaled
-(1 dB less kT/C) or more input gm in OTA1 (its thermal term), each a change to the drawn capacitor
-array or the pair; it was not made, as every row of the specification is met with 5.9 dB to spare.
+would pull the SNDR under the 74 dB row. The 80 dB stretch is met at ss_cold and ff_cold and
+missed at tt by 0.06 dB and at ss_hot by 0.4 dB. At a950f4b it read 80.43 dB at tt and 79.94 dB
+at ss_hot; the seeded quantisation term moved by 1.5 dB at tt and -1.0 dB at ss_hot between the
+two runs, within the 0.8 dB spread of the three seeds that the bench prints, and the change was
+not traced further. Meeting the stretch would take Cs1 up toward 1.25 pF with Ci1 scaled (1 dB
+less kT/C) or more input gm in OTA1 (its thermal term), each a change to the drawn capacitor
+array or the pair; it was not made, as every row of the specification is met with 5.6 dB to
+spare. The model also prints each decimation ratio's peak SNDR on the bitstream over half the
+output rate and on the sinc3 words; at tt these read 70.4 and 74.7 dB at R = 64, 79.9 and
+83.2 dB at R = 128, and 84.7 and 87.0 dB at R = 256.
 The modulator bench's post step runs the model at its own corner and input and compares
 densities (doc/model.md).
 
@@ -292,12 +312,13 @@ seed. It prints failures, which counts the frames whose word is wrong, missing o
 place, and unknown_outputs, which counts the clock edges after reset where word or word_valid
 holds x or z. Each
 stream is checked after a second reset asserted in the middle of a phase, and bit_in stays
-unknown until the first bit is due. Both figures are 0 (`signoff sim signoff/skodel.toml
-decimator`, and in the fresh-clone CI at a950f4b).
+unknown until the first bit is due. The bench also runs every ratio, osr changes in mid-stream,
+power-down cases (powerdown_words counts words built from power-down bits and flagged valid),
+and tones at each ratio's -3 dB frequency and in its first alias band. Every figure is 0 in the
+fresh-clone CI at 0a316bf.
 
 flow/run.py takes rtl/sinc3.sv through the stock OpenROAD flow for ihp-sg13g2 (flow/config.mk,
 flow/constraint.sdc) to detailed routing, with the slow and fast corners and a 5 % derate, and
-prints the worst slacks and the routing violations. On a 216 um by 219 um die it read 19.6 ns of
-setup slack (set by the 20 ns bound on the reset input), 0.11 ns of hold slack and no violation,
-in 3.6 CPU-min (`signoff sim signoff/skodel.toml decimator_flow` at commit a3ab630, 2 cores).
-The RTL and the flow have not changed since.
+prints the worst slacks and the routing violations. With the modes, on a 231.84 um by 234.36 um
+die, it read 19.6 ns of setup slack (set by the 20 ns bound on the reset input), 0.10 ns of hold
+slack and no violation, in 174 s of the fresh-clone CI at 0a316bf.

@@ -11,34 +11,41 @@ made before the calibration run existed, when the bound was 200 CPU-min.
 
 ## CI
 
-A fresh-clone `bash .ci/run` at commit a950f4b (2026-12-23, 8 cores, with the chopped OTA1, the
-chop divider and the model's block runs in the modulator's post step) timed its calibration run
-at 22.3 CPU-s and printed 13,749 CPU-s in all, 229.2 CPU-min: 618 calibration runs, under the
-bound of 800 and above the aim of 390. It took 41 minutes of wall time, and both sign-offs ended
-SIGNOFF PASS. No other simulation ran beside it. The runs of signoff/skodel.toml by bench:
+A fresh-clone `bash .ci/run` at commit 0a316bf (2026-12-24, 8 cores, with the power-down
+devices drawn, the power-down bench and its fault, the decimator's modes and the modulator's
+inputs sharing one set of model block runs a corner) timed its calibration run at 24.0 CPU-s and
+cost 666 calibration runs (266 CPU-min), under the bound of 800 and above the aim of 390. It took
+45 minutes of wall time, and both sign-offs ended SIGNOFF PASS. No other simulation ran beside
+it. Its `.ci/runtimes.py` step then failed on the folder of the shared block runs, which sat
+among the modulator's run folders, so the run ended with exit status 1; the store moved out of
+them at c963aa3. The runs of signoff/skodel.toml by bench, read from that run's folders after
+the store was moved aside:
 
 | Bench | Runs | Seconds | Longest run, s |
 |---|---|---|---|
-| sampler | 7 | 6,584 | 974 |
-| modulator | 8 | 4,203 | 543 |
-| integrator1 | 12 | 950 | 96 |
-| model | 4 | 472 | 125 |
-| clockgen | 9 | 189 | 24 |
-| decimator_flow | 1 | 144 | 144 |
-| integrator1_loop | 4 | 126 | 38 |
-| ota1_boost_loop | 4 | 94 | 28 |
-| integrator2_loop | 4 | 30 | 9 |
-| ota1_gain | 4 | 20 | 6 |
-| decimator | 1 | 0 | 0 |
-| all benches | 58 | 12,813 | |
+| sampler | 7 | 7,151 | 1,056 |
+| modulator | 8 | 4,815 | 611 |
+| integrator1 | 12 | 995 | 93 |
+| model | 4 | 547 | 139 |
+| powerdown | 4 | 527 | 136 |
+| clockgen | 9 | 180 | 22 |
+| decimator_flow | 1 | 174 | 174 |
+| integrator1_loop | 4 | 153 | 48 |
+| ota1_boost_loop | 4 | 86 | 26 |
+| integrator2_loop | 4 | 38 | 11 |
+| ota1_gain | 4 | 18 | 5 |
+| decimator | 1 | 3 | 3 |
+| all benches | 62 | 14,687 | |
 
-The input core's configuration took 120 s of simulation, and the four planted faults 260 s of
-wall time. The modulator's runs include the post step's model block runs, about 85 to 125 CPU-s
-a run, most of it the first integrator's deck. The fresh-clone run at 12729d3 printed 703
-calibration runs (23.9 CPU-s a calibration run), with the model's OTA1 deck running to its 600 s
-limit at ff_cold in two runs. The sampler's 7 runs are the largest share (48 %), and the next
-saving would come from the post step reusing one model run a corner rather than repeating the
-block runs at each input.
+The five planted faults took 673 s of wall time. Against a950f4b (618 calibration runs at
+22.3 CPU-s) the power-down bench adds 527 s and its fault more, while the modulator's second
+input at each corner now reads the first one's block runs (about 110 CPU-s saved a corner). The
+sampler's runs take 9 % and the modulator's 15 % longer than at a950f4b; they now carry the
+clock generator's power-down latches and the larger drawn core, and the increase was not broken
+down further. The sampler's 7 runs stay the largest share (49 %).
+
+The fresh-clone run at a950f4b (2026-12-23) timed its calibration run at 22.3 CPU-s and cost 618
+calibration runs (229.2 CPU-min) in 41 minutes, with both sign-offs at SIGNOFF PASS.
 
 The paragraphs below are from runs made before the calibration run existed.
 
