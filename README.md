@@ -48,7 +48,7 @@ clock bench at tt alone, which `.ci/run` times before anything else.
 
 | Command | Cost | Run |
 |---|---|---|
-| `bash .ci/run` | 618 calibration runs (229.2 CPU-min), 41 minutes on 8 cores | fresh-clone CI at a950f4b, 22.3 CPU-s a calibration run |
+| `bash .ci/run` | 610 to 666 calibration runs (266 to 300 CPU-min), 45 to 50 minutes on 8 cores | fresh-clone CI at 0a316bf (24.0 CPU-s a calibration run) and at c963aa3 (29.5 CPU-s) |
 | `make sim` | about 50 calibration runs (1,226 CPU-s), 10 minutes with JOBS=2 | commit 1146b3c (the circuit and GDS of a950f4b), calibration runs of 22.3 and 25.3 CPU-s timed before and after it, other simulations beside it |
 
 `make sim` runs `signoff sim signoff/skodel.toml modulator --corner tt` at +0.5 and -0.5 of full
@@ -163,8 +163,8 @@ The input core is simulated from its extracted layout in every bench that holds 
 "extracted" below); the clock generator, the second integrator and the comparator are
 schematics. OTA1 runs chopped in every bench. The figures over the corners are from `bash .ci/run`
 in a fresh clone at commit 0a316bf (2026-12-24), which printed SIGNOFF PASS for both
-signoff/input_core.toml and signoff/skodel.toml; its cost in calibration runs is in
-doc/runtime.md.
+signoff/input_core.toml and signoff/skodel.toml; the run at c963aa3 printed the same figures
+and exited 0. Their cost in calibration runs is in doc/runtime.md.
 
 | Row | Limit | Netlist | tt | Worst over the corners | Worst corner |
 |---|---|---|---|---|---|

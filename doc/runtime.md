@@ -44,6 +44,12 @@ sampler's runs take 9 % and the modulator's 15 % longer than at a950f4b; they no
 clock generator's power-down latches and the larger drawn core, and the increase was not broken
 down further. The sampler's 7 runs stay the largest share (49 %).
 
+A second fresh-clone `bash .ci/run`, at c963aa3 with the store moved, printed the same figures
+for every row of both sign-offs, SIGNOFF PASS for both, and exit status 0. The machine ran
+slower then: its calibration run took 29.5 CPU-s and CI 300.0 CPU-min, which is 610 calibration
+runs, in 50 minutes of wall time. Its runs by bench took 16,698 s in all, the sampler's 7,667 s
+and the modulator's 5,572 s of it.
+
 The fresh-clone run at a950f4b (2026-12-23) timed its calibration run at 22.3 CPU-s and cost 618
 calibration runs (229.2 CPU-min) in 41 minutes, with both sign-offs at SIGNOFF PASS.
 
