@@ -49,7 +49,7 @@ clock bench at tt alone, which `.ci/run` times before anything else.
 | Command | Cost | Run |
 |---|---|---|
 | `bash .ci/run` | 610 to 666 calibration runs (266 to 300 CPU-min), 45 to 50 minutes on 8 cores | fresh-clone CI at 0a316bf (24.0 CPU-s a calibration run) and at c963aa3 (29.5 CPU-s) |
-| `make sim` | about 50 calibration runs (1,226 CPU-s), 10 minutes with JOBS=2 | commit 1146b3c (the circuit and GDS of a950f4b), calibration runs of 22.3 and 25.3 CPU-s timed before and after it, other simulations beside it |
+| `make sim` | 43 to 52 calibration runs (1,260 CPU-s), 12 minutes with JOBS=2 | a fresh clone at 2bd39b5 with an empty HOME, read against the calibration runs of 24.0 and 29.5 CPU-s of the two CI runs above |
 
 `make sim` runs `signoff sim signoff/skodel.toml modulator --corner tt` at +0.5 and -0.5 of full
 scale into build/sim, and ends with a table of the figures that the deck and its post step printed
