@@ -34,7 +34,7 @@ MIRROR = {"outp": "outn", "rbp": "rbn", "rtp": "rtn"}
 
 # Power-down switches, as above: the refresh capacitor shorted on each half, and cmc to vcmo
 # at the centre, its vcmo side taken up to the vcmo bus on a riser of its own
-SHORTS = [(-7.0, "rbp", "rtp")]
+SHORT = (-7.0, "rbp", "rtp")
 PARK = (-1.25, "vcmo", "cmc")
 
 # Vertical Metal3 per net, offset from the centre, left half
@@ -56,9 +56,9 @@ def draw(layout):
         switches.append((CENTRE + offset, gate, gate_bar, left, right))
         switches.append((CENTRE - offset - 0.81, gate, gate_bar,
                          MIRROR.get(right, right), MIRROR.get(left, left)))
-    for offset, left, right in SHORTS:
-        switches.append((CENTRE + offset, "pd", "pdb", left, right))
-        switches.append((CENTRE - offset - 0.81, "pd", "pdb", MIRROR[right], MIRROR[left]))
+    offset, left, right = SHORT
+    switches.append((CENTRE + offset, "pd", "pdb", left, right))
+    switches.append((CENTRE - offset - 0.81, "pd", "pdb", MIRROR[right], MIRROR[left]))
     offset, left, right = PARK
     switches.append((CENTRE + offset, "pd", "pdb", left, right))
     risers = {}
@@ -104,7 +104,7 @@ def draw(layout):
     # gate buses
     for y, reach in ((PH1, 13.85), (PH2, 13.85), (PH1B, 10.85), (PH2B, 10.85)):
         sheet.box("Metal2", CENTRE - reach, y - 0.2, CENTRE + reach, y + 0.2)
-    reach = -SHORTS[0][0] - 0.405 + 0.2
+    reach = -SHORT[0] - 0.405 + 0.2
     for y in (PD, PDB):
         sheet.box("Metal2", CENTRE - reach, y - 0.2, CENTRE + reach, y + 0.2)
 
@@ -179,7 +179,7 @@ def draw(layout):
         pin(net, CENTRE + x, y - 0.2, 0.25)
 
     # pd and pdb over the gates of the refresh shorts, and the parked cmc's vcmo riser
-    shorts = SHORTS[0][0] + 0.405
+    shorts = SHORT[0] + 0.405
     for net, x, y in (("pd", shorts, PD), ("pdb", -shorts, PDB)):
         sheet.square("Via2", CENTRE + x, y, 0.19)
         pin(net, CENTRE + x, y - 0.2, 0.25)

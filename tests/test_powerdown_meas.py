@@ -17,8 +17,8 @@ TPD = 3.1125e-6
 HALF = 390.625e-9 / 2
 
 
-def run_bench(tmp_path, r_supply=2.4e6, r_vcmo=1e9, r_refp=None, p1_start=0.15e-6, p2_start=0.15e-6 + HALF + 3e-9,
-              settle1=2e-6, settle2=3e-6, dev0=0.1, rail1=None, p2_alive=True):
+def run_bench(tmp_path, r_supply=2.4e6, r_vcmo=1e9, r_refp=None, p1_start=0.15e-6,
+              p2_start=0.15e-6 + HALF + 3e-9, settle1=2e-6, settle2=3e-6, dev0=0.1, rail1=None, p2_alive=True):
     text = BENCH.read_text()
     inc = ".include ../circuits/skodel.spice"
     assert inc in text, "the power-down bench no longer includes the top as expected"
